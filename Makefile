@@ -1,0 +1,68 @@
+# ==============================================================================
+# Makefile    Netlists, benches, tests and sign-off of Bolt-Pass
+# ==============================================================================
+
+PYTHON  ?= build/venv/bin/python
+PYTHON3 ?= /usr/bin/python3
+BUILD   ?= build
+XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG   = signoff/boltpass.toml
+LEAVES   = bias gm_input gm_couple active_inductor neg_gm out_buffer
+NETLISTS = $(LEAVES:%=$(BUILD)/xschem/%.spice)
+
+.PHONY: all venv netlists filter test signoff check sim-% clean
+
+all: netlists rtl
+
+include mk/logic.mk
+
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+
+venv: $(BUILD)/venv/.done
+
+$(BUILD)/venv/.done: requirements.txt
+	$(PYTHON3) -m venv $(BUILD)/venv
+	$(BUILD)/venv/bin/pip install -q -r requirements.txt
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Leaf netlists from the schematics
+# ------------------------------------------------------------------------------
+# xschem exits 1 without a netlist where HOME has no .xschem folder.
+
+netlists: $(NETLISTS)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(@D) $< > $(@D)/$*.log 2>&1
+	test -s $@
+
+# ------------------------------------------------------------------------------
+# Main job, tests and sign-off
+# ------------------------------------------------------------------------------
+
+filter: all venv
+	signoff sim $(CONFIG) trim --corner typical
+	signoff sim $(CONFIG) wake --corner typical
+
+sim-%: all venv
+	signoff sim $(CONFIG) $* --corner typical
+
+test: all venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: all venv
+	signoff run $(CONFIG)
+
+# The command that CI runs: unit tests, then the whole sign-off.
+check: test
+	@echo "signoff/pending lists every open item:"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)

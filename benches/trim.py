@@ -1,0 +1,204 @@
+# ==============================================================================
+# trim.py    Code search, gain, rejection and noise at best code
+# ==============================================================================
+
+import bisect
+import math
+
+import numpy as np
+
+import sim
+from model import measure
+
+# ------------------------------------------------------------------------------
+# Bench constants
+# ------------------------------------------------------------------------------
+# The search sweep has 2000 points a decade (0.115 % apart), and the parabola
+# of measure.peak refines each centre well inside 0.1 %.
+
+SEARCH_SWEEP     = "dec 2000 200meg 800meg"
+REJECTION_HZ     = 915e6
+NOISE_LISTED     = 5
+RESISTOR_THERMAL = "_body thermal noise"
+
+
+# ------------------------------------------------------------------------------
+# Code search
+# ------------------------------------------------------------------------------
+
+class Search:
+    def __init__(self, centres, q_values):
+        self.centres = np.array(centres)
+        self.q_values = np.array(q_values)
+        self.steps = measure.steps_pct(self.centres)
+        self.best = measure.best_code(self.centres, sim.TARGET_HZ)
+
+    @property
+    def best_centre(self):
+        return float(self.centres[self.best])
+
+    def report(self):
+        for code in sim.CODES:
+            line = f"code {code:02d} centre {self.centres[code] / 1e6:8.3f} MHz q {self.q_values[code]:5.2f}"
+            if code > 0:
+                line += f" step {self.steps[code - 1]:+6.2f} %"
+            sim.note(line)
+        sim.note(f"best code {self.best:02d} centre {self.best_centre / 1e6:.3f} MHz")
+        if self.best in (sim.CODES[0], sim.CODES[-1]):
+            sim.note(f"best code {self.best} is at the end of the range and leaves no spare code")
+
+
+def gain_file(code):
+    return f"search_code{code:02d}.dat"
+
+
+def search_codes(setup):
+    """AC sweep at every code, the centre and loaded Q of each, and the best code."""
+    control = []
+    for code in sim.CODES:
+        control += [f"alterparam code = {code}", "reset", f"ac {SEARCH_SWEEP}",
+                    "let gain = v(ifp,ifn)/v(inp,inn)",
+                    f"wrdata {setup.path(gain_file(code))} gain"]
+    text = sim.deck_text(setup, "Bolt-Pass trim search over all codes", {"enabled": 1}, control)
+    sim.run_deck(setup, "search", text, [gain_file(code) for code in sim.CODES])
+
+    centres = []
+    q_values = []
+    for code in sim.CODES:
+        freq, real, imag = measure.load_table(setup.path(gain_file(code)), 3)
+        gain = real + 1j * imag
+        try:
+            centres.append(measure.peak(freq, gain))
+            q_values.append(measure.q_3db(freq, gain))
+        except measure.MeasureError as problem:
+            raise sim.BenchError(f"code {code}: {problem}") from None
+    return Search(centres, q_values)
+
+
+# ------------------------------------------------------------------------------
+# AC at one code
+# ------------------------------------------------------------------------------
+
+def ac_gains(setup, name, code, freqs):
+    """Complex gain from the input pins and from the source EMF at each frequency."""
+    control = []
+    outputs = []
+    for i, freq in enumerate(freqs):
+        outputs.append(f"{name}_{i}.dat")
+        control += [f"ac lin 1 {freq:.9g} {freq:.9g}",
+                    "let gain = v(ifp,ifn)/v(inp,inn)",
+                    "let gain_emf = v(ifp,ifn)/v(emf)",
+                    f"wrdata {setup.path(outputs[-1])} gain gain_emf"]
+    params = {"code": code, "enabled": 1}
+    sim.run_deck(setup, name, sim.deck_text(setup, f"Bolt-Pass AC at code {code}", params, control), outputs)
+
+    gains = []
+    for output in outputs:
+        _, real, imag, real_emf, imag_emf = measure.load_table(setup.path(output), 5)
+        gains.append((complex(real[0], imag[0]), complex(real_emf[0], imag_emf[0])))
+    return gains
+
+
+# ------------------------------------------------------------------------------
+# Noise and M2 currents at the best code
+# ------------------------------------------------------------------------------
+
+def noise_and_currents(setup, code, freq):
+    """Output noise density at freq by contributor, and M2's current per section."""
+    control = ["op",
+               "let im2_res1 = $im2_res1",
+               "let im2_res2 = $im2_res2",
+               f"print im2_res1 im2_res2 > {setup.path('trim_op.txt')}",
+               f"noise v(ifp,ifn) vsig lin 1 {freq:.9g} {freq:.9g} 1",
+               "setplot noise1",
+               f"print all > {setup.path('trim_noise.txt')}"]
+    params = {"code": code, "enabled": 1}
+    text = sim.deck_text(setup, f"Bolt-Pass noise at code {code}", params, control)
+    log = sim.run_deck(setup, "noise", text, ["trim_op.txt", "trim_noise.txt"])
+
+    # KLU gives wrong .noise results, so a run that picked it is refused.
+    if "using klu" in log.lower():
+        raise sim.BenchError("the noise run used KLU")
+
+    currents = sim.load_prints(setup.path("trim_op.txt"))
+    noise = sim.load_prints(setup.path("trim_noise.txt"))
+    for name in ("frequency", "onoise_spectrum"):
+        if name not in noise:
+            raise sim.BenchError(f"noise run has no {name}")
+    if not math.isclose(noise["frequency"], freq, rel_tol=1e-6):
+        raise sim.BenchError(f"noise taken at {noise['frequency']:.6g} Hz, not at {freq:.6g} Hz")
+    return noise, currents["im2_res1"], currents["im2_res2"]
+
+
+def contributors(noise):
+    """Each device's total output noise density, largest first."""
+    names = sorted(name[len("onoise_"):] for name in noise
+                   if name.startswith("onoise_") and name != "onoise_spectrum")
+
+    # A device's total is the name that its own sources extend with "_"
+    devices = {}
+    for name in names:
+        following = bisect.bisect_left(names, name + "_")
+        if following < len(names) and names[following].startswith(name + "_"):
+            devices[name] = noise["onoise_" + name]
+    return sorted(devices.items(), key=lambda item: item[1], reverse=True)
+
+
+def resistor_thermal(noise):
+    """Root-sum-square output noise of the kit resistors' body thermal noise."""
+    terms = [value for name, value in noise.items() if name.endswith(RESISTOR_THERMAL)]
+    return len(terms), math.sqrt(sum(value * value for value in terms))
+
+
+def report_noise(noise, gain_emf):
+    total = noise["onoise_spectrum"]
+    for rank, (device, density) in enumerate(contributors(noise)[:NOISE_LISTED], start=1):
+        sim.note(f"noise source {rank} {device} {density / gain_emf * 1e9:.3f} nV/rtHz input-referred, "
+                 f"{100.0 * (density / total) ** 2:.1f} % of output power")
+
+    count, thermal = resistor_thermal(noise)
+    if count == 0 or not thermal > 0.0:
+        raise sim.BenchError("no thermal noise from rppd or rhigh in .noise")
+    sim.note(f"rppd and rhigh thermal noise {thermal / gain_emf * 1e9:.3f} nV/rtHz input-referred "
+             f"from {count} resistors")
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def bench():
+    setup = sim.Setup()
+
+    # Code search
+    search = search_codes(setup)
+    search.report()
+    best = search.best
+    centre = search.best_centre
+
+    # Gain, rejection and noise at the best code
+    (gain_centre, gain_emf), (gain_reject, _) = ac_gains(setup, "trim_ac", best, [centre, REJECTION_HZ])
+    noise, im2_res1, im2_res2 = noise_and_currents(setup, best, centre)
+    report_noise(noise, abs(gain_emf))
+
+    gain_db = 20.0 * math.log10(abs(gain_centre))
+    untrimmed_pct = 100.0 * (search.centres[sim.NOMINAL] / sim.TARGET_HZ - 1.0)
+
+    sim.figure("centre_error_pct", 100.0 * abs(centre / sim.TARGET_HZ - 1.0))
+    sim.figure("untrimmed_error_pct", abs(untrimmed_pct))
+    sim.figure("untrimmed_signed_pct", untrimmed_pct)
+    sim.figure("best_code", best)
+    sim.figure("largest_step_pct", float(np.max(search.steps)))
+    sim.figure("smallest_step_pct", float(np.min(search.steps)))
+    sim.figure("gain_db", gain_db)
+    sim.figure("rejection_db", gain_db - 20.0 * math.log10(abs(gain_reject)))
+    sim.figure("noise_nv", noise["onoise_spectrum"] / abs(gain_emf) * 1e9)
+    sim.figure("q_loaded", float(search.q_values[best]))
+    sim.figure("q_min", float(np.min(search.q_values)))
+    sim.figure("q_max", float(np.max(search.q_values)))
+    sim.figure("im2_res1_ua", im2_res1 * 1e6)
+    sim.figure("im2_res2_ua", im2_res2 * 1e6)
+
+
+if __name__ == "__main__":
+    sim.main(bench)

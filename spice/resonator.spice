@@ -1,0 +1,23 @@
+* ==============================================================================
+* resonator.spice    One Q-enhanced resonator section
+* ==============================================================================
+
+.subckt resonator vdd vss xp xn vz vgn vbp vbn enb os osb
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
+
+* active inductors, one per side
+xindp vdd vss xp vz vbp vbn enb os osb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 active_inductor
+xindn vdd vss xn vz vbp vbn enb os osb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 active_inductor
+
+* negative conductance
+xneg vdd vss xp xn vgn vbp os osb neg_gm
+
+* tank capacitor, two anti-parallel halves of 62 fF
+xcta xp xn cap_cmim w=6.0e-6 l=6.0e-6 m=1
+xctb xn xp cap_cmim w=6.0e-6 l=6.0e-6 m=1
+
+* estimated wire loads
+xwirep xp vss cparasitic c=5f
+xwiren xn vss cparasitic c=5f
+
+.ends resonator
