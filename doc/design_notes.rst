@@ -96,7 +96,7 @@ source and M1 of both resonators, and resonator 2 gave as much noise as
 resonator 1 because the coupling stage had little gain. Fix: the input
 stage runs at about 550 uA with 50 ohm of degeneration, and the coupling
 stage's degeneration was cut from 1 kOhm to 330 ohm. The typical figure is
-11.45 nV/rtHz. The higher coupling gain raised the swing at X2 (finding 9).
+11.45 nV/rtHz. The higher coupling gain raised the swing at X2 (note 9).
 
 9. Coupling gain against linearity
 ----------------------------------
@@ -114,11 +114,12 @@ The trade is open, and own row wake_linear stands in the pending list.
 The loaded Q of the whole filter ran from 664 at code 0 to 6 at code 15 when
 M1's PMOS source carried most of its current. Cause: the enhancement term
 grows as omega C_Y / G_Y, and the PMOS source's drain is the largest part of
-C_Y while R_L sets G_Y. Moving a third of M1's current into R_L (ten PMOS
-units instead of twelve, R_L about 2.9 kOhm) brought the range to 20 at
-code 0 and 4.5 at code 15 (typical). With a quarter of the units the Q was
+C_Y while R_L sets G_Y. Moving part of M1's current from its PMOS source
+into R_L (ten PMOS units instead of twelve, R_L about 2.9 kOhm instead of
+4 kOhm, so R_L carries about 40% of M1's current) brought the range to 20
+at code 0 and 4.5 at code 15 (typical). With a quarter of the units the Q was
 flat but near 2, and the cross-coupled pair could not restore it without
-the error of finding 7.
+the error of note 7.
 
 11. A rejection pole at the output
 ----------------------------------
