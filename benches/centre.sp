@@ -1,6 +1,6 @@
 Bolt-Pass centre at the nominal code
 * ==============================================================================
-* centre.sp    Centre frequency at code 8
+* centre.sp    Centre at code 8, cold and hot
 * ==============================================================================
 
 * sources and load
@@ -15,15 +15,27 @@ Bolt-Pass centre at the nominal code
 xdut vdd 0 inp inn outp outn iref en code0 code1 code2 code3 boltpass
 
 * analyses
+* The sweeps at -20 and 85 C set the circuit temperature in place of the
+* corner's. centre_post.py assumes these two temperatures.
 .control
 set wr_singlescale
 ac dec 2000 200meg 800meg
 let gain = v(ifp,ifn)/v(inp,inn)
 wrdata centre_ac.dat gain
+destroy all
+option temp=-20
+ac dec 2000 200meg 800meg
+let gain = v(ifp,ifn)/v(inp,inn)
+wrdata centre_cold.dat gain
+destroy all
+option temp=85
+ac dec 2000 200meg 800meg
+let gain = v(ifp,ifn)/v(inp,inn)
+wrdata centre_hot.dat gain
 echo bench deck complete
 .endc
 
 * printed figures
-* centre_post.py prints centre_mhz from centre_ac.dat.
+* centre_post.py prints centre_mhz and tempco_ppm from the three sweeps.
 
 .end

@@ -188,6 +188,7 @@ def bench():
     sim.figure("untrimmed_error_pct", abs(untrimmed_pct))
     sim.figure("untrimmed_signed_pct", untrimmed_pct)
     sim.figure("best_code", best)
+    sim.figure("code_margin", min(best - sim.CODES[0], sim.CODES[-1] - best))
     sim.figure("largest_step_pct", float(np.max(search.steps)))
     sim.figure("smallest_step_pct", float(np.min(search.steps)))
     sim.figure("gain_db", gain_db)

@@ -1,0 +1,59 @@
+# ==============================================================================
+# test_centre.py    Centre bench's temperature coefficient
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import centre_post  # noqa: E402
+import sim  # noqa: E402
+
+
+def test_tempco_known_answer():
+    # +1000 ppm/K over 105 K about 400 MHz is a rise of 42 MHz
+    assert centre_post.tempco_ppm(380e6, 422e6, 400e6) == pytest.approx(1000.0, rel=1e-9)
+
+
+def test_tempco_sign_follows_the_hot_end():
+    assert centre_post.tempco_ppm(422e6, 380e6, 400e6) == pytest.approx(-1000.0, rel=1e-9)
+
+
+def test_tempco_refuses_a_bad_reference():
+    with pytest.raises(sim.BenchError):
+        centre_post.tempco_ppm(380e6, 422e6, 0.0)
+    with pytest.raises(sim.BenchError):
+        centre_post.tempco_ppm(380e6, 422e6, 400e6, t_cold=85.0, t_hot=-20.0)
+
+
+def resonance_table(path, centre, q_value=8.0):
+    freq = np.geomspace(200e6, 800e6, 4001)
+    gain = 1.0 / (1.0 + 1j * q_value * (freq / centre - centre / freq))
+    np.savetxt(path, np.column_stack([freq, gain.real, gain.imag]))
+
+
+def test_post_prints_centre_and_tempco(tmp_path, monkeypatch, capsys):
+    resonance_table(tmp_path / "centre_ac.dat", 400e6)
+    resonance_table(tmp_path / "centre_cold.dat", 390e6)
+    resonance_table(tmp_path / "centre_hot.dat", 411e6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    centre_post.post()
+    lines = capsys.readouterr().out.splitlines()
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    assert float(figures["centre_mhz"]) == pytest.approx(400.0, rel=1e-3)
+    assert float(figures["tempco_ppm"]) == pytest.approx(500.0, rel=2e-2)
+
+
+def test_post_without_the_hot_sweep_fails(tmp_path, monkeypatch):
+    resonance_table(tmp_path / "centre_ac.dat", 400e6)
+    resonance_table(tmp_path / "centre_cold.dat", 390e6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stopped:
+        sim.main(centre_post.post)
+    assert stopped.value.code != 0
