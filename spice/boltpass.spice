@@ -5,7 +5,9 @@
 .subckt boltpass vdd vss inp inn outp outn iref en code0 code1 code2 code3
 
 * bias and tuning decoder
-xbias vdd vss iref en vbn vbp vz vgn vgi vgb enb os osb bias
+xcore  vdd vss en ena enb run iref vpc boost boostb vpcb bias_core
+xlines vdd vss vpc vpcb ena enb boost boostb vbn vz vgn vgi vgb vbp bias_lines
+xhold  vdd vss ena enb vpc vbn run boostb boost os osb wake_hold
 xdec vdd vss code0 code1 code2 code3 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 rf_decoder
 
 * signal path
