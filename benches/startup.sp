@@ -1,13 +1,16 @@
-Bolt-Pass bias start-up from the enable edge
+Bolt-Pass bias start-up and hold from the enable edge
 * ==============================================================================
-* startup.sp    Bias line settling after the enable edge
+* startup.sp    Bias line settling and hold timing after enable
 * ==============================================================================
 
 * sources and load
+* The second enable follows 150 ns off, so the hold must be emptied in time.
 .include benches/probes.spice
 .include benches/fixture.spice
-.param enabled  = 0
-.param t_enable = 20n
+.param enabled    = 0
+.param t_enable   = 20n
+.param t_disable  = 620n
+.param t_reenable = 770n
 
 * device under test
 .include spice/resonator.spice
@@ -18,13 +21,14 @@ xdut vdd 0 inp inn outp outn iref en code0 code1 code2 code3 boltpass
 .option method=gear reltol=1e-4
 .control
 set wr_singlescale
-save v($vbn) v($vbp)
-tran 0.1n 1.02u 0 0.1n
-wrdata startup.dat v($vbn) v($vbp)
+save v(vdd) v(xdut.run) v(xdut.os) v(xdut.osb) v($vbn) v($vbp) v(xdut.vz) v(xdut.vgn) v(xdut.vgi) v(xdut.vgb)
+tran 0.1n 1.37u 0 0.1n
+wrdata startup.dat v(vdd) v(xdut.run) v(xdut.os) v(xdut.osb) v($vbn) v($vbp) v(xdut.vz) v(xdut.vgn) v(xdut.vgi) v(xdut.vgb)
 echo bench deck complete
 .endc
 
 * printed figures
-* startup_post.py prints settle_ns from startup.dat.
+* startup_post.py prints settle_ns, hold_ns, hold_short_ns, release_ns,
+* os_edge_ns and os_skew_ns from startup.dat.
 
 .end

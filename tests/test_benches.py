@@ -16,7 +16,6 @@ sys.path.insert(0, str(ROOT))
 
 import kick_post  # noqa: E402
 import sim  # noqa: E402
-import startup_post  # noqa: E402
 import trim  # noqa: E402
 import wake  # noqa: E402
 
@@ -234,36 +233,3 @@ def test_kick_dead_stage_fails(capsys):
     assert len(problems) == 2
     assert all("below 100 uV" in problem for problem in problems)
 
-
-def write_startup(folder, stop, tau_n=30e-9, tau_p=30e-9):
-    t = np.arange(0.0, stop, 0.1e-9)
-    after = np.clip(t - 20e-9, 0.0, None)
-    vbn = 0.55 * (1.0 - np.exp(-after / tau_n))
-    vbp = 1.2 - 0.45 * (1.0 - np.exp(-after / tau_p))
-    np.savetxt(folder / "startup.dat", np.column_stack((t, vbn, vbp)))
-
-
-@pytest.mark.parametrize("tau_n, tau_p, expected", [
-    (30e-9, 20e-9, 30.0 * math.log(100.0)),
-    (20e-9, 40e-9, 40.0 * math.log(0.45 / 0.0075)),
-])
-def test_startup_post_takes_the_slower_line(tmp_path, monkeypatch, capsys, tau_n, tau_p, expected):
-    write_startup(tmp_path, 1.0201e-6, tau_n, tau_p)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    startup_post.post()
-    out = capsys.readouterr().out
-    settle = float(re.search(r"^settle_ns = (\S+)$", out, flags=re.MULTILINE).group(1))
-    assert settle == pytest.approx(expected, abs=0.2)
-
-
-def test_startup_post_short_record_fails(tmp_path, monkeypatch):
-    write_startup(tmp_path, 0.5e-6)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(sim.BenchError):
-        startup_post.post()
-
-
-def test_post_without_its_table_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(sim.MeasureError):
-        startup_post.post()

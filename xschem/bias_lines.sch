@@ -74,15 +74,15 @@ N 580 -300 600 -300 {lab=vss}
 C {lab_pin.sym} 600 -300 2 0 {name=l12 sig_type=std_logic lab=vss}
 N 580 -270 580 0 {lab=vss}
 
-T {vz: half an M1 finger
-15.6 uA, ~0.55 V} 640 -700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 -500 0 0 {name=MPZ l=0.5u w=6.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {vz: one M1 finger
+31.25 uA, ~0.55 V} 640 -700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -500 0 0 {name=MPZ l=0.5u w=12.7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -500 0 0 {name=l13 sig_type=std_logic lab=vpc}
 N 700 -530 700 -600 {lab=vdd}
 N 700 -500 720 -500 {lab=vdd}
 C {lab_pin.sym} 720 -500 2 0 {name=l14 sig_type=std_logic lab=vdd}
 N 700 -470 700 -330 {lab=vz}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 -300 0 0 {name=MDZ l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 -300 0 0 {name=MDZ l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 700 -300 720 -300 {lab=vss}
 C {lab_pin.sym} 720 -300 2 0 {name=l15 sig_type=std_logic lab=vss}
 N 660 -300 640 -300 {lab=vz}
@@ -114,7 +114,7 @@ N 850 -260 1000 -260 {lab=vz}
 N 1000 -260 1000 -300 {lab=vz}
 N 1000 -300 1020 -300 {lab=vz}
 T {boost copy
-8 replicas, 125 uA} 1080 -560 0 0 0.2 0.2 {}
+4 replicas, 125 uA} 1080 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -500 0 0 {name=MPZB l=0.5u w=50.8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -500 0 0 {name=l22 sig_type=std_logic lab=vpcb}
 N 1060 -530 1060 -600 {lab=vdd}
@@ -194,7 +194,7 @@ N 1600 -300 1600 -400 {lab=vgi}
 N 1600 -400 1660 -400 {lab=vgi}
 N 1660 -400 1810 -400 {lab=vgi}
 N 1660 -270 1660 -230 {lab=nsi}
-C {sg13g2_pr/rppd.sym} 1660 -200 0 0 {name=RI w=1e-6 l=21.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1660 -200 0 0 {name=RI w=1e-6 l=20.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {5.8 k
 nsi ~0.18 V} 1600 -160 0 0 0.2 0.2 {}
 N 1660 -170 1660 0 {lab=vss}
@@ -252,7 +252,7 @@ N 2080 -300 2080 -400 {lab=vgb}
 N 2080 -400 2140 -400 {lab=vgb}
 N 2140 -400 2290 -400 {lab=vgb}
 N 2140 -270 2140 -230 {lab=nsb}
-C {sg13g2_pr/rppd.sym} 2140 -200 0 0 {name=RB w=1e-6 l=72e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2140 -200 0 0 {name=RB w=1e-6 l=69.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {18.6 k
 nsb ~0.35 V} 2080 -160 0 0 0.2 0.2 {}
 N 2140 -170 2140 0 {lab=vss}
