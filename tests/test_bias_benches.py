@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
+import pd_post  # noqa: E402
 import sim  # noqa: E402
 import startup_post as sp  # noqa: E402
 
@@ -135,3 +136,53 @@ def test_missing_or_garbled_startup_record_fails(tmp_path, monkeypatch, case):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(sim.MeasureError):
         sp.post()
+
+
+# ------------------------------------------------------------------------------
+# Power-down branches
+# ------------------------------------------------------------------------------
+
+def run_pd(folder, monkeypatch, capsys, branches="pd_branches.dat"):
+    shutil.copy(CASES / "pd_idd.dat", folder / "pd.dat")
+    shutil.copy(CASES / branches, folder / "pd_branches.dat")
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    pd_post.post()
+    return capsys.readouterr().out
+
+
+def test_pd_figures_and_largest_branch(tmp_path, monkeypatch, capsys):
+    out = run_pd(tmp_path, monkeypatch, capsys)
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", out, flags=re.MULTILINE)}
+    assert figures["idd_ua"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["bias_idd_ua"] == pytest.approx(0.6, rel=1e-3)
+    branches = re.findall(r"^branch (\S+) (\S+) uA$", out, flags=re.MULTILINE)
+    assert [name for name, _ in branches] == ["xres1.xindp.xm2", "xlines.xmpn", "xcore.xmp1", "xhold.xmoc1"]
+    assert float(branches[0][1]) == pytest.approx(1.0)
+    assert "unlisted 0.400 uA" in out
+    assert "=" not in out.replace(" = ", "")
+
+
+def test_pd_ranking_in_either_order():
+    currents = {"xcore.xmp1": 0.2e-6, "xres1.xindp.xm2": 1.0e-6, "xlines.xmpn": 0.3e-6}
+    expected = ["xres1.xindp.xm2", "xlines.xmpn", "xcore.xmp1"]
+    assert [name for name, _ in pd_post.ranked(currents)] == expected
+    reversed_currents = dict(reversed(list(currents.items())))
+    assert [name for name, _ in pd_post.ranked(reversed_currents)] == expected
+
+
+def test_pd_block_totals():
+    totals = pd_post.block_totals({"xres1.xindp.xm2": 1.0, "xres1.xindn.xm2": 0.5, "xcore.xmp1": 0.25})
+    assert totals == {"xres1": 1.5, "xcore": 0.25}
+
+
+@pytest.mark.parametrize("case", ["pd_branches_garbled.dat", "pd_branches_unknown.dat", "wrdata_empty.dat"])
+def test_pd_bad_branch_table_fails(tmp_path, monkeypatch, capsys, case):
+    with pytest.raises(sim.BenchError):
+        run_pd(tmp_path, monkeypatch, capsys, case)
+
+
+def test_pd_missing_branch_table_fails(tmp_path, monkeypatch):
+    shutil.copy(CASES / "pd_idd.dat", tmp_path / "pd.dat")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(sim.BenchError):
+        pd_post.post()

@@ -160,20 +160,34 @@ N 2460 -300 2520 -300 {lab=done}
 T {Hold drivers
 os is high while en is low or the hold runs.
 inv_8 stages drive ~16 switch pairs and their
-dummies on each line; osb leads os by one
-inv_2 delay.} 2500 -560 0 0 0.2 0.2 {}
+dummies on each line. The pass gate on the osb
+path matches the inv_2 on the os path, so the
+dummies switch with their switches.} 2500 -560 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2520 -260 0 0 {name=l18 sig_type=std_logic lab=run}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2580 -280 0 0 {name=xhold VDD=vdd VSS=vss prefix=sg13g2_ }
 N 2640 -280 2680 -280 {lab=hold}
 N 2680 -280 2680 -360 {lab=hold}
 N 2680 -360 2700 -360 {lab=hold}
 N 2680 -280 2680 -200 {lab=hold}
-N 2680 -200 2740 -200 {lab=hold}
+N 2680 -200 2730 -200 {lab=hold}
+T {always on, delay
+of one inv_2} 2800 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2760 -220 1 0 {name=MDLN l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2760 -240 0 0 {name=l19 sig_type=std_logic lab=vdd}
+N 2760 -200 2760 -180 {lab=vss}
+C {lab_pin.sym} 2760 -180 2 0 {name=l20 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2760 -120 3 0 {name=MDLP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2760 -100 0 0 {name=l21 sig_type=std_logic lab=vss}
+N 2760 -140 2760 -160 {lab=vdd}
+C {lab_pin.sym} 2760 -160 2 0 {name=l22 sig_type=std_logic lab=vdd}
+N 2730 -200 2730 -140 {lab=hold}
+N 2790 -200 2790 -140 {lab=holdd}
+N 2790 -200 2840 -200 {lab=holdd}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 2740 -360 0 0 {name=xholdb VDD=vdd VSS=vss prefix=sg13g2_ }
 N 2780 -360 2840 -360 {lab=holdb}
 C {sg13g2_stdcells/sg13g2_inv_8.sym} 2880 -360 0 0 {name=xos VDD=vdd VSS=vss prefix=sg13g2_ }
 N 2920 -360 2980 -360 {lab=os}
 C {opin.sym} 2980 -360 0 0 {name=p10 lab=os}
-C {sg13g2_stdcells/sg13g2_inv_8.sym} 2780 -200 0 0 {name=xosb VDD=vdd VSS=vss prefix=sg13g2_ }
-N 2820 -200 2980 -200 {lab=osb}
+C {sg13g2_stdcells/sg13g2_inv_8.sym} 2880 -200 0 0 {name=xosb VDD=vdd VSS=vss prefix=sg13g2_ }
+N 2920 -200 2980 -200 {lab=osb}
 C {opin.sym} 2980 -200 0 0 {name=p11 lab=osb}
