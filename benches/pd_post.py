@@ -16,6 +16,7 @@ WINDOW = (0.8e-6, 1.0e-6)
 
 BIAS_BLOCKS = ("xcore", "xlines", "xhold")
 SHOWN       = 8
+SUPPLY      = ("time", "vdd", "vdd#branch")
 DEVICE      = re.compile(r"@n\.xdut\.(.+)\.nsg13_lv_[np]mos\[ids\]")
 
 
@@ -52,18 +53,18 @@ def load_named(path):
     return columns
 
 
-def branch_currents(columns):
-    """Mean magnitude of each device's drain current over WINDOW, by instance path."""
+def branch_currents(columns, window=WINDOW):
+    """Mean magnitude of each device's drain current over window, by instance path."""
     if "time" not in columns:
         raise sim.BenchError("branch table has no time column")
     currents = {}
     for name, column in columns.items():
-        if name == "time" or name.endswith("#branch"):
+        if name in SUPPLY:
             continue
         match = DEVICE.fullmatch(name)
         if not match:
             raise sim.BenchError(f"branch table holds an unknown vector {name}")
-        currents[match.group(1)] = abs(measure.mean_between(columns["time"], column, *WINDOW))
+        currents[match.group(1)] = abs(measure.mean_between(columns["time"], column, *window))
     if not currents:
         raise sim.BenchError("branch table holds no device")
     return currents
@@ -72,6 +73,11 @@ def branch_currents(columns):
 def ranked(currents):
     """Branches from the largest current down; equal currents in name order."""
     return sorted(currents.items(), key=lambda item: (-item[1], item[0]))
+
+
+def bias_total(currents):
+    """Supply current of the bias leaves alone."""
+    return sum(current for name, current in currents.items() if name.split(".")[0] in BIAS_BLOCKS)
 
 
 def block_totals(currents):
@@ -99,8 +105,7 @@ def post():
     sim.note(f"unlisted {(idd - sum(currents.values())) * 1e6:.3f} uA")
 
     sim.figure("idd_ua", idd * 1e6)
-    sim.figure("bias_idd_ua", sum(current for name, current in currents.items()
-                                  if name.split(".")[0] in BIAS_BLOCKS) * 1e6)
+    sim.figure("bias_idd_ua", bias_total(currents) * 1e6)
 
 
 if __name__ == "__main__":

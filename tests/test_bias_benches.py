@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import pd_post  # noqa: E402
+import power_post  # noqa: E402
 import sim  # noqa: E402
 import startup_post as sp  # noqa: E402
 
@@ -186,3 +187,25 @@ def test_pd_missing_branch_table_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(sim.BenchError):
         pd_post.post()
+
+
+# ------------------------------------------------------------------------------
+# Enabled power
+# ------------------------------------------------------------------------------
+
+def test_power_and_bias_current(tmp_path, monkeypatch, capsys):
+    shutil.copy(CASES / "power_supply.dat", tmp_path / "power.dat")
+    shutil.copy(CASES / "power_branches.dat", tmp_path / "power_branches.dat")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    power_post.post()
+    out = capsys.readouterr().out
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", out, flags=re.MULTILINE)}
+    assert figures["power_mw"] == pytest.approx(4.8, rel=1e-3)
+    assert figures["bias_ua"] == pytest.approx(30.0, rel=1e-3)
+
+
+def test_power_without_branch_table_fails(tmp_path, monkeypatch):
+    shutil.copy(CASES / "power_supply.dat", tmp_path / "power.dat")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(sim.BenchError):
+        power_post.post()
