@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {bias_lines.sch    Line mirrors, replicas, boost copies and pull-downs} -100 -960 0 0 0.4 0.4 {}
-T {Each line is a replica of the device that it biases, fed from vpc at 0.4 um of PMOS
-width per uA (L = 0.5 um). A replica is one finger or half a finger of that device at the
-same current density. Each boost copy is eight replicas (four for vbn) and joins its line
+T {Each line is a replica of the device that it biases, fed from vpc at about 0.4 um of
+PMOS width per uA (L = 0.5 um). A replica is one finger or half a finger of that device at
+the same current density. Each boost copy carries four whole fingers and joins its line
 while boost is high; it matches the replica, so its switch carries almost no current once
 the line has settled. MOFF pulls each line to vss while en is low.} -100 -910 0 0 0.25 0.25 {}
 
@@ -195,8 +195,10 @@ N 1600 -400 1660 -400 {lab=vgi}
 N 1660 -400 1810 -400 {lab=vgi}
 N 1660 -270 1660 -230 {lab=nsi}
 C {sg13g2_pr/rppd.sym} 1660 -200 0 0 {name=RI w=1e-6 l=20.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {5.8 k
-nsi ~0.18 V} 1600 -160 0 0 0.2 0.2 {}
+T {5.5 k, nsi ~0.17 V. Tails set the pair's
+current, so vgi only sets the tail node;
+RI takes back the ~10 mV that the narrow
+half finger adds to its Vgs.} 1600 -160 0 0 0.2 0.2 {}
 N 1660 -170 1660 0 {lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1740 -300 0 0 {name=MOFFI l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -300 0 0 {name=l40 sig_type=std_logic lab=enb}
@@ -253,8 +255,9 @@ N 2080 -400 2140 -400 {lab=vgb}
 N 2140 -400 2290 -400 {lab=vgb}
 N 2140 -270 2140 -230 {lab=nsb}
 C {sg13g2_pr/rppd.sym} 2140 -200 0 0 {name=RB w=1e-6 l=69.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {18.6 k
-nsb ~0.35 V} 2080 -160 0 0 0.2 0.2 {}
+T {18 k, nsb ~0.34 V. Sinks set the
+follower's current; RB takes back the
+~9 mV that the half finger adds.} 2080 -160 0 0 0.2 0.2 {}
 N 2140 -170 2140 0 {lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2220 -300 0 0 {name=MOFFB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2200 -300 0 0 {name=l52 sig_type=std_logic lab=enb}
@@ -330,6 +333,7 @@ N 2960 -120 3960 -120 {lab=vg}
 N 3960 -120 3960 -420 {lab=vg}
 N 3960 -420 3980 -420 {lab=vg}
 
+T {off rail} 2860 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2880 -500 0 0 {name=MVU l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2860 -500 0 0 {name=l67 sig_type=std_logic lab=ena}
 N 2900 -530 2900 -600 {lab=vdd}
@@ -383,6 +387,7 @@ N 3320 -380 3220 -380 {lab=rep}
 N 3320 -270 3320 0 {lab=vss}
 N 3320 -300 3340 -300 {lab=vss}
 C {lab_pin.sym} 3340 -300 2 0 {name=l76 sig_type=std_logic lab=vss}
+T {off rail} 3400 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -300 0 0 {name=MOFFR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3380 -300 0 0 {name=l77 sig_type=std_logic lab=enb}
 N 3420 -330 3420 -380 {lab=rep}
