@@ -80,7 +80,10 @@ first cut 2.7 dB). It belongs to the signal path.
    sat on the first cut's levels at typical.
 2. Halving the vg branch of the vbp replica (MGR 2 um at 5 uA, RREF twice
    as long) moved vbp by -2.5 mV at typical, about 2 % in every PMOS
-   source. It was taken back.
+   source. It was taken back. A half-unit vbp replica (MRP and MRN at 4 um,
+   saving 10 uA) moved vbp by +21 mV and stretched its settling to 188 ns
+   at typical, because MRS and MCL then weigh twice as much in the balance.
+   It was taken back too.
 3. osb led os by 126 ps at typical and 194 ps at slow_cold, because os
    passed one more inverter. The dummies then switch before their switches.
    An always-on pass gate (0.8 um each) in the osb path now matches the
@@ -100,8 +103,8 @@ The bias itself meets its 200 uA budget (184.6 uA, power, typical), but the
 whole filter draws 4.859 mW at typical against the plan's 4.8 mW (the
 specification's 5.4 mW is met). The bias alone would have to fall to about
 135 uA. Attempts: replicas at half a finger for vz, vgi and vgb (4.869 mW
-in the first try, vz taken back for failure 1), and the vg branch at half
-its current (taken back for failure 2).
+in the first try, vz taken back for failure 1), the vg branch at half its
+current and the vbp replica at half a unit (both taken back for failure 2).
 
 Power-down current is 2.953 uA at fast_hot against the plan's 1.5 uA (the
 specification's 3 uA is met). The bias's own supply-side devices draw
@@ -109,7 +112,11 @@ specification's 3 uA is met). The bias's own supply-side devices draw
 0.54 uA, 2.14 uA in all: with en low Y floats near vdd, so M2 conducts into
 X and its 32 um sink leaks with its gate on vss. Pulling Y to vss with enb
 while disabled would leave M2 and the sink stacked and off. That is the
-active inductor's change. The bias was not changed for this row.
+active inductor's change. In a scratch run of the pd deck at fast_hot with
+vz pulled to vdd while disabled (so M1 pulls Y down), the resonators' listed
+branches fell from 2.36 to 0.44 uA. That run is no fix, because the vz
+replica then conducts 258 uA, but it shows the size of the path. The bias
+was not changed for this row.
 
 ## 5. Core gm devices at a 0.5 um length
 
