@@ -42,7 +42,9 @@ second enable that follows 150 ns off, and prints the hold timing.
 | os_skew_ns, osb rise less os fall | +0.015 | +0.037 | +0.008 | +0.037 |
 
 The shortest hold is at fast_hot (84 ns), not at slow_fast_rc (89 ns),
-because rppd is hot there as well as at its bcs sheet value.
+because rppd is hot there as well as at its bcs sheet value. At the typical
+process with `--at temp=-20,85` the startup bench gave settle_ns 144.7 and
+139.9, hold_ns 104.3 and 104.9, and os_skew_ns +0.017 and +0.015.
 
 With 16 more hold-switch pairs of 4 um and half-size dummies hung on os and
 osb (scratch run of the startup deck), os_edge_ns was 0.194 at typical and
