@@ -98,6 +98,15 @@ first cut 2.7 dB). It belongs to the signal path.
    carries a few uA of load. The line cannot fix this alone. Holding X on
    its level during the hold (the active inductor's change) removes the
    load. The wake at typical did not suffer (147.8 ns against 153 ns).
+   Two trials kept the boost copies on longer (wake bench, typical). With
+   every boost lasting until os falls, vz was 4.8 mV low at the hold's end
+   and vgb on its final, Z settled within 2 mV at 715 ns instead of 778 ns,
+   but the wake took 165.2 ns and wake_short 249 ns, because vbn and vbp
+   then take their boost switches' kick after the release. With only the
+   gate lines' copies lasting until os falls (a second boost pair), Z
+   settled at 733 ns, the wake took 150.3 ns and wake_short 154.8 ns, and
+   the core's mirror gate kicked vbn by 1.2 mV after the release. Neither
+   was kept. Once X is held, the second trial is worth repeating.
 
 ## 4. Rows still missed
 
