@@ -110,9 +110,9 @@ N 1040 -380 1060 -380 {lab=vss}
 C {lab_pin.sym} 1060 -380 2 0 {name=l11 sig_type=std_logic lab=vss}
 N 1040 -350 1040 -230 {lab=ncd}
 
-T {Core gm devices. MN1, MN2 and MNBC share core_length,
-which must equal the channel length of M1 and M2 of
-the active inductors, at the same current density.} 760 -60 0 0 0.2 0.2 {}
+T {Core gm devices. MN1, MN2 and MNBC take their length
+from core_length. Their gm tracks 1/RS in M1 and M2 only
+where those share this length and current density.} 760 -60 0 0 0.2 0.2 {}
 C {code_shown.sym} 760 20 0 0 {name=core_gm only_toplevel=false value=".param core_length = 1u"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 -200 0 1 {name=MN1 l=\{core_length\} w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {unit diode
