@@ -6,6 +6,7 @@ Bolt-Pass power-down supply current
 * sources and load
 .include benches/probes.spice
 .include benches/fixture.spice
+.include benches/bias_branches.spice
 .param enabled  = 0
 .param t_enable = 1
 .param iref_on  = 0
@@ -16,18 +17,33 @@ Bolt-Pass power-down supply current
 xdut vdd 0 inp inn outp outn iref en code0 code1 code2 code3 boltpass
 
 * analyses
-* The current comes from a transient, because a failed operating point would
-* pass for a transient one without a word.
+* The currents come from a transient, because a failed operating point would
+* pass for a transient one without a word. Every device saved here and in
+* bias_branches.spice has a terminal on vdd, so the list names the supply
+* branches, and pd_post.py prints what it leaves out.
 .option method=gear reltol=1e-4
 .control
 set wr_singlescale
 save i(vdd)
+
+* filter supply branches
+save @n.xdut.xres1.xindp.xm2.nsg13_lv_nmos[ids] @n.xdut.xres1.xindn.xm2.nsg13_lv_nmos[ids] @n.xdut.xres2.xindp.xm2.nsg13_lv_nmos[ids] @n.xdut.xres2.xindn.xm2.nsg13_lv_nmos[ids]
+save @n.xdut.xres1.xindp.xmh.nsg13_lv_pmos[ids] @n.xdut.xres1.xindn.xmh.nsg13_lv_pmos[ids] @n.xdut.xres2.xindp.xmh.nsg13_lv_pmos[ids] @n.xdut.xres2.xindn.xmh.nsg13_lv_pmos[ids]
+save @n.xdut.xres1.xindp.xmp.nsg13_lv_pmos[ids] @n.xdut.xres1.xindn.xmp.nsg13_lv_pmos[ids] @n.xdut.xres2.xindp.xmp.nsg13_lv_pmos[ids] @n.xdut.xres2.xindn.xmp.nsg13_lv_pmos[ids]
+save @n.xdut.xres1.xneg.xmpa.nsg13_lv_pmos[ids] @n.xdut.xres1.xneg.xmpb.nsg13_lv_pmos[ids] @n.xdut.xres1.xneg.xmpc.nsg13_lv_pmos[ids] @n.xdut.xres1.xneg.xmpd.nsg13_lv_pmos[ids]
+save @n.xdut.xres2.xneg.xmpa.nsg13_lv_pmos[ids] @n.xdut.xres2.xneg.xmpb.nsg13_lv_pmos[ids] @n.xdut.xres2.xneg.xmpc.nsg13_lv_pmos[ids] @n.xdut.xres2.xneg.xmpd.nsg13_lv_pmos[ids]
+save @n.xdut.xgmin.xmpa.nsg13_lv_pmos[ids] @n.xdut.xgmin.xmpb.nsg13_lv_pmos[ids] @n.xdut.xgmc.xmpa.nsg13_lv_pmos[ids] @n.xdut.xgmc.xmpb.nsg13_lv_pmos[ids]
+save @n.xdut.xbuf.xmfa.nsg13_lv_nmos[ids] @n.xdut.xbuf.xmfb.nsg13_lv_nmos[ids]
+
 tran 1n 1u 0 1n
 wrdata pd.dat i(vdd)
+set wr_vecnames
+wrdata pd_branches.dat all
 echo bench deck complete
 .endc
 
 * printed figures
-* pd_post.py prints idd_ua from pd.dat.
+* pd_post.py prints idd_ua from pd.dat, and from pd_branches.dat the
+* bias's own supply current (bias_idd_ua) and the largest branches.
 
 .end
