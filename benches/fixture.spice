@@ -9,8 +9,12 @@
 * sequence is low until t_enable, high until t_disable, low until t_reenable
 * and high after it, so the three times must rise in that order. With
 * enabled = 1, en and iref start high, so AC and .noise see the filter on.
+* The code moves from code to next_code at t_code, by default beyond every
+* run.
 
 .param code        = 8
+.param next_code   = 8
+.param t_code      = 10
 .param enabled     = 0
 .param t_enable    = 10n
 .param t_disable   = 10
@@ -61,13 +65,15 @@ Iref   ref_supply iref  PWL(0 {iref_on*enabled} {t_enable} {iref_on*enabled} {t_
 +                           {t_reenable} 0 {t_reenable+iref_edge} {iref_on})
 
 * ------------------------------------------------------------------------------
-* Tuning code, static during every run
+* Tuning code
 * ------------------------------------------------------------------------------
 
-Vcode0 code0_drive 0  {vdd*(floor(code/1) - 2*floor(code/2))}
-Vcode1 code1_drive 0  {vdd*(floor(code/2) - 2*floor(code/4))}
-Vcode2 code2_drive 0  {vdd*(floor(code/4) - 2*floor(code/8))}
-Vcode3 code3_drive 0  {vdd*(floor(code/8) - 2*floor(code/16))}
+.func  code_bit(value, bit) {floor(value/2**bit) - 2*floor(value/2**(bit+1))}
+
+Vcode0 code0_drive 0  DC {vdd*code_bit(code, 0)} PWL(0 {vdd*code_bit(code, 0)} {t_code} {vdd*code_bit(code, 0)} {t_code+ctrl_edge} {vdd*code_bit(next_code, 0)})
+Vcode1 code1_drive 0  DC {vdd*code_bit(code, 1)} PWL(0 {vdd*code_bit(code, 1)} {t_code} {vdd*code_bit(code, 1)} {t_code+ctrl_edge} {vdd*code_bit(next_code, 1)})
+Vcode2 code2_drive 0  DC {vdd*code_bit(code, 2)} PWL(0 {vdd*code_bit(code, 2)} {t_code} {vdd*code_bit(code, 2)} {t_code+ctrl_edge} {vdd*code_bit(next_code, 2)})
+Vcode3 code3_drive 0  DC {vdd*code_bit(code, 3)} PWL(0 {vdd*code_bit(code, 3)} {t_code} {vdd*code_bit(code, 3)} {t_code+ctrl_edge} {vdd*code_bit(next_code, 3)})
 Rcode0 code0_drive code0  1k
 Rcode1 code1_drive code1  1k
 Rcode2 code2_drive code2  1k

@@ -10,6 +10,7 @@ set x1n      = "xdut.x1n"
 set x2p      = "xdut.x2p"
 set x2n      = "xdut.x2n"
 set z1       = "xdut.xres1.xindp.z"
+set z2       = "xdut.xres2.xindp.z"
 set oneshot  = "xdut.os"
 set vbn      = "xdut.vbn"
 set vbp      = "xdut.vbp"

@@ -211,12 +211,17 @@ def mean_between(t, v, t_start, t_stop):
     return float(np.trapezoid(values, times) / (t_stop - t_start))
 
 
-def wake_time(t_env, env, t_edge, tol_db=1.0, final_periods=20):
-    """Time from t_edge after which the envelope stays within tol_db of its final value."""
+def wake_time(t_env, env, t_edge, tol_db=1.0, final_periods=20, final=None):
+    """Time from t_edge after which the envelope stays within tol_db of its final value.
+
+    The final value is the mean of the last final_periods periods unless it is
+    given, for example from a longer record that shows it settled.
+    """
     t_env, env = _series(t_env, env)
-    if len(env) < final_periods:
-        raise MeasureError(f"only {len(env)} periods, the final value needs {final_periods}")
-    final = float(np.mean(env[-final_periods:]))
+    if final is None:
+        if len(env) < final_periods:
+            raise MeasureError(f"only {len(env)} periods, the final value needs {final_periods}")
+        final = float(np.mean(env[-final_periods:]))
     if not final > 0.0:
         raise MeasureError("final envelope is zero")
 
@@ -233,10 +238,17 @@ def wake_time(t_env, env, t_edge, tol_db=1.0, final_periods=20):
     return float(t_env[np.nonzero(outside)[0][-1]] - t_edge)
 
 
-def settle_time(t, v, t_edge, tol_rel):
-    """Time from t_edge after which |v - final| stays within tol_rel |final|, final being the last value."""
+def settle_time(t, v, t_edge, tol_rel, final=None):
+    """Time from t_edge after which |v - final| stays within tol_rel |final|.
+
+    The final value is the last one unless it is given. Where v ends outside
+    the band about a given final, it never settled and the record fails.
+    """
     t, v = _series(t, v)
-    final = float(v[-1])
+    if final is None:
+        final = float(v[-1])
+    elif abs(v[-1] - final) > tol_rel * abs(final):
+        raise MeasureError(f"ends {v[-1] - final:+.4g} from its final value, outside the band")
     band = tol_rel * abs(final)
     if not band > 0.0:
         raise MeasureError("tolerance band is zero")
@@ -250,6 +262,21 @@ def settle_time(t, v, t_edge, tol_rel):
     i = int(np.nonzero(outside)[0][-1])
     crossing = float(np.interp(band, [error[i + 1], error[i]], [t[i + 1], t[i]]))
     return max(crossing, t_edge) - t_edge
+
+
+def drift_db(t_env, env, window, block):
+    """Spread in dB of the envelope's means over blocks of block periods in the last window seconds."""
+    t_env, env = _series(t_env, env)
+    if block < 1:
+        raise MeasureError("a block needs at least one period")
+    inside = env[t_env > t_env[-1] - window]
+    count = len(inside) // block
+    if count < 2 or t_env[-1] - t_env[0] < window:
+        raise MeasureError(f"record shorter than the window of {window:.4g} s in two blocks")
+    means = inside[len(inside) - count * block:].reshape(count, block).mean(axis=1)
+    if not np.all(means > 0.0):
+        raise MeasureError("zero envelope in the window")
+    return float(20.0 * np.log10(means.max() / means.min()))
 
 
 def falling_edge(t, v, level, t_from):
@@ -309,3 +336,24 @@ def kick_ratio(t, v, t_kick, period, early=(2, 6), late=(60, 64), floor=100e-6, 
     if early_response < floor:
         raise DeadStageError(f"early kick response {early_response * 1e6:.3g} uV, below {floor * 1e6:.3g} uV")
     return late_response / early_response
+
+
+# ------------------------------------------------------------------------------
+# Ringing
+# ------------------------------------------------------------------------------
+
+def ring_frequency(t, v, t_start, t_stop):
+    """Frequency of v from its rising crossings of its own mean between t_start and t_stop."""
+    t, v = _series(t, v)
+    if not (t[0] <= t_start < t_stop <= t[-1]):
+        raise MeasureError(f"window {t_start:.4g} to {t_stop:.4g} s outside the record")
+    keep = (t >= t_start) & (t <= t_stop)
+    times, values = t[keep], v[keep] - mean_between(t, v, t_start, t_stop)
+    if len(times) < 3:
+        raise MeasureError("too few samples in the window")
+
+    rises = np.nonzero((values[:-1] <= 0.0) & (values[1:] > 0.0))[0]
+    if len(rises) < 2:
+        raise MeasureError("fewer than two rising crossings")
+    stamps = [float(np.interp(0.0, values[i:i + 2], times[i:i + 2])) for i in rises]
+    return (len(stamps) - 1) / (stamps[-1] - stamps[0])

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
+import codestep_post  # noqa: E402
 import kick_post  # noqa: E402
 import sim  # noqa: E402
 import startup_post  # noqa: E402
@@ -28,19 +29,34 @@ PERIOD = sim.PERIOD
 # Code bits
 # ------------------------------------------------------------------------------
 
-def code_bit_expressions():
+def fixture_code_drives():
+    """Each code drive's DC value and PWL levels as functions of code and next_code."""
     text = (ROOT / "benches" / "fixture.spice").read_text()
-    found = re.findall(r"^Vcode(\d)\s+\S+\s+0\s+\{(.*)\}\s*$", text, flags=re.MULTILINE)
-    return {int(bit): expression for bit, expression in found}
+    argument_a, argument_b, body = re.search(r"^\.func\s+code_bit\((\w+),\s*(\w+)\)\s*\{(.*)\}\s*$",
+                                             text, flags=re.MULTILINE).groups()
+
+    def code_bit(value, bit):
+        return eval(body, {"floor": math.floor, argument_a: value, argument_b: bit})
+
+    drives = {}
+    for bit, dc, pwl in re.findall(r"^Vcode(\d)\s+\S+\s+0\s+DC\s+\{(.*?)\}\s+PWL\((.*)\)\s*$",
+                                   text, flags=re.MULTILINE):
+        drives[int(bit)] = (dc, re.findall(r"\{(.*?)\}", pwl))
+    return drives, code_bit
 
 
-@pytest.mark.parametrize("code", range(16))
-def test_fixture_code_bits(code):
-    expressions = code_bit_expressions()
-    assert sorted(expressions) == [0, 1, 2, 3]
-    for bit, expression in expressions.items():
-        level = eval(expression, {"floor": math.floor, "vdd": 1.2, "code": code})
-        assert level == pytest.approx(1.2 * ((code >> bit) & 1))
+@pytest.mark.parametrize("code, next_code", [(c, 15 - c) for c in range(16)] + [(8, 0), (0, 8)])
+def test_fixture_code_bits(code, next_code):
+    drives, code_bit = fixture_code_drives()
+    assert sorted(drives) == [0, 1, 2, 3]
+    names = {"floor": math.floor, "code_bit": code_bit, "vdd": 1.2, "code": code,
+             "next_code": next_code, "t_code": 5e-9, "ctrl_edge": 200e-12}
+    for bit, (dc, pwl) in drives.items():
+        before = 1.2 * ((code >> bit) & 1)
+        after = 1.2 * ((next_code >> bit) & 1)
+        values = [eval(expression, names) for expression in pwl]
+        assert eval(dc, names) == pytest.approx(before)
+        assert values == pytest.approx([before, 5e-9, before, 5.2e-9, after])
 
 
 # ------------------------------------------------------------------------------
@@ -267,3 +283,120 @@ def test_post_without_its_table_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(sim.MeasureError):
         startup_post.post()
+
+
+# ------------------------------------------------------------------------------
+# Code steps
+# ------------------------------------------------------------------------------
+
+def test_codestep_runs_match_the_deck():
+    text = (ROOT / "benches" / "codestep.sp").read_text()
+    firsts = [int(value) for value in re.findall(r"^alterparam code = (\d+)$", text, flags=re.MULTILINE)]
+    seconds = [int(value) for value in re.findall(r"^alterparam next_code = (\d+)$", text, flags=re.MULTILINE)]
+    files = re.findall(r"^wrdata (\S+)", text, flags=re.MULTILINE)
+    assert list(zip(firsts, seconds)) == list(codestep_post.RUNS)
+    assert files == [codestep_post.run_file(number) for number in range(len(codestep_post.RUNS))]
+
+
+def codestep_wave(first, second, q_kick=20.0, q_step=10.0, scale=2e-3, step=5e-3, vdd=1.2):
+    t = np.arange(350e-9, 577e-9, PERIOD / 50)
+    w0 = 2 * np.pi / PERIOD
+
+    def ring(t_start, q, size):
+        s = np.clip(t - t_start, 0.0, None)
+        return size * (s / PERIOD) * np.exp(-w0 * s / (2 * q)) * np.sin(w0 * s)
+
+    def pin(bit):
+        before = vdd * ((first >> bit) & 1)
+        after = vdd * ((second >> bit) & 1)
+        return np.where(t < codestep_post.T_CODE + 0.2e-9, before, after)
+
+    differential = ring(codestep_post.T_KICK, q_kick, scale)
+    common = 0.3 + step * (t > codestep_post.T_CODE) + ring(codestep_post.T_CODE, q_step, scale)
+    return {"time": t, "outp": 0.35 + differential / 2, "outn": 0.35 - differential / 2,
+            "x1p": common, "x1n": common, "x2p": common, "x2n": common,
+            "code0": pin(0), "code3": pin(3)}
+
+
+def write_codestep(folder, growing=None):
+    for number, (first, second) in enumerate(codestep_post.RUNS):
+        q_kick = -50.0 if number == growing else 20.0
+        wave = codestep_wave(first, second, q_kick=q_kick)
+        np.savetxt(folder / codestep_post.run_file(number),
+                   np.column_stack([wave[name] for name in codestep_post.COLUMNS]))
+
+
+def worst_figure(text):
+    return float(re.search(r"^worst_ratio = (\S+)$", text, flags=re.MULTILINE).group(1))
+
+
+def test_codestep_judge_names_kick_and_step(capsys):
+    ratios, problems = codestep_post.judge(0, codestep_wave(8, 0), 1.2)
+    assert problems == []
+    assert sorted(ratios) == ["step 8 to 0, kick", "step 8 to 0, step"]
+    assert all(ratio < 0.05 for ratio in ratios.values())
+    assert "=" not in capsys.readouterr().out
+
+
+def test_codestep_kick_only_run_has_no_step():
+    ratios, problems = codestep_post.judge(6, codestep_wave(0, 0), 1.2)
+    assert problems == []
+    assert list(ratios) == ["kick 100 mV at code 0, kick"]
+
+
+@pytest.mark.parametrize("growing", [0, 5])
+def test_codestep_post_takes_the_worst_run(tmp_path, monkeypatch, capsys, growing):
+    write_codestep(tmp_path, growing=growing)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    codestep_post.post()
+    out = capsys.readouterr().out
+    assert worst_figure(out) > 1.0
+    first, second = codestep_post.RUNS[growing]
+    assert f"worst: step {first} to {second}, kick" in out
+
+
+def test_codestep_post_of_a_stable_filter(tmp_path, monkeypatch, capsys):
+    write_codestep(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    codestep_post.post()
+    assert worst_figure(capsys.readouterr().out) < 0.05
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_codestep_worst_in_either_order(order):
+    ratios = dict(list({"step 8 to 0, kick": 0.3, "step 0 to 8, step": 0.7, "step 8 to 15, kick": 0.1}.items())[::order])
+    assert codestep_post.worst(ratios) == ("step 0 to 8, step", 0.7)
+
+
+def test_codestep_code_that_never_moved_fails():
+    wave = codestep_wave(8, 8)
+    problems = codestep_post.code_problems(wave, 8, 0, 1.2)
+    assert len(problems) == 1
+    assert "code3" in problems[0]
+
+
+def test_codestep_dead_step_fails():
+    ratios, problems = codestep_post.judge(0, codestep_wave(8, 0, scale=10e-6, step=0.0), 1.2)
+    assert ratios == {}
+    assert len(problems) == 2
+    assert all("below 100 uV" in problem for problem in problems)
+
+
+def test_codestep_post_missing_run_fails(tmp_path, monkeypatch):
+    write_codestep(tmp_path)
+    (tmp_path / codestep_post.run_file(3)).unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(sim.MeasureError):
+        codestep_post.post()
+
+
+def test_codestep_post_garbled_run_fails(tmp_path, monkeypatch):
+    write_codestep(tmp_path)
+    (tmp_path / codestep_post.run_file(2)).write_text("0.0 0.35 0.35 nan\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(sim.MeasureError):
+        codestep_post.post()

@@ -190,6 +190,58 @@ def test_wake_of_a_dead_output_fails():
         measure.wake_time(stamps, np.zeros(len(stamps)), 10e-9)
 
 
+def test_wake_against_a_given_final():
+    tau = 50e-9
+    stamps, env = rising_envelope(100e-9, tau)
+    expected = -tau * math.log(1.0 - 1.1 * 10 ** (-1.0 / 20.0))
+    wake = measure.wake_time(stamps, env, 100e-9, final=0.022)
+    assert expected - PERIOD <= wake <= expected + 1e-12
+    assert wake > measure.wake_time(stamps, env, 100e-9) + 10e-9
+
+
+@pytest.mark.parametrize("final", [0.04, 0.01])
+def test_wake_against_a_final_never_reached_fails(final):
+    stamps, env = rising_envelope(100e-9, 50e-9)
+    with pytest.raises(MeasureError):
+        measure.wake_time(stamps, env, 100e-9, final=final)
+
+
+def drifting_envelope(rate_db_per_us, stop=1.5e-6):
+    stamps = np.arange(1, int(stop / PERIOD)) * PERIOD
+    ripple = 1.0 + 0.01 * np.sin(2 * np.pi * stamps / (3 * PERIOD))
+    return stamps, 0.02 * ripple * 10 ** (rate_db_per_us * stamps / 1e-6 / 20.0)
+
+
+@pytest.mark.parametrize("rate, expected", [(-0.6, 0.3), (0.2, 0.1), (0.0, 0.0)])
+def test_drift_over_the_last_window(rate, expected):
+    stamps, env = drifting_envelope(rate)
+    drift = measure.drift_db(stamps, env, 500e-9, 20)
+    # the blocks' centres lie one block apart less than the window
+    span = (len(env[stamps > stamps[-1] - 500e-9]) // 20 - 1) * 20 * PERIOD
+    assert drift == pytest.approx(abs(rate) * span / 1e-6, abs=0.01)
+    assert drift == pytest.approx(expected, abs=0.06)
+
+
+def test_drift_sees_a_dip_and_recovery():
+    stamps, env = drifting_envelope(0.0)
+    env = env * np.where(np.abs(stamps - 1.25e-6) < 50e-9, 0.9, 1.0)
+    assert measure.drift_db(stamps, env, 500e-9, 20) > 0.5
+    assert measure.drift_db(stamps, env, 200e-9, 20) < 0.05
+
+
+@pytest.mark.parametrize("window, block", [(2e-6, 20), (500e-9, 0), (60e-9, 20)])
+def test_drift_bad_window_fails(window, block):
+    stamps, env = drifting_envelope(0.0)
+    with pytest.raises(MeasureError):
+        measure.drift_db(stamps, env, window, block)
+
+
+def test_drift_of_a_dead_output_fails():
+    stamps, _ = drifting_envelope(0.0)
+    with pytest.raises(MeasureError):
+        measure.drift_db(stamps, np.zeros(len(stamps)), 500e-9, 20)
+
+
 def exponential(t_edge, start, final, tau):
     t = np.arange(0.0, 600e-9, 0.05e-9)
     v = np.where(t > t_edge, final + (start - final) * np.exp(-(t - t_edge) / tau), start)
@@ -213,6 +265,20 @@ def test_settle_time_of_zero_final_fails():
     v = 0.6 * np.clip(1.0 - (t - 50e-9) / 100e-9, 0.0, 1.0)
     with pytest.raises(MeasureError):
         measure.settle_time(t, v, 50e-9, 0.01)
+
+
+def test_settle_time_to_a_given_final():
+    t, v = exponential(50e-9, 0.0, 0.6, 20e-9)
+    assert measure.settle_time(t, v, 50e-9, 0.01, final=0.6) == pytest.approx(20e-9 * math.log(100.0), abs=0.1e-9)
+    assert measure.settle_time(t, v, 50e-9, 0.01, final=0.602) == pytest.approx(
+        20e-9 * math.log(0.6 / 0.00402), abs=0.1e-9)
+
+
+@pytest.mark.parametrize("final", [0.62, 0.58])
+def test_settle_time_short_of_a_given_final_fails(final):
+    t, v = exponential(50e-9, 0.0, 0.6, 20e-9)
+    with pytest.raises(MeasureError):
+        measure.settle_time(t, v, 50e-9, 0.01, final=final)
 
 
 def trapezoid(t, rise, fall, edge=0.2e-9, high=1.2):
@@ -324,3 +390,44 @@ def test_kick_step_judged_about_its_new_level():
 def test_kick_step_growing_still_fails():
     t, v = kicked(settling_step(-50.0, 5e-3))
     assert measure.kick_ratio(t, v, 37e-9, PERIOD, step=True) > 1.0
+
+
+# ------------------------------------------------------------------------------
+# Ringing
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("frequency", [307e6, 614e6])
+def test_ring_frequency_of_a_tone(frequency):
+    t = np.arange(0.0, 160e-9, 0.1e-9)
+    v = 0.4 + 0.1 * np.sin(2 * np.pi * frequency * t + 1.0)
+    assert measure.ring_frequency(t, v, 50e-9, 150e-9) == pytest.approx(frequency, rel=5e-3)
+
+
+def test_ring_frequency_window_only():
+    t = np.arange(0.0, 160e-9, 0.1e-9)
+    v = np.where(t < 80e-9, np.sin(2 * np.pi * 200e6 * t), np.sin(2 * np.pi * 400e6 * t))
+    assert measure.ring_frequency(t, v, 90e-9, 155e-9) == pytest.approx(400e6, rel=5e-3)
+    assert measure.ring_frequency(t, v, 0.0, 75e-9) == pytest.approx(200e6, rel=5e-3)
+
+
+@pytest.mark.parametrize("start, stop", [(100e-9, 200e-9), (-1e-9, 50e-9), (60e-9, 50e-9)])
+def test_ring_frequency_bad_window_fails(start, stop):
+    t = np.arange(0.0, 160e-9, 0.1e-9)
+    with pytest.raises(MeasureError):
+        measure.ring_frequency(t, np.sin(2 * np.pi * 307e6 * t), start, stop)
+
+
+def test_ring_frequency_of_a_still_signal_fails():
+    t = np.arange(0.0, 160e-9, 0.1e-9)
+    with pytest.raises(MeasureError):
+        measure.ring_frequency(t, 0.4 + 1e-3 * t / 160e-9, 50e-9, 150e-9)
+
+
+def test_ring_frequency_garbled_input_fails():
+    t = np.arange(0.0, 160e-9, 0.1e-9)
+    v = np.sin(2 * np.pi * 307e6 * t)
+    v[700] = np.nan
+    with pytest.raises(MeasureError):
+        measure.ring_frequency(t, v, 50e-9, 150e-9)
+    with pytest.raises(MeasureError):
+        measure.ring_frequency(t[::-1], v, 50e-9, 150e-9)
