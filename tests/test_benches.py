@@ -202,6 +202,44 @@ def test_wake_after_an_edge():
     assert wake.final_amplitude(t, part["ifp"] - part["ifn"]) == pytest.approx(0.03, rel=1e-3)
 
 
+def wake_part(stop=1.3e-6, drift_db_per_us=0.0, offset=0.0):
+    t = np.arange(0.0, stop, PERIOD / 32)
+    amplitude = 0.03 * 10 ** (drift_db_per_us * t / 1e-6 / 20.0)
+    half = 0.5 * amplitude * np.sin(2 * np.pi * t / PERIOD)
+    level = 0.30 + offset * np.exp(-t / 100e-9)
+    return {"time": t, "ifp": 0.35 + half, "ifn": 0.35 - half, "x1p": level + half, "x1n": level - half,
+            "x2p": level + 2 * half, "x2n": level - 2 * half, "z1": 0.55 - offset * np.exp(-t / 100e-9),
+            "z2": np.full(len(t), 0.56), "x1": level, "x2": level}
+
+
+def test_wake_release_errors_against_the_operating_point():
+    part = wake_part(offset=0.05)
+    levels = {"z1": 0.55, "z2": 0.55, "x1": 0.30, "x2": 0.29}
+    errors = wake.release_errors(part, 100e-9, levels)
+    decay = 0.05 * math.exp(-(100e-9 - PERIOD / 2) / 100e-9)
+    assert errors["z1"] == pytest.approx(-decay, rel=0.01)
+    assert errors["x1"] == pytest.approx(decay, rel=0.01)
+    assert errors["z2"] == pytest.approx(0.01, abs=1e-9)
+    assert errors["x2"] == pytest.approx(0.01 + decay, rel=0.01)
+
+
+def test_wake_release_errors_need_every_level():
+    with pytest.raises(KeyError):
+        wake.release_errors(wake_part(), 100e-9, {"z1": 0.55, "x1": 0.3, "x2": 0.3})
+
+
+@pytest.mark.parametrize("rate", [0.3, -0.3])
+def test_wake_drift_of_the_output(rate):
+    drift = wake.drift(wake_part(drift_db_per_us=rate))
+    assert drift == pytest.approx(abs(rate) * (500e-9 - 20 * PERIOD) / 1e-6, abs=0.02)
+
+
+def test_wake_swing_takes_the_larger_side():
+    part = wake_part()
+    assert wake.swing(part, "x1p") == pytest.approx(0.015, rel=1e-3)
+    assert wake.swing(part, "x2n") == pytest.approx(0.030, rel=1e-3)
+
+
 def test_stretch_keeps_its_window():
     t = np.linspace(0.0, 1.0, 11)
     part = wake.stretch({"time": t, "ifp": 2 * t}, 0.25, 0.65)

@@ -4,98 +4,185 @@ K {}
 V {}
 S {}
 E {}
-T {gm_couple.sch    Degenerated coupling transconductor, about unity gain} 0 -860 0 0 0.4 0.4 {}
+T {gm_couple.sch    Degenerated coupling transconductor into resonator 2} -300 -1200 0 0 0.4 0.4 {}
 T {One tail sink per side with the degeneration between the sources, so it carries
 no DC. The pair's DC current comes from folded PMOS sources at the tank nodes
-and never flows through the active inductor's follower.} 0 -820 0 0 0.25 0.25 {}
-C {iopin.sym} 20 -700 0 0 {name=p1 lab=vdd}
-C {iopin.sym} 20 -670 0 0 {name=p2 lab=vss}
-C {ipin.sym} 20 -640 0 0 {name=p3 lab=inp}
-C {ipin.sym} 20 -610 0 0 {name=p4 lab=inn}
-C {iopin.sym} 20 -580 0 0 {name=p5 lab=outp}
-C {iopin.sym} 20 -550 0 0 {name=p6 lab=outn}
-C {ipin.sym} 20 -520 0 0 {name=p7 lab=vgi}
-C {ipin.sym} 20 -490 0 0 {name=p8 lab=vbn}
-C {ipin.sym} 20 -460 0 0 {name=p9 lab=vbp}
-C {ipin.sym} 20 -430 0 0 {name=p10 lab=os}
-C {ipin.sym} 20 -400 0 0 {name=p11 lab=osb}
+and never flows through the active inductor's follower. Half of each side's
+fingers carry DC only, which sets the stage's gain by a finger ratio.} -300 -1160 0 0 0.25 0.25 {}
 
-T {Folded PMOS sources, 8 units, 160 uA each} 200 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 -680 0 0 {name=MPA l=0.5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 -710 0 0 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 -680 0 0 {name=l2 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 260 -680 0 0 {name=l3 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 260 -650 0 0 {name=l4 sig_type=std_logic lab=outn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 -680 0 0 {name=MPB l=0.5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 460 -710 0 0 {name=l5 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 420 -680 0 0 {name=l6 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 460 -680 0 0 {name=l7 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 460 -650 0 0 {name=l8 sig_type=std_logic lab=outp}
+T {Bias and hold inputs} -300 -960 0 0 0.3 0.3 {}
+C {iopin.sym} 60 -1000 0 1 {name=p1 lab=vdd}
+C {iopin.sym} 60 0 0 1 {name=p2 lab=vss}
+C {ipin.sym} 340 -500 0 0 {name=p3 lab=inp}
+C {ipin.sym} 1040 -500 0 0 {name=p4 lab=inn}
+C {iopin.sym} 1700 -600 0 0 {name=p5 lab=outp}
+C {iopin.sym} 900 -600 0 0 {name=p6 lab=outn}
+C {ipin.sym} 200 -800 0 0 {name=p7 lab=vgi}
+C {ipin.sym} -260 -860 0 0 {name=p8 lab=vbn}
+C {ipin.sym} -260 -820 0 0 {name=p9 lab=vbp}
+C {ipin.sym} -260 -780 0 0 {name=p10 lab=os}
+C {ipin.sym} -260 -740 0 0 {name=p11 lab=osb}
 
-T {Coupling pair, 160 uA each, sources ~0.19 V
-degenerated so a 10 mV input keeps resonator 2 linear} 200 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 -480 0 0 {name=MA l=0.13u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 -510 0 0 {name=l9 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 220 -480 0 0 {name=l10 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 260 -480 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 260 -450 0 0 {name=l12 sig_type=std_logic lab=sp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 -480 0 0 {name=MB l=0.13u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 -510 0 0 {name=l13 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 420 -480 0 0 {name=l14 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 460 -480 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 460 -450 0 0 {name=l16 sig_type=std_logic lab=sn}
+T {Supply rails} 160 -1040 0 0 0.2 0.2 {}
+N 60 -1000 820 -1000 {lab=vdd}
+N 820 -1000 1520 -1000 {lab=vdd}
+N 60 0 820 0 {lab=vss}
+N 820 0 1520 0 {lab=vss}
 
-T {Degeneration ~330 ohm differential} 560 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -440 0 0 {name=RD w=2e-6 l=2.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 -470 0 0 {name=l17 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 600 -410 0 0 {name=l18 sig_type=std_logic lab=sn}
+T {Gate line to both sides, ~0.84 V} 220 -580 0 0 0.2 0.2 {}
+N 200 -800 200 -540 {lab=vgi}
+N 200 -540 500 -540 {lab=vgi}
+N 500 -540 600 -540 {lab=vgi}
+N 600 -540 700 -540 {lab=vgi}
+N 700 -540 1200 -540 {lab=vgi}
+N 1200 -540 1300 -540 {lab=vgi}
+N 1300 -540 1400 -540 {lab=vgi}
 
-T {Tail sinks, 8 units, 160 uA each} 200 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 -300 0 0 {name=MTA l=1u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 -330 0 0 {name=l19 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 220 -300 0 0 {name=l20 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 260 -300 0 0 {name=l21 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 260 -270 0 0 {name=l22 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 -300 0 0 {name=MTB l=1u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 -330 0 0 {name=l23 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 420 -300 0 0 {name=l24 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 460 -300 0 0 {name=l25 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 460 -270 0 0 {name=l26 sig_type=std_logic lab=vss}
+T {Coupling 0.5 pF from X1} 340 -380 0 0 0.2 0.2 {}
+N 340 -500 400 -500 {lab=inp}
+C {sg13g2_pr/cap_cmim.sym} 400 -470 0 0 {name=CA model=cap_cmim w=18.26e-6 l=18.26e-6 m=1 spiceprefix=X}
+N 400 -440 400 -400 {lab=gp}
 
-T {Coupling 0.5 pF from X1} 700 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 740 -680 0 0 {name=CA model=cap_cmim w=18.26e-6 l=18.26e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 740 -710 0 0 {name=l27 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 740 -650 0 0 {name=l28 sig_type=std_logic lab=gp}
-C {sg13g2_pr/cap_cmim.sym} 840 -680 0 0 {name=CB model=cap_cmim w=18.26e-6 l=18.26e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 840 -710 0 0 {name=l29 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 840 -650 0 0 {name=l30 sig_type=std_logic lab=gn}
+T {~50 k} 510 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 500 -470 0 0 {name=RA w=0.5e-6 l=18.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+N 500 -540 500 -500 {lab=vgi}
+N 500 -440 500 -400 {lab=gp}
 
-T {Gate bias ~50 k from vgi} 700 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 740 -480 0 0 {name=RA w=0.5e-6 l=18.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 740 -510 0 0 {name=l31 sig_type=std_logic lab=vgi}
-C {lab_pin.sym} 740 -450 0 0 {name=l32 sig_type=std_logic lab=gp}
-C {sg13g2_pr/rhigh.sym} 840 -480 0 0 {name=RB w=0.5e-6 l=18.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 -510 0 0 {name=l33 sig_type=std_logic lab=vgi}
-C {lab_pin.sym} 840 -450 0 0 {name=l34 sig_type=std_logic lab=gn}
+T {Hold to vgi while os is high. The PMOS
+conducts at 1.08 V and -20 C, where the
+NMOS sees only ~0.3 V of gate drive.} 540 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -470 0 0 {name=MTNA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 560 -470 0 0 {name=l1 sig_type=std_logic lab=os}
+C {lab_pin.sym} 600 -470 0 1 {name=l2 sig_type=std_logic lab=vss}
+N 600 -540 600 -500 {lab=vgi}
+N 600 -440 600 -400 {lab=gp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -470 0 0 {name=MTPA l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 -470 0 0 {name=l3 sig_type=std_logic lab=osb}
+C {lab_pin.sym} 700 -470 0 1 {name=l4 sig_type=std_logic lab=vdd}
+N 700 -540 700 -500 {lab=vgi}
+N 700 -440 700 -400 {lab=gp}
 
-T {Hold switches to vgi while os is high} 700 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 -300 0 0 {name=MTNA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 -330 0 0 {name=l35 sig_type=std_logic lab=vgi}
-C {lab_pin.sym} 720 -300 0 0 {name=l36 sig_type=std_logic lab=os}
-C {lab_pin.sym} 760 -300 0 0 {name=l37 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 760 -270 0 0 {name=l38 sig_type=std_logic lab=gp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 -300 0 0 {name=MTPA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 880 -330 0 0 {name=l39 sig_type=std_logic lab=vgi}
-C {lab_pin.sym} 840 -300 0 0 {name=l40 sig_type=std_logic lab=osb}
-C {lab_pin.sym} 880 -300 0 0 {name=l41 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 880 -270 0 0 {name=l42 sig_type=std_logic lab=gp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 -200 0 0 {name=MTNB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 -230 0 0 {name=l43 sig_type=std_logic lab=vgi}
-C {lab_pin.sym} 720 -200 0 0 {name=l44 sig_type=std_logic lab=os}
-C {lab_pin.sym} 760 -200 0 0 {name=l45 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 760 -170 0 0 {name=l46 sig_type=std_logic lab=gn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 -200 0 0 {name=MTPB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 880 -230 0 0 {name=l47 sig_type=std_logic lab=vgi}
-C {lab_pin.sym} 840 -200 0 0 {name=l48 sig_type=std_logic lab=osb}
-C {lab_pin.sym} 880 -200 0 0 {name=l49 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 880 -170 0 0 {name=l50 sig_type=std_logic lab=gn}
+T {Half-size dummies take back
+the channel charge at release} 540 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -330 0 0 {name=MDNA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 560 -330 0 0 {name=l5 sig_type=std_logic lab=osb}
+C {lab_pin.sym} 600 -330 0 1 {name=l6 sig_type=std_logic lab=vss}
+N 600 -400 600 -360 {lab=gp}
+N 600 -300 640 -300 {lab=gp}
+N 640 -300 640 -400 {lab=gp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -330 0 0 {name=MDPA l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 -330 0 0 {name=l7 sig_type=std_logic lab=os}
+C {lab_pin.sym} 700 -330 0 1 {name=l8 sig_type=std_logic lab=vdd}
+N 700 -400 700 -360 {lab=gp}
+N 700 -300 740 -300 {lab=gp}
+N 740 -300 740 -400 {lab=gp}
+
+N 400 -400 500 -400 {lab=gp}
+N 500 -400 600 -400 {lab=gp}
+N 600 -400 640 -400 {lab=gp}
+N 640 -400 700 -400 {lab=gp}
+N 700 -400 740 -400 {lab=gp}
+N 740 -400 780 -400 {lab=gp}
+
+T {Folded PMOS sources, 8 units, ~160 uA} 860 -860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -760 0 0 {name=MPA l=0.5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 -760 0 0 {name=l9 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 820 -760 0 1 {name=l10 sig_type=std_logic lab=vdd}
+N 820 -1000 820 -790 {lab=vdd}
+N 820 -730 820 -600 {lab=outn}
+N 820 -600 820 -500 {lab=outn}
+N 820 -500 820 -430 {lab=outn}
+N 820 -600 900 -600 {lab=outn}
+
+T {Coupling pair, ~160 uA a side. MA takes the signal,
+MAD is the same four fingers with its gate on vgi:
+gain to X2 about 2.3 at code 8 (typical), half the
+first cut's, with the same current and the same
+loading of resonator 2, so its Q does not move} 960 -740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -400 0 0 {name=MA l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -400 0 1 {name=l11 sig_type=std_logic lab=vss}
+N 820 -370 820 -300 {lab=sp}
+N 820 -300 820 -230 {lab=sp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -400 0 0 {name=MAD l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 -400 0 0 {name=l12 sig_type=std_logic lab=vgi}
+C {lab_pin.sym} 920 -400 0 1 {name=l13 sig_type=std_logic lab=vss}
+N 920 -430 920 -500 {lab=outn}
+N 920 -500 820 -500 {lab=outn}
+N 920 -370 920 -300 {lab=sp}
+
+T {Degeneration ~330 ohm differential} 1120 -280 0 0 0.2 0.2 {}
+N 820 -300 920 -300 {lab=sp}
+N 920 -300 1100 -300 {lab=sp}
+C {sg13g2_pr/rppd.sym} 1100 -270 0 0 {name=RD w=2e-6 l=2.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 1100 -240 1520 -240 {lab=sn}
+
+T {Tail sinks, 8 units, ~160 uA} 860 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -200 0 0 {name=MTA l=1u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 -200 0 0 {name=l14 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 820 -200 0 1 {name=l15 sig_type=std_logic lab=vss}
+N 820 -170 820 0 {lab=vss}
+
+N 1040 -500 1100 -500 {lab=inn}
+C {sg13g2_pr/cap_cmim.sym} 1100 -470 0 0 {name=CB model=cap_cmim w=18.26e-6 l=18.26e-6 m=1 spiceprefix=X}
+N 1100 -440 1100 -400 {lab=gn}
+
+C {sg13g2_pr/rhigh.sym} 1200 -470 0 0 {name=RB w=0.5e-6 l=18.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+N 1200 -540 1200 -500 {lab=vgi}
+N 1200 -440 1200 -400 {lab=gn}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -470 0 0 {name=MTNB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 -470 0 0 {name=l16 sig_type=std_logic lab=os}
+C {lab_pin.sym} 1300 -470 0 1 {name=l17 sig_type=std_logic lab=vss}
+N 1300 -540 1300 -500 {lab=vgi}
+N 1300 -440 1300 -400 {lab=gn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -470 0 0 {name=MTPB l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 -470 0 0 {name=l18 sig_type=std_logic lab=osb}
+C {lab_pin.sym} 1400 -470 0 1 {name=l19 sig_type=std_logic lab=vdd}
+N 1400 -540 1400 -500 {lab=vgi}
+N 1400 -440 1400 -400 {lab=gn}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -330 0 0 {name=MDNB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 -330 0 0 {name=l20 sig_type=std_logic lab=osb}
+C {lab_pin.sym} 1300 -330 0 1 {name=l21 sig_type=std_logic lab=vss}
+N 1300 -400 1300 -360 {lab=gn}
+N 1300 -300 1340 -300 {lab=gn}
+N 1340 -300 1340 -400 {lab=gn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -330 0 0 {name=MDPB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 -330 0 0 {name=l22 sig_type=std_logic lab=os}
+C {lab_pin.sym} 1400 -330 0 1 {name=l23 sig_type=std_logic lab=vdd}
+N 1400 -400 1400 -360 {lab=gn}
+N 1400 -300 1440 -300 {lab=gn}
+N 1440 -300 1440 -400 {lab=gn}
+
+N 1100 -400 1200 -400 {lab=gn}
+N 1200 -400 1300 -400 {lab=gn}
+N 1300 -400 1340 -400 {lab=gn}
+N 1340 -400 1400 -400 {lab=gn}
+N 1400 -400 1440 -400 {lab=gn}
+N 1440 -400 1480 -400 {lab=gn}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -760 0 0 {name=MPB l=0.5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 -760 0 0 {name=l24 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1520 -760 0 1 {name=l25 sig_type=std_logic lab=vdd}
+N 1520 -1000 1520 -790 {lab=vdd}
+N 1520 -730 1520 -600 {lab=outp}
+N 1520 -600 1520 -500 {lab=outp}
+N 1520 -500 1520 -430 {lab=outp}
+N 1520 -600 1700 -600 {lab=outp}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -400 0 0 {name=MB l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -400 0 1 {name=l26 sig_type=std_logic lab=vss}
+N 1520 -370 1520 -240 {lab=sn}
+N 1520 -240 1520 -230 {lab=sn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -400 0 0 {name=MBD l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 -400 0 0 {name=l27 sig_type=std_logic lab=vgi}
+C {lab_pin.sym} 1620 -400 0 1 {name=l28 sig_type=std_logic lab=vss}
+N 1620 -430 1620 -500 {lab=outp}
+N 1620 -500 1520 -500 {lab=outp}
+N 1620 -370 1620 -240 {lab=sn}
+N 1620 -240 1520 -240 {lab=sn}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -200 0 0 {name=MTB l=1u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 -200 0 0 {name=l29 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1520 -200 0 1 {name=l30 sig_type=std_logic lab=vss}
+N 1520 -170 1520 0 {lab=vss}

@@ -4,87 +4,153 @@ K {}
 V {}
 S {}
 E {}
-T {out_buffer.sch    Source-follower output buffer to the mixer switches} 0 -760 0 0 0.4 0.4 {}
+T {out_buffer.sch    Source-follower output buffer to the mixer switches} -300 -1200 0 0 0.4 0.4 {}
 T {AC-coupled from X2 and biased through rhigh, so the output common mode
-sits near 0.35 V and the mixer switch, its gate held at vdd, conducts.} 0 -720 0 0 0.25 0.25 {}
-C {iopin.sym} 20 -620 0 0 {name=p1 lab=vdd}
-C {iopin.sym} 20 -590 0 0 {name=p2 lab=vss}
-C {ipin.sym} 20 -560 0 0 {name=p3 lab=inp}
-C {ipin.sym} 20 -530 0 0 {name=p4 lab=inn}
-C {opin.sym} 20 -500 0 0 {name=p5 lab=outp}
-C {opin.sym} 20 -470 0 0 {name=p6 lab=outn}
-C {ipin.sym} 20 -440 0 0 {name=p7 lab=vgb}
-C {ipin.sym} 20 -410 0 0 {name=p8 lab=vbn}
-C {ipin.sym} 20 -380 0 0 {name=p9 lab=os}
-C {ipin.sym} 20 -350 0 0 {name=p10 lab=osb}
+sits near 0.35 V and the mixer switch, its gate held at vdd, conducts.} -300 -1160 0 0 0.25 0.25 {}
 
-T {Followers, 300 uA each, ~0.36 V} 200 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 -560 0 0 {name=MFA l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 -590 0 0 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 -560 0 0 {name=l2 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 260 -560 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 260 -530 0 0 {name=l4 sig_type=std_logic lab=fp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 -560 0 0 {name=MFB l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 -590 0 0 {name=l5 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 420 -560 0 0 {name=l6 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 460 -560 0 0 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 460 -530 0 0 {name=l8 sig_type=std_logic lab=fn}
+T {Bias and hold inputs} -300 -960 0 0 0.3 0.3 {}
+C {iopin.sym} 60 -1000 0 1 {name=p1 lab=vdd}
+C {iopin.sym} 60 0 0 1 {name=p2 lab=vss}
+C {ipin.sym} 340 -500 0 0 {name=p3 lab=inp}
+C {ipin.sym} 1040 -500 0 0 {name=p4 lab=inn}
+C {opin.sym} 1040 -240 0 0 {name=p5 lab=outp}
+C {opin.sym} 1740 -240 0 0 {name=p6 lab=outn}
+C {ipin.sym} 200 -800 0 0 {name=p7 lab=vgb}
+C {ipin.sym} -260 -860 0 0 {name=p8 lab=vbn}
+C {ipin.sym} -260 -820 0 0 {name=p9 lab=os}
+C {ipin.sym} -260 -780 0 0 {name=p10 lab=osb}
 
-T {Sinks, 15 units, 300 uA each} 200 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 -360 0 0 {name=MSA l=1u w=120u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 -390 0 0 {name=l9 sig_type=std_logic lab=fp}
-C {lab_pin.sym} 220 -360 0 0 {name=l10 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 260 -360 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 260 -330 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 -360 0 0 {name=MSB l=1u w=120u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 -390 0 0 {name=l13 sig_type=std_logic lab=fn}
-C {lab_pin.sym} 420 -360 0 0 {name=l14 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 460 -360 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 460 -330 0 0 {name=l16 sig_type=std_logic lab=vss}
+T {Supply rails} 160 -1040 0 0 0.2 0.2 {}
+N 60 -1000 820 -1000 {lab=vdd}
+N 820 -1000 1520 -1000 {lab=vdd}
+N 60 0 820 0 {lab=vss}
+N 820 0 1520 0 {lab=vss}
 
-T {Coupling 0.49 pF from X2} 600 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 640 -560 0 0 {name=CA model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 640 -590 0 0 {name=l17 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 640 -530 0 0 {name=l18 sig_type=std_logic lab=gp}
-C {sg13g2_pr/cap_cmim.sym} 740 -560 0 0 {name=CB model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 740 -590 0 0 {name=l19 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 740 -530 0 0 {name=l20 sig_type=std_logic lab=gn}
+T {Gate line to both sides, ~0.95 V} 220 -580 0 0 0.2 0.2 {}
+N 200 -800 200 -540 {lab=vgb}
+N 200 -540 500 -540 {lab=vgb}
+N 500 -540 600 -540 {lab=vgb}
+N 600 -540 700 -540 {lab=vgb}
+N 700 -540 1200 -540 {lab=vgb}
+N 1200 -540 1300 -540 {lab=vgb}
+N 1300 -540 1400 -540 {lab=vgb}
 
-T {Gate bias ~100 k from vgb, gates ~0.9 V} 600 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 640 -360 0 0 {name=RA w=0.5e-6 l=37e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 640 -390 0 0 {name=l21 sig_type=std_logic lab=vgb}
-C {lab_pin.sym} 640 -330 0 0 {name=l22 sig_type=std_logic lab=gp}
-C {sg13g2_pr/rhigh.sym} 740 -360 0 0 {name=RB w=0.5e-6 l=37e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 740 -390 0 0 {name=l23 sig_type=std_logic lab=vgb}
-C {lab_pin.sym} 740 -330 0 0 {name=l24 sig_type=std_logic lab=gn}
+T {Coupling 0.49 pF from X2} 340 -380 0 0 0.2 0.2 {}
+N 340 -500 400 -500 {lab=inp}
+C {sg13g2_pr/cap_cmim.sym} 400 -470 0 0 {name=CA model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+N 400 -440 400 -400 {lab=gp}
 
-T {Hold switches to vgb while os is high} 200 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 -160 0 0 {name=MTNA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 -190 0 0 {name=l25 sig_type=std_logic lab=vgb}
-C {lab_pin.sym} 220 -160 0 0 {name=l26 sig_type=std_logic lab=os}
-C {lab_pin.sym} 260 -160 0 0 {name=l27 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 260 -130 0 0 {name=l28 sig_type=std_logic lab=gp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 -160 0 0 {name=MTPA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 -190 0 0 {name=l29 sig_type=std_logic lab=vgb}
-C {lab_pin.sym} 340 -160 0 0 {name=l30 sig_type=std_logic lab=osb}
-C {lab_pin.sym} 380 -160 0 0 {name=l31 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 380 -130 0 0 {name=l32 sig_type=std_logic lab=gp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 -60 0 0 {name=MTNB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 -90 0 0 {name=l33 sig_type=std_logic lab=vgb}
-C {lab_pin.sym} 220 -60 0 0 {name=l34 sig_type=std_logic lab=os}
-C {lab_pin.sym} 260 -60 0 0 {name=l35 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 260 -30 0 0 {name=l36 sig_type=std_logic lab=gn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 -60 0 0 {name=MTPB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 -90 0 0 {name=l37 sig_type=std_logic lab=vgb}
-C {lab_pin.sym} 340 -60 0 0 {name=l38 sig_type=std_logic lab=osb}
-C {lab_pin.sym} 380 -60 0 0 {name=l39 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 380 -30 0 0 {name=l40 sig_type=std_logic lab=gn}
+T {~100 k} 510 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 500 -470 0 0 {name=RA w=0.5e-6 l=37e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+N 500 -540 500 -500 {lab=vgb}
+N 500 -440 500 -400 {lab=gp}
 
-T {Series 800 ohm: with the mixer load it adds a pole near 700 MHz,
-worth about 3 dB of rejection at 915 MHz for 1.5 dB of gain} 600 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 -160 0 0 {name=ROA w=1e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 640 -190 0 0 {name=l41 sig_type=std_logic lab=fp}
-C {lab_pin.sym} 640 -130 0 0 {name=l42 sig_type=std_logic lab=outp}
-C {sg13g2_pr/rppd.sym} 740 -160 0 0 {name=ROB w=1e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 740 -190 0 0 {name=l43 sig_type=std_logic lab=fn}
-C {lab_pin.sym} 740 -130 0 0 {name=l44 sig_type=std_logic lab=outn}
+T {Hold to vgb while os is high. The PMOS
+conducts at 1.08 V and -20 C, where the
+NMOS sees only ~0.15 V of gate drive.} 540 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -470 0 0 {name=MTNA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 560 -470 0 0 {name=l1 sig_type=std_logic lab=os}
+C {lab_pin.sym} 600 -470 0 1 {name=l2 sig_type=std_logic lab=vss}
+N 600 -540 600 -500 {lab=vgb}
+N 600 -440 600 -400 {lab=gp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -470 0 0 {name=MTPA l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 -470 0 0 {name=l3 sig_type=std_logic lab=osb}
+C {lab_pin.sym} 700 -470 0 1 {name=l4 sig_type=std_logic lab=vdd}
+N 700 -540 700 -500 {lab=vgb}
+N 700 -440 700 -400 {lab=gp}
+
+T {Half-size dummies take back
+the channel charge at release} 540 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -330 0 0 {name=MDNA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 560 -330 0 0 {name=l5 sig_type=std_logic lab=osb}
+C {lab_pin.sym} 600 -330 0 1 {name=l6 sig_type=std_logic lab=vss}
+N 600 -400 600 -360 {lab=gp}
+N 600 -300 640 -300 {lab=gp}
+N 640 -300 640 -400 {lab=gp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -330 0 0 {name=MDPA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 -330 0 0 {name=l7 sig_type=std_logic lab=os}
+C {lab_pin.sym} 700 -330 0 1 {name=l8 sig_type=std_logic lab=vdd}
+N 700 -400 700 -360 {lab=gp}
+N 700 -300 740 -300 {lab=gp}
+N 740 -300 740 -400 {lab=gp}
+
+N 400 -400 500 -400 {lab=gp}
+N 500 -400 600 -400 {lab=gp}
+N 600 -400 640 -400 {lab=gp}
+N 640 -400 700 -400 {lab=gp}
+N 700 -400 740 -400 {lab=gp}
+N 740 -400 780 -400 {lab=gp}
+
+T {Follower, ~300 uA, source ~0.36 V} 860 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -400 0 0 {name=MFA l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -400 0 1 {name=l9 sig_type=std_logic lab=vss}
+N 820 -1000 820 -430 {lab=vdd}
+N 820 -370 820 -300 {lab=fp}
+N 820 -300 820 -230 {lab=fp}
+
+T {Series 800 ohm: with the mixer load it
+adds a pole near 700 MHz, worth about 3 dB
+of rejection at 915 MHz for 1.5 dB of gain} 860 -180 0 0 0.2 0.2 {}
+N 820 -300 960 -300 {lab=fp}
+C {sg13g2_pr/rppd.sym} 960 -270 0 0 {name=ROA w=1e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 960 -240 1040 -240 {lab=outp}
+
+T {Sinks, 15 units, ~300 uA} 580 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -200 0 0 {name=MSA l=1u w=120u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 -200 0 0 {name=l10 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 820 -200 0 1 {name=l11 sig_type=std_logic lab=vss}
+N 820 -170 820 0 {lab=vss}
+
+N 1040 -500 1100 -500 {lab=inn}
+C {sg13g2_pr/cap_cmim.sym} 1100 -470 0 0 {name=CB model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+N 1100 -440 1100 -400 {lab=gn}
+
+C {sg13g2_pr/rhigh.sym} 1200 -470 0 0 {name=RB w=0.5e-6 l=37e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+N 1200 -540 1200 -500 {lab=vgb}
+N 1200 -440 1200 -400 {lab=gn}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -470 0 0 {name=MTNB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 -470 0 0 {name=l12 sig_type=std_logic lab=os}
+C {lab_pin.sym} 1300 -470 0 1 {name=l13 sig_type=std_logic lab=vss}
+N 1300 -540 1300 -500 {lab=vgb}
+N 1300 -440 1300 -400 {lab=gn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -470 0 0 {name=MTPB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 -470 0 0 {name=l14 sig_type=std_logic lab=osb}
+C {lab_pin.sym} 1400 -470 0 1 {name=l15 sig_type=std_logic lab=vdd}
+N 1400 -540 1400 -500 {lab=vgb}
+N 1400 -440 1400 -400 {lab=gn}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -330 0 0 {name=MDNB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 -330 0 0 {name=l16 sig_type=std_logic lab=osb}
+C {lab_pin.sym} 1300 -330 0 1 {name=l17 sig_type=std_logic lab=vss}
+N 1300 -400 1300 -360 {lab=gn}
+N 1300 -300 1340 -300 {lab=gn}
+N 1340 -300 1340 -400 {lab=gn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -330 0 0 {name=MDPB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 -330 0 0 {name=l18 sig_type=std_logic lab=os}
+C {lab_pin.sym} 1400 -330 0 1 {name=l19 sig_type=std_logic lab=vdd}
+N 1400 -400 1400 -360 {lab=gn}
+N 1400 -300 1440 -300 {lab=gn}
+N 1440 -300 1440 -400 {lab=gn}
+
+N 1100 -400 1200 -400 {lab=gn}
+N 1200 -400 1300 -400 {lab=gn}
+N 1300 -400 1340 -400 {lab=gn}
+N 1340 -400 1400 -400 {lab=gn}
+N 1400 -400 1440 -400 {lab=gn}
+N 1440 -400 1480 -400 {lab=gn}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -400 0 0 {name=MFB l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -400 0 1 {name=l20 sig_type=std_logic lab=vss}
+N 1520 -1000 1520 -430 {lab=vdd}
+N 1520 -370 1520 -300 {lab=fn}
+N 1520 -300 1520 -230 {lab=fn}
+
+N 1520 -300 1660 -300 {lab=fn}
+C {sg13g2_pr/rppd.sym} 1660 -270 0 0 {name=ROB w=1e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 1660 -240 1740 -240 {lab=outn}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -200 0 0 {name=MSB l=1u w=120u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 -200 0 0 {name=l21 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1520 -200 0 1 {name=l22 sig_type=std_logic lab=vss}
+N 1520 -170 1520 0 {lab=vss}

@@ -14,7 +14,7 @@ appear.
 
 Cause: the state that a wake leaves is not the operating point. After the
 hold, Z of each active inductor settles through rhigh over microseconds
-(section 2), so 300 ns after the enable edge the tank common mode sits near
+(Bolt-Pass architecture, section 3), so 300 ns after the enable edge the tank common mode sits near
 0.39 V instead of the 0.31 V of the operating point. A scratch run that woke
 the filter at code 8 and stepped to code 0 at 310 ns, with no kick, grew a
 differential oscillation from rounding to 355 mV peak to peak at X2 (250 mV
@@ -62,3 +62,96 @@ Its time constant is about 1.35 us at typical (Z 5.5 mV short at 2 us,
 follows the bias of M1 and M2, which is why it peaked early and then fell.
 The fix lies in the hold of both plates of Cc (X on the replica level) and a
 vz line that holds its level under the load, both outside the signal path.
+
+## 3. The input and coupling pairs were in triode
+
+At the enabled operating point at code 8, typical, the input pair carried
+535 uA with 0.685 V across its gate and source and 0.154 V across drain and
+source: its overdrive (0.22 V) exceeded its drain voltage, so it sat in
+triode with gds 1.29 mS against gm 4.39 mS (scratch operating point,
+typical). The coupling pair was the same (0.134 V across it against 0.19 V
+of overdrive, gds 0.42 mS against gm 1.33 mS). The pairs' gates sit at vgi,
+0.84 V, with the tank nodes near 0.31 V, and no pair size saturates under
+that gate level, because the tail node is vgi less the pair's Vgs.
+
+The triode input pair was the largest part of resonator 1's loss and a
+large part of the noise: its channel loaded X1, so the first stage's gain
+was 3.25 for a transconductance that should give twice that.
+
+Fix in gm_input: the pair is 20 fingers of 4 um in weak inversion, and its
+gate level comes from its own replica in the leaf, four PMOS units into four
+pair fingers whose sources sit on rppd at the tail level (vgl about 0.70 V,
+tails about 0.15 V at typical, so the tail current and the balance of M2's
+current in resonator 1 stay as before). vgi is no longer used by gm_input.
+The pair now has gds 0.26 mS against gm 5.8 mS at typical. At
+slow_fast_rc the tail falls to 0.09 V and the pair keeps 0.14 V (gds/gm
+0.11), while the tail sinks leave saturation (gds/gm 0.20). They were at
+0.104 V in the first cut, so the sinks' headroom there is set by X near
+0.21 to 0.23 V, not by the pair (scratch operating point at code 8,
+slow_fast_rc). The coupling pair stays in triode (see section 4).
+
+A replica of one unit charged the two 1 pF input gates too slowly: the
+folded sources lifted X1 to 0.89 V during the hold before the pair
+conducted, and Z1 was released 38 mV low, X1 172 mV high, with a wake of
+534 ns (`signoff sim signoff/boltpass.toml wake --corner typical`,
+schematic, four-unit replica without boost). Twelve more units into ten
+more fingers are switched in while os is high, so vgl rises with vbp and
+holds its settled level within 1 mV during the hold (scratch wake without
+the tone, typical).
+
+## 4. Gain split
+
+The first cut gave 3.25 in the input stage, 4.34 in the coupling stage and
+0.66 in the buffer at code 8 (19.4 dB), with X1 at 16 mV and X2 at 70 mV
+per side for 10 mV at the input pins at the operating point (scratch AC,
+typical). Noise at typical was 11.45 nV/rtHz, of which resonator 2, its
+cross-coupled pair and the coupling stage gave 7.9 nV/rtHz.
+
+The split that was reached:
+
+| Stage | First cut | Now | Reason |
+|---|---|---|---|
+| Input stage, inputs to X1 | 3.25 | 5.6 | saturated pair; the largest gain sits before the noisiest node |
+| Coupling stage, X1 to X2 | 4.34 | 2.3 | half of the fingers carry DC only |
+| Buffer and load, X2 to the IF nodes | 0.66 | 0.66 | follower gain near 1/n, the 800 ohm pole kept for rejection |
+| Whole filter at the best code (dB) | 19.4 | 18.0 | |
+
+Figures at typical, code 8, from `signoff sim signoff/boltpass.toml trim
+--corner typical` (schematic): gain 18.01 dB, noise 11.04 nV/rtHz, rejection
+33.23 dB. Stage gains from scratch AC runs of the same netlists.
+
+Why the coupling stage keeps its current: design note 9 of the first cut
+raised the coupling stage's degeneration for unity gain, which raised its
+output resistance, took loss out of resonator 2 and made it oscillate at
+code 4. Here four of each side's eight fingers take their gate from vgi
+instead of the coupling capacitor, so the stage keeps its DC current, the
+folded balance at X2 and its loading of resonator 2, and only its
+transconductance halves. Raising the degeneration instead raised the gain
+(2.3 um gave 4.34, 8 um 5.47, 12 um 6.39, scratch AC, typical), because it
+removed the triode pair's loading faster than it cut gm.
+
+Why 12 dB with 30 mV per side is not reached: X2's swing is 5 mV times the
+product of the first two stage gains, so 30 mV per side needs that product
+at 6. Resonator 2's own noise at X2 (about 110 nV/rtHz differential at
+typical) reaches the input divided by the same product, so at 6 it alone
+gives about 18 nV/rtHz, above the 12 nV/rtHz limit. The split does not
+change this: only a lower noise voltage of resonator 2 at X2 does (lower
+noise current or lower tank impedance at the same Q, which is the
+section's). The attempts:
+
+| Attempt | Gain (dB) | Noise (nV/rtHz) | Rejection (dB) | Run |
+|---|---|---|---|---|
+| First cut | 19.36 | 11.45 | 31.7 | trim, typical |
+| Saturated input pair, coupling as first cut | 25.2 | 6.5 | 34.0 | scratch AC and .noise, typical |
+| and 4 of 8 coupling fingers | 18.2 | 11.0 | 33.0 | scratch, typical |
+| and 3 of 8 coupling fingers | 15.8 | 13.8 | 33.0 | scratch, typical |
+| Shunt cap of 0.5 pF at the coupling gates | 16.0 | 13.3 | 33.9 | scratch, typical |
+| Shunt cap of 1.0 pF at the coupling gates | 11.6 | 21.4 | 33.8 | scratch, typical |
+| Saturated coupling pair with 4.7 kOhm across X2 | 15.6 to 21.5 | 5.8 to 9.1 | 27.6 to 30.0 | scratch, typical, centre moved to 368-379 MHz |
+
+The shunt caps load X1 through the coupling capacitor and detune
+resonator 1. The saturated coupling pair moves the tail current and so M2's
+current in resonator 2 (the folded balance of the first cut's design note
+6), which detuned it by 7%. With the common-mode loop that the section
+gains, that balance no longer sets M2's current, and the saturated coupling
+pair with a defined load across X2 becomes the better choice.
