@@ -21,8 +21,8 @@ from model import measure
 
 TONE_V        = 10e-3
 T_ENABLE      = 100e-9
-SETTLED       = 1.2e-6
-SHORT         = 600e-9
+SETTLED       = 1.0e-6
+SHORT         = 500e-9
 OFF_TIME      = 150e-9
 T_DISABLE     = T_ENABLE + SETTLED
 T_REENABLE    = T_DISABLE + OFF_TIME

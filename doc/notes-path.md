@@ -43,9 +43,12 @@ sustained 255 mV oscillation. The run takes 3 min 41 s on one core.
 
 ## 2. The wake envelope drifts because Z is held at the wrong level
 
-The wake bench now runs its first enabled stretch for 1.2 us and takes the
+The wake bench now runs its first enabled stretch for 1.0 us and takes the
 spread of the envelope over its last 500 ns (blocks of 20 periods) as
-wake_drift_db. It also prints the error of Z and of each tank's common mode
+wake_drift_db. The figures of this section and of section 6's first-cut
+column came from the bench with a 1.2 us first stretch and a 600 ns second
+one, which took 3 min 44 s a corner. The stretches were then cut to 1.0 us
+and 500 ns, which take 3 min 0 s at typical on one core. It also prints the error of Z and of each tank's common mode
 at the fall of os against the enabled operating point at the same code.
 
 At typical (`signoff sim signoff/boltpass.toml wake --corner typical`,
@@ -155,3 +158,47 @@ current in resonator 2 (the folded balance of the first cut's design note
 6), which detuned it by 7%. With the common-mode loop that the section
 gains, that balance no longer sets M2's current, and the saturated coupling
 pair with a defined load across X2 becomes the better choice.
+
+## 5. Hold switches
+
+Each gate of gm_input, gm_couple and out_buffer is held on its line (vgl,
+vgi, vgb) through a CMOS pair while os is high, with half-size dummies
+(gate on the opposite phase, drain and source on the gate) that take back
+the channel charge at release. At 1.08 V and -20 C the NMOS sees 0.1 to
+0.4 V of gate drive at these levels, so the PMOS carries the hold. With
+a 2 um PMOS the gm_input and gm_couple gates lagged their lines by 6 to
+9 mV at release at slow_cold and slow_fast_rc. The PMOS is now 4 um (NMOS
+1 um, dummies 2 um and 0.5 um), and every gate is within 1.7 mV of its
+line at release at slow_fast_rc (scratch wake without the tone, code 8).
+The channel charge of the 4 um PMOS is about 2 fC, under 2 mV on the 1 pF
+and 0.5 pF gate nodes before the dummies take it back.
+
+After release the gm_couple gates still move by 8 to 21 mV, because X1,
+the other plate of their coupling capacitor, is not held and moves by
+about 100 mV. That is the hold of X, which the section owns.
+
+## 6. Whole path at typical
+
+From `signoff sim signoff/boltpass.toml wake --corner typical` and
+`... codestep --corner typical` (schematic), first cut (1.2 us stretch) and
+now (1.0 us stretch):
+
+| Figure | First cut | Now |
+|---|---|---|
+| wake_ns, against the settled final | 155.3 | 259.4 |
+| wake_short_ns | 159.8 | 251.5 |
+| wake_drift_db | 0.64 | 0.108 |
+| Transient gain less AC gain (dB) | 2.46 | 2.50 |
+| X1 swing per side (mV) | 23.9 | 32.4 |
+| X2 swing per side (mV) | 95.4 | 81.3 |
+| Z1 error at release (mV) | -18.6 | -26.0 |
+| X1 error at release (mV) | +88 | +124 |
+| codestep worst_ratio | 0.717 | 0.959 |
+| power (mW), `... power --corner typical` | 4.92 | 4.98 |
+
+The wake and codestep rows follow resonator 1 and 2 after the hold. The
+input stage now reaches full current later in the hold than the first
+cut's, whose gate line came from the bias with its own boost, so X1 sits
+higher during the hold and Z1 is released further from its level. The
+codestep failure is resonator 2 oscillating at code 0 near 297 MHz after a
+wake, with or without a step.
