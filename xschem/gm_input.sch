@@ -36,7 +36,7 @@ N 820 0 1520 0 {lab=vss}
 T {Gate replica: four PMOS units into four pair
 fingers, their sources on rppd at the tail level.
 vgl ~0.70 V puts the tails at ~0.15 V (typical)
-and tracks because the unit current is 1/R.} 160 -700 0 0 0.2 0.2 {}
+and tracks because the unit current is 1/R.} 300 -980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -900 0 0 {name=MPR l=0.5u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 -900 0 0 {name=l1 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 120 -900 0 1 {name=l2 sig_type=std_logic lab=vdd}
@@ -86,7 +86,18 @@ N -80 -390 -80 0 {lab=vss}
 T {Gate line to both sides} 220 -580 0 0 0.2 0.2 {}
 N 120 -800 200 -800 {lab=vgl}
 C {lab_pin.sym} 200 -800 0 1 {name=l30 sig_type=std_logic lab=vgl}
-N 200 -800 200 -540 {lab=vgl}
+N 200 -800 200 -760 {lab=vgl}
+N 200 -760 200 -540 {lab=vgl}
+
+T {Pulls vgl to vss while vbp is high (disabled),
+so the wide pair leaks less. At most ~50 nA
+against the replica's 80 uA when enabled.} 320 -800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 -700 0 0 {name=MOFF l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 -700 0 0 {name=l38 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 280 -700 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 -670 0 1 {name=l40 sig_type=std_logic lab=vss}
+N 280 -730 280 -760 {lab=vgl}
+N 280 -760 200 -760 {lab=vgl}
 N 200 -540 500 -540 {lab=vgl}
 N 500 -540 600 -540 {lab=vgl}
 N 600 -540 700 -540 {lab=vgl}

@@ -202,3 +202,66 @@ cut's, whose gate line came from the bias with its own boost, so X1 sits
 higher during the hold and Z1 is released further from its level. The
 codestep failure is resonator 2 oscillating at code 0 near 297 MHz after a
 wake, with or without a step.
+
+## 7. Corners
+
+Each figure below is from `signoff sim signoff/boltpass.toml BENCH --corner
+CORNER` on the schematic, with the wake bench's 1.0 us stretch. First-cut
+figures at slow_fast_rc and the first cut's codestep at the three other
+corners came from the same command on a copy of the configuration that
+points at the first cut's leaf netlists (commit f8e7a3e); the first cut's
+other corner figures are the README's.
+
+The trim bench, now (first cut in parentheses):
+
+| Corner | Gain (dB) | Noise (nV/rtHz) | Rejection (dB) | Best code | Centre error (%) |
+|---|---|---|---|---|---|
+| typical | 18.01 (19.36) | 11.04 (11.45) | 33.23 (31.68) | 8 | 0.55 |
+| slow_cold | 9.81 (11.1) | 11.49 (11.98) | 32.33 (30.7) | 15 | 11.14 |
+| fast_hot | 9.90 (11.8) | 26.51 (22.9) | 25.66 (25.2) | 0 | 0.95 |
+| slow_fast_rc | 7.72 (5.82) | 11.93 (16.86) | 24.73 (21.63) | 10 | 0.49 |
+
+Noise at fast_hot rose by 3.6 nV/rtHz, because the halved coupling gain
+divides resonator 2's noise by less where the sections' Q has collapsed
+(loaded Q 3.5 to 4.9). The fix of that row is the section's Q.
+
+The wake bench, now:
+
+| Corner | wake_ns | wake_short_ns | wake_drift_db | Gain less AC (dB) | X1, X2 swing (mV) | Z1, X1 error at release (mV) |
+|---|---|---|---|---|---|---|
+| typical | 259.4 | 251.5 | 0.108 | 2.50 | 32.4, 81.3 | -26.0, +124 |
+| slow_cold | 826.9 | not measured | 2.66 | -7.86 | 15.4, 7.6 | -142.1, +201.7 |
+| fast_hot | 831.8 | 452.2 | 2.96 | 10.64 | 22.5, 79.7 | -17.0, +95.0 |
+| slow_fast_rc | 869 | not measured | 7.61 | 6.20 | 26.2, 38.7 | -143.7, +218.9 |
+
+At slow_cold and slow_fast_rc the second stretch ends 2.5 and 7.5 dB from
+the settled final, so wake_short can't be timed and the bench exits with a
+failure after printing the other figures. Every wake row follows Z and X
+at release.
+
+The codestep bench, worst_ratio now (first cut): typical 0.959 (0.717),
+slow_cold 0.370 (0.346), fast_hot 0.392 (0.463), slow_fast_rc 0.377
+(0.351). Only typical misses, through resonator 2 oscillating at code 0
+after a wake.
+
+## 8. Open: the input stage turns on late in the hold
+
+The first cut's wake bench, rerun with the 1.0 us stretch on the first
+cut's netlists, released Z1 67 mV low at slow_cold and 52 mV low at
+slow_fast_rc; the path now releases it 142 and 144 mV low (wake 854 and
+720 ns in the first cut, 827 and 869 ns now). Scratch wakes without the
+tone at slow_fast_rc (code 8) show why. vbp, which drives the folded
+sources and the new replica alike, falls only 60 to 90 ns after the enable
+edge, while vgi, with the bias's own boost, is up within 40 ns. The first
+cut's pair was therefore conducting when its folded sources turned on. Now
+vgl rises with vbp, the gates lag the line by about 45 mV while it climbs
+18 mV/ns, and X1 peaks at 0.82 V about 90 ns after the edge, which Cc
+carries into Z1 (0.71 V against 0.61 V settled). A 4 um NMOS hold switch
+did not change the peak (0.87 V, scratch, slow_fast_rc).
+
+The cure is a gate line at the new pair's level that is up before vbp:
+vgi made by the bias as one finger of the new pair (4 um, about 27 uA at
+typical) with its source at the tail level, about 0.15 V, under the bias's
+own boost. gm_input can then take vgi again and drop its replica and
+boost. This was not done here because vgi belongs to the bias, and gm_couple
+still uses today's vgi.
