@@ -117,11 +117,12 @@ The split that was reached:
 | Input stage, inputs to X1 | 3.25 | 5.6 | saturated pair; the largest gain sits before the noisiest node |
 | Coupling stage, X1 to X2 | 4.34 | 2.3 | half of the fingers carry DC only |
 | Buffer and load, X2 to the IF nodes | 0.66 | 0.66 | follower gain near 1/n, the 800 ohm pole kept for rejection |
-| Whole filter at the best code (dB) | 19.4 | 18.0 | |
+| Whole filter at the best code (dB) | 19.4 | 18.1 | |
 
 Figures at typical, code 8, from `signoff sim signoff/boltpass.toml trim
---corner typical` (schematic): gain 18.01 dB, noise 11.04 nV/rtHz, rejection
-33.23 dB. Stage gains from scratch AC runs of the same netlists.
+--corner typical` (schematic, commit 737e019): gain 18.13 dB, noise
+10.91 nV/rtHz, rejection 33.34 dB. Stage gains from scratch AC runs of the
+same netlists.
 
 Why the coupling stage keeps its current: design note 9 of the first cut
 raised the coupling stage's degeneration for unity gain, which raised its
@@ -181,19 +182,19 @@ about 100 mV. That is the hold of X, which the section owns.
 
 From `signoff sim signoff/boltpass.toml wake --corner typical` and
 `... codestep --corner typical` (schematic), first cut (1.2 us stretch) and
-now (1.0 us stretch):
+now (1.0 us stretch, commit 737e019):
 
 | Figure | First cut | Now |
 |---|---|---|
-| wake_ns, against the settled final | 155.3 | 259.4 |
+| wake_ns, against the settled final | 155.3 | 264.3 |
 | wake_short_ns | 159.8 | 251.5 |
-| wake_drift_db | 0.64 | 0.108 |
-| Transient gain less AC gain (dB) | 2.46 | 2.50 |
-| X1 swing per side (mV) | 23.9 | 32.4 |
-| X2 swing per side (mV) | 95.4 | 81.3 |
-| Z1 error at release (mV) | -18.6 | -26.0 |
-| X1 error at release (mV) | +88 | +124 |
-| codestep worst_ratio | 0.717 | 0.959 |
+| wake_drift_db | 0.64 | 0.125 |
+| Transient gain less AC gain (dB) | 2.46 | 2.39 |
+| X1 swing per side (mV) | 23.9 | 32.6 |
+| X2 swing per side (mV) | 95.4 | 81.5 |
+| Z1 error at release (mV) | -18.6 | -26.4 |
+| X1 error at release (mV) | +88 | +125 |
+| codestep worst_ratio | 0.717 | 0.957 |
 | power (mW), `... power --corner typical` | 4.92 | 4.98 |
 
 The wake and codestep rows follow resonator 1 and 2 after the hold. The
@@ -216,12 +217,13 @@ The trim bench, now (first cut in parentheses):
 
 | Corner | Gain (dB) | Noise (nV/rtHz) | Rejection (dB) | Best code | Centre error (%) |
 |---|---|---|---|---|---|
-| typical | 18.01 (19.36) | 11.04 (11.45) | 33.23 (31.68) | 8 | 0.55 |
-| slow_cold | 9.81 (11.1) | 11.49 (11.98) | 32.33 (30.7) | 15 | 11.14 |
-| fast_hot | 9.90 (11.8) | 26.51 (22.9) | 25.66 (25.2) | 0 | 0.95 |
-| slow_fast_rc | 7.72 (5.82) | 11.93 (16.86) | 24.73 (21.63) | 10 | 0.49 |
+| typical | 18.13 (19.36) | 10.91 (11.45) | 33.34 (31.68) | 8 | 0.58 |
+| slow_cold | 9.80 (11.1) | 11.49 (11.98) | 32.32 (30.7) | 15 | 11.21 |
+| fast_hot | 10.30 (11.8) | 25.39 (22.9) | 25.87 (25.2) | 0 | 0.94 |
+| slow_fast_rc | 7.77 (5.82) | 11.88 (16.86) | 24.76 (21.63) | 10 | 0.38 |
 
-Noise at fast_hot rose by 3.6 nV/rtHz, because the halved coupling gain
+The trim figures are from commit 737e019. Noise at fast_hot rose by
+2.5 nV/rtHz, because the halved coupling gain
 divides resonator 2's noise by less where the sections' Q has collapsed
 (loaded Q 3.5 to 4.9). The fix of that row is the section's Q.
 
@@ -229,18 +231,24 @@ The wake bench, now:
 
 | Corner | wake_ns | wake_short_ns | wake_drift_db | Gain less AC (dB) | X1, X2 swing (mV) | Z1, X1 error at release (mV) |
 |---|---|---|---|---|---|---|
-| typical | 259.4 | 251.5 | 0.108 | 2.50 | 32.4, 81.3 | -26.0, +124 |
-| slow_cold | 826.9 | not measured | 2.66 | -7.86 | 15.4, 7.6 | -142.1, +201.7 |
-| fast_hot | 831.8 | 452.2 | 2.96 | 10.64 | 22.5, 79.7 | -17.0, +95.0 |
-| slow_fast_rc | 869 | not measured | 7.61 | 6.20 | 26.2, 38.7 | -143.7, +218.9 |
+| typical | 264.3 | 251.5 | 0.125 | 2.39 | 32.6, 81.5 | -26.4, +125 |
+| slow_cold | 826.9 | not measured | 2.63 | -7.92 | 15.2, 7.5 | -147.4, +204.5 |
+| fast_hot | 829.4 | 452.2 | 2.87 | 10.37 | 23.2, 81.3 | -17.1, +95.1 |
+| slow_fast_rc | 871.5 | not measured | 7.67 | 6.11 | 26.1, 38.5 | -152.1, +220.8 |
 
+The wake and codestep figures of this section are from commit 737e019.
 At slow_cold and slow_fast_rc the second stretch ends 2.5 and 7.5 dB from
 the settled final, so wake_short can't be timed and the bench exits with a
 failure after printing the other figures. Every wake row follows Z and X
 at release.
 
-The codestep bench, worst_ratio now (first cut): typical 0.959 (0.717),
-slow_cold 0.370 (0.346), fast_hot 0.392 (0.463), slow_fast_rc 0.377
+The kick bench at typical (commit 11bf1a3, before the pull-down on vgl,
+which draws under 50 nA when enabled): stability 0.021 over the 16 codes
+(met), stability_mismatch 1.136 at sample 2 (first cut 0.74), both from
+`signoff sim signoff/boltpass.toml kick --corner typical`.
+
+The codestep bench, worst_ratio now (first cut): typical 0.957 (0.717),
+slow_cold 0.374 (0.346), fast_hot 0.282 (0.463), slow_fast_rc 0.377
 (0.351). Only typical misses, through resonator 2 oscillating at code 0
 after a wake.
 
@@ -248,8 +256,8 @@ after a wake.
 
 The first cut's wake bench, rerun with the 1.0 us stretch on the first
 cut's netlists, released Z1 67 mV low at slow_cold and 52 mV low at
-slow_fast_rc; the path now releases it 142 and 144 mV low (wake 854 and
-720 ns in the first cut, 827 and 869 ns now). Scratch wakes without the
+slow_fast_rc; the path now releases it 147 and 152 mV low (wake 854 and
+720 ns in the first cut, 827 and 872 ns now). Scratch wakes without the
 tone at slow_fast_rc (code 8) show why. vbp, which drives the folded
 sources and the new replica alike, falls only 60 to 90 ns after the enable
 edge, while vgi, with the bias's own boost, is up within 40 ns. The first
@@ -265,3 +273,31 @@ typical) with its source at the tail level, about 0.15 V, under the bias's
 own boost. gm_input can then take vgi again and drop its replica and
 boost. This was not done here because vgi belongs to the bias, and gm_couple
 still uses today's vgi.
+
+## 9. Power-down current
+
+With the wide input pair the power-down current at fast_hot rose from
+2.91 uA (first cut) to 3.50 uA (`signoff sim signoff/boltpass.toml pd
+--corner fast_hot`, schematic), above the 3 uA of the specification. The
+operating point of that run shows the path: Y of every active inductor
+rests at 1.19 V while disabled, so M2 conducts about 0.67 uA a side into X1,
+which sits at 0.90 V, and every device from X1 to vss carries it away. The
+80 um pair took 0.31 uA a side with its gate line floating at 35 mV.
+
+A long, narrow NMOS (0.15/10 um) now pulls vgl to vss while vbp is high,
+which leaves the pair's gates at 8 mV and its leakage at 0.18 uA a side:
+3.25 uA in all, still above the limit. Attempts, same command and corner:
+
+| Attempt | Power-down current (uA) | Noise at typical (nV/rtHz) |
+|---|---|---|
+| First cut | 2.91 | 11.45 |
+| 80 um pair, vgl floating | 3.50 | 11.04 |
+| 80 um pair, pair and replica 0.2 um long | 3.87 | 12.17 |
+| 80 um pair, vgl pulled down by an inverter from vgi | 3.19 | not run |
+| 40 um pair, vgl pulled down by an inverter from vgi | 3.04 | 12.89 |
+| 80 um pair, vgl pulled down by the 0.15/10 um NMOS on vbp | 3.25 | 10.91 |
+
+A narrower pair gives back the noise that the saturated pair gained. The
+cause lies in Y resting high while disabled, against the plan's X and Y
+near 0 V, which the section owns. With Y low, X1 falls and the pair's
+drain-source voltage with it.
