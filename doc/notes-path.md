@@ -14,8 +14,9 @@ appear.
 
 Cause: the state that a wake leaves is not the operating point. After the
 hold, Z of each active inductor settles through rhigh over microseconds
-(Bolt-Pass architecture, section 3), so 300 ns after the enable edge the tank common mode sits near
-0.39 V instead of the 0.31 V of the operating point. A scratch run that woke
+(Bolt-Pass architecture, section 3), so 300 ns after the enable edge the
+tank common mode sits near 0.39 V instead of the 0.31 V of the operating
+point. A scratch run that woke
 the filter at code 8 and stepped to code 0 at 310 ns, with no kick, grew a
 differential oscillation from rounding to 355 mV peak to peak at X2 (250 mV
 at the outputs), still running at 1.1 us (scratch, typical). From the
@@ -23,7 +24,7 @@ operating point the same step decayed.
 
 Fix: every codestep run now wakes the filter from the disabled state at
 its first code, steps the code at 410 ns, after the wake allowance, and
-kicks 5 ns later. On today's circuit
+kicks 5 ns later. On the first cut (commit f8e7a3e)
 (`signoff sim signoff/boltpass.toml codestep --corner typical`, schematic):
 
 | Run | Kick ratio | Step ratio | Late output, peak to peak | Ringing |
@@ -39,7 +40,8 @@ kicks 5 ns later. On today's circuit
 worst_ratio is 0.717, so the codestep row is missed at typical. Code 0
 oscillates after a wake whatever the step, and the 100 mV kick run reads
 0.456 only because its early response is large: its late output is a
-sustained 255 mV oscillation. The run takes 3 min 41 s on one core.
+sustained 255 mV oscillation. The run takes 3 min 41 s on one core (4 min
+5 s on the new path at typical).
 
 ## 2. The wake envelope drifts because Z is held at the wrong level
 
