@@ -7,7 +7,7 @@ PYTHON3 ?= /usr/bin/python3
 BUILD   ?= build
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG   = signoff/boltpass.toml
-LEAVES   = bias gm_input gm_couple active_inductor neg_gm out_buffer
+LEAVES   = bias gm_input gm_couple active_inductor neg_gm cm_loop out_buffer
 NETLISTS = $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all venv netlists filter test signoff check sim-% clean

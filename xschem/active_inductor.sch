@@ -11,8 +11,9 @@ No DC flows in Rf, so the supply current does not depend on the code.} 0 -950 0 
 C {iopin.sym} 20 -820 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 20 -790 0 0 {name=p2 lab=vss}
 C {iopin.sym} 20 -760 0 0 {name=p3 lab=x}
+C {opin.sym} 120 -760 0 0 {name=p25 lab=y}
 C {ipin.sym} 20 -730 0 0 {name=p4 lab=vz}
-C {ipin.sym} 20 -700 0 0 {name=p5 lab=vbp}
+C {ipin.sym} 20 -700 0 0 {name=p5 lab=vpy}
 C {ipin.sym} 20 -670 0 0 {name=p6 lab=vbn}
 C {ipin.sym} 20 -640 0 0 {name=p7 lab=enb}
 C {ipin.sym} 20 -610 0 0 {name=p8 lab=os}
@@ -44,17 +45,17 @@ C {sg13g2_pr/rppd.sym} 320 -680 0 0 {name=RL w=2e-6 l=22e-6 model=rppd body=vss 
 C {lab_pin.sym} 320 -710 0 0 {name=l5 sig_type=std_logic lab=hdr}
 C {lab_pin.sym} 320 -650 0 0 {name=l6 sig_type=std_logic lab=y}
 
-T {M1 PMOS source, 10 units, ~180 uA
-R_L takes the rest, so omega C_Y / G_Y stays small
-and the Q enhancement grows slowly with Rf} 460 -860 0 0 0.2 0.2 {}
+T {M1 PMOS source, about 10 units
+its gate vpy comes from the section's Y loop,
+so Y sits on its replica and R_L takes the rest} 460 -860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -780 0 0 {name=MP l=0.5u w=80u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -810 0 0 {name=l7 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 480 -780 0 0 {name=l8 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 480 -780 0 0 {name=l8 sig_type=std_logic lab=vpy}
 C {lab_pin.sym} 520 -780 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 520 -750 0 0 {name=l10 sig_type=std_logic lab=y}
 
-T {C_Y 40 fF, with the parasitics at Y sets the gyrator's L} 660 -700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 -680 0 0 {name=CY model=cap_cmim w=5.16e-6 l=5.16e-6 m=1 spiceprefix=X}
+T {C_Y 19 fF, with M2's gate and MP's drain sets the gyrator's L} 660 -700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 -680 0 0 {name=CY model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -710 0 0 {name=l11 sig_type=std_logic lab=y}
 C {lab_pin.sym} 700 -650 0 0 {name=l12 sig_type=std_logic lab=vss}
 
@@ -65,9 +66,10 @@ C {lab_pin.sym} 280 -500 0 0 {name=l14 sig_type=std_logic lab=z}
 C {lab_pin.sym} 320 -500 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 -470 0 0 {name=l16 sig_type=std_logic lab=vss}
 
-T {M2 common drain, ~55 uA, X ~0.31 V
+T {M2 common drain, ~40 uA, X ~0.32 V
+L = 0.5 um so its copies in the loop match it
 small current: its source conductance is the main tank loss} 460 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -500 0 0 {name=M2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -500 0 0 {name=M2 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -530 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 -500 0 0 {name=l18 sig_type=std_logic lab=y}
 C {lab_pin.sym} 520 -500 0 0 {name=l19 sig_type=std_logic lab=vss}

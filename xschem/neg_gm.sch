@@ -13,43 +13,43 @@ C {iopin.sym} 20 -570 0 0 {name=p2 lab=vss}
 C {iopin.sym} 20 -540 0 0 {name=p3 lab=xp}
 C {iopin.sym} 20 -510 0 0 {name=p4 lab=xn}
 C {ipin.sym} 20 -480 0 0 {name=p5 lab=vgn}
-C {ipin.sym} 20 -450 0 0 {name=p6 lab=vbp}
+C {ipin.sym} 20 -450 0 0 {name=p6 lab=vpx}
 C {ipin.sym} 20 -420 0 0 {name=p7 lab=os}
 C {ipin.sym} 20 -390 0 0 {name=p8 lab=osb}
 
-T {PMOS sources, 6.5 units, ~125 uA each side
-matched to the pair, so M2 keeps its own current;
-the half unit sets Q within the 20 uA unit step} 200 -640 0 0 0.2 0.2 {}
+T {PMOS sources at X, 6.5 units at vbp
+their gate vpx comes from the section's M2 loop,
+so they carry the pair and the sink less M2's own current} 200 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -560 0 0 {name=MPA l=0.5u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 -590 0 0 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 -560 0 0 {name=l2 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 220 -560 0 0 {name=l2 sig_type=std_logic lab=vpx}
 C {lab_pin.sym} 260 -560 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 -530 0 0 {name=l4 sig_type=std_logic lab=xp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 -560 0 0 {name=MPB l=0.5u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 -590 0 0 {name=l5 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 420 -560 0 0 {name=l6 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 420 -560 0 0 {name=l6 sig_type=std_logic lab=vpx}
 C {lab_pin.sym} 460 -560 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 460 -530 0 0 {name=l8 sig_type=std_logic lab=xn}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 -560 0 0 {name=MPC l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -590 0 0 {name=l41 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 -560 0 0 {name=l42 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 620 -560 0 0 {name=l42 sig_type=std_logic lab=vpx}
 C {lab_pin.sym} 660 -560 0 0 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 -530 0 0 {name=l44 sig_type=std_logic lab=xp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 -560 0 0 {name=MPD l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 760 -590 0 0 {name=l45 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 720 -560 0 0 {name=l46 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 720 -560 0 0 {name=l46 sig_type=std_logic lab=vpx}
 C {lab_pin.sym} 760 -560 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 760 -530 0 0 {name=l48 sig_type=std_logic lab=xn}
 
-T {Cross-coupled pair, ~125 uA each, gm ~1.6 mS
-sized for the highest-Q code to stay stable} 200 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 -340 0 0 {name=MNA l=0.13u w=5.7u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Cross-coupled pair, four fingers of the vgn replica, ~100 uA each
+kept to at most two thirds of the tank loss at fast_hot (F under 3)} 200 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 -340 0 0 {name=MNA l=0.13u w=4.56u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 -370 0 0 {name=l9 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 220 -340 0 0 {name=l10 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 260 -340 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 260 -310 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 -340 0 0 {name=MNB l=0.13u w=5.7u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 -340 0 0 {name=MNB l=0.13u w=4.56u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 -370 0 0 {name=l13 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 420 -340 0 0 {name=l14 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 460 -340 0 0 {name=l15 sig_type=std_logic lab=vss}
