@@ -1,6 +1,6 @@
 Bolt-Pass first resonator section at every code
 * ==============================================================================
-* section.sp    Centre and Q of resonator 1 at all codes
+* section.sp    Centre, Q and terms of resonator 1 at all codes
 * ==============================================================================
 
 * sources and load
@@ -15,21 +15,53 @@ xdut vdd 0 inp inn outp outn iref en code0 code1 code2 code3 boltpass
 
 * analyses
 * The response is taken at X1, so it holds the input stage, one section and
-* the coupling stage's load.
+* the coupling stage's load. The second sweep opens neg_gm's gate coupling
+* (the series resistor inside each coupling cap) for AC alone, so the ratio
+* of the two responses at the centre is the enhancement factor F.
 .control
 set wr_singlescale
+set res = xdut.xres1
+set side = xdut.xres1.xindp
 foreach code_value 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $code_value
   reset
+  op
+  let m1_ids  = @n.{$side}.xm1.nsg13_lv_nmos[ids]
+  let m1_gm   = @n.{$side}.xm1.nsg13_lv_nmos[gm]
+  let m1_gds  = @n.{$side}.xm1.nsg13_lv_nmos[gds]
+  let m1_cgg  = @n.{$side}.xm1.nsg13_lv_nmos[cgg]
+  let m2p_ids = @n.{$res}.xindp.xm2.nsg13_lv_nmos[ids]
+  let m2n_ids = @n.{$res}.xindn.xm2.nsg13_lv_nmos[ids]
+  let m2_gm   = @n.{$side}.xm2.nsg13_lv_nmos[gm]
+  let m2_gmb  = @n.{$side}.xm2.nsg13_lv_nmos[gmb]
+  let m2_cgg  = @n.{$side}.xm2.nsg13_lv_nmos[cgg]
+  let mp_ids  = @n.{$side}.xmp.nsg13_lv_pmos[ids]
+  let mp_gds  = @n.{$side}.xmp.nsg13_lv_pmos[gds]
+  let mp_cdd  = @n.{$side}.xmp.nsg13_lv_pmos[cdd]
+  let mp_cjd  = @n.{$side}.xmp.nsg13_lv_pmos[cjd]
+  let m1_cjd  = @n.{$side}.xm1.nsg13_lv_nmos[cjd]
+  let unit    = @n.{$res}.xloop.xmu1.nsg13_lv_pmos[ids]
+  let neg_ids = @n.{$res}.xneg.xmna.nsg13_lv_nmos[ids]
+  let neg_gm  = @n.{$res}.xneg.xmna.nsg13_lv_nmos[gm]
+  let v_hdr   = v({$side}.hdr)
+  let v_y     = v({$res}.yp)
+  let v_x     = v(xdut.x1p)
+  let v_z     = v({$side}.z)
+  print m1_ids m1_gm m1_gds m1_cgg m1_cjd m2p_ids m2n_ids m2_gm m2_gmb m2_cgg mp_ids mp_gds mp_cdd mp_cjd unit neg_ids neg_gm v_hdr v_y v_x v_z > section_op{$code_value}.txt
   ac dec 2000 150meg 900meg
   let gain = v($x1p,$x1n)/v(inp,inn)
   wrdata section_code{$code_value}.dat gain
+  alter r.{$res}.xneg.xca.r1 = 1e12
+  alter r.{$res}.xneg.xcb.r1 = 1e12
+  ac dec 2000 150meg 900meg
+  let gain = v($x1p,$x1n)/v(inp,inn)
+  wrdata section_open{$code_value}.dat gain
   destroy all
 end
 echo bench deck complete
 .endc
 
 * printed figures
-* section_post.py prints centre and Q of every code and their spans.
+* section_post.py prints the terms, centre, Q and F of every code and their spans.
 
 .end

@@ -1,22 +1,91 @@
 # ==============================================================================
-# section_post.py    Centre and loaded Q of one section per code
+# section_post.py    Centre, Q, F and terms of one section per code
 # ==============================================================================
+
+import numpy as np
 
 import sim
 from model import measure
 
+# M2 carries this many PMOS units of the loop (its copies carry half a unit
+# each at 5/16 of its width, and its larger drain voltage adds the rest).
+M2_UNITS = 2.1
+
+
+def enhancement(freq, closed, opened, centre):
+    """F = G_loss / G_net: the response at the centre over that with neg_gm's drive opened."""
+    freq, closed = np.asarray(freq, dtype=float), np.abs(np.asarray(closed))
+    opened = np.abs(np.asarray(opened))
+    if not freq[0] < centre < freq[-1]:
+        raise measure.MeasureError(f"centre {centre:.6g} Hz outside the sweep")
+    closed_at = float(np.interp(centre, freq, closed))
+    opened_at = float(np.interp(centre, freq, opened))
+    if not (closed_at > 0.0 and opened_at > 0.0):
+        raise measure.MeasureError("zero response at the centre")
+    return closed_at / opened_at
+
+
+def conductance_y(op):
+    """Parts of G_Y in siemens: R_L from its drop and current, gds1 and the PMOS source's gds."""
+    current = op["m1_ids"] - op["mp_ids"]
+    drop = op["v_hdr"] - op["v_y"]
+    if not (current > 0.0 and drop > 0.0):
+        raise sim.BenchError(f"R_L carries {current:.3g} A over {drop:.3g} V")
+    parts = {"r_l": current / drop, "gds1": op["m1_gds"], "gds_p": op["mp_gds"]}
+    parts["total"] = sum(parts.values())
+    return parts
+
+
+def m2_error_pct(op):
+    """Mean of M2's two currents against its design value, in percent."""
+    design = M2_UNITS * op["unit"]
+    if not design > 0.0:
+        raise sim.BenchError("the loop's PMOS unit carries no current")
+    return 100.0 * (0.5 * (op["m2p_ids"] + op["m2n_ids"]) / design - 1.0)
+
+
+def worst(errors):
+    """The error of largest magnitude, sign kept."""
+    if len(errors) == 0:
+        raise sim.BenchError("no errors to rank")
+    return max(errors, key=abs)
+
 
 def post():
-    q_values = []
+    folder = sim.run_dir()
+    q_values, f_values, m2_errors = [], [], []
     for code in sim.CODES:
-        freq, real, imag = measure.load_table(sim.run_dir() / f"section_code{code}.dat", 3)
+        op = sim.load_prints(folder / f"section_op{code}.txt")
+        freq, real, imag = measure.load_table(folder / f"section_code{code}.dat", 3)
+        freq_open, real_open, imag_open = measure.load_table(folder / f"section_open{code}.dat", 3)
+        if len(freq_open) != len(freq) or not np.allclose(freq_open, freq):
+            raise sim.BenchError(f"code {code}: the two sweeps differ in frequency")
         gain = real + 1j * imag
         centre = measure.peak(freq, gain)
         q_value = measure.q_3db(freq, gain)
-        sim.note(f"code {code:02d} section centre {centre / 1e6:8.3f} MHz q {q_value:6.2f}")
+        factor = enhancement(freq, gain, real_open + 1j * imag_open, centre)
+        g_y = conductance_y(op)
+        error = m2_error_pct(op)
+
+        sim.note(f"code {code:02d} section centre {centre / 1e6:8.3f} MHz q {q_value:6.2f} f {factor:5.2f}")
+        sim.note(f"code {code:02d} gm1 {op['m1_gm'] * 1e3:.3f} mS gm2 {op['m2_gm'] * 1e3:.3f} mS "
+                 f"gmb2 {op['m2_gmb'] * 1e3:.3f} mS neg_gm {op['neg_gm'] * 1e3:.3f} mS at {op['neg_ids'] * 1e6:.1f} uA")
+        sim.note(f"code {code:02d} G_Y {g_y['total'] * 1e6:.1f} uS: 1/R_L {g_y['r_l'] * 1e6:.1f}, "
+                 f"gds1 {g_y['gds1'] * 1e6:.1f}, PMOS source {g_y['gds_p'] * 1e6:.1f} uS")
+        sim.note(f"code {code:02d} C_Z device part {op['m1_cgg'] * 1e15:.1f} fF (M1 gate), "
+                 f"C_Y device part {(op['m2_cgg'] + op['mp_cjd'] + op['m1_cjd']) * 1e15:.1f} fF "
+                 f"(M2 gate, PMOS and M1 drains), beside the cmim")
+        sim.note(f"code {code:02d} M2 {op['m2p_ids'] * 1e6:.2f} and {op['m2n_ids'] * 1e6:.2f} uA, "
+                 f"unit {op['unit'] * 1e6:.2f} uA, mean {error:+.1f} % from design, "
+                 f"Y {op['v_y']:.3f} V X {op['v_x']:.3f} V Z {op['v_z']:.3f} V")
         q_values.append(q_value)
+        f_values.append(factor)
+        m2_errors.append(error)
+
     sim.figure("q_min", min(q_values))
     sim.figure("q_max", max(q_values))
+    sim.figure("f_max", max(f_values))
+    sim.figure("m2_error_pct", worst(m2_errors))
 
 
 if __name__ == "__main__":
