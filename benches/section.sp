@@ -7,6 +7,8 @@ Bolt-Pass first resonator section at every code
 .include benches/probes.spice
 .include benches/fixture.spice
 .param enabled = 1
+.param every_code = 1
+.csparam every_code = {every_code}
 
 * device under test
 .include spice/resonator.spice
@@ -17,12 +19,18 @@ xdut vdd 0 inp inn outp outn iref en code0 code1 code2 code3 boltpass
 * The response is taken at X1, so it holds the input stage, one section and
 * the coupling stage's load. The second sweep opens neg_gm's gate coupling
 * (the series resistor inside each coupling cap) for AC alone, so the ratio
-* of the two responses at the centre is the enhancement factor F.
+* of the two responses at the centre is the enhancement factor F. With
+* every_code = 0 (the mismatch rows) only code 0, the highest-Q code, runs.
 .control
 set wr_singlescale
 set res = xdut.xres1
 set side = xdut.xres1.xindp
-foreach code_value 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
+set every = $&every_code
+if every_code = 0
+  set codes = ( 0 )
+end
+foreach code_value $codes
   alterparam code = $code_value
   reset
   op
@@ -47,7 +55,8 @@ foreach code_value 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let v_y     = v({$res}.yp)
   let v_x     = v(xdut.x1p)
   let v_z     = v({$side}.z)
-  print m1_ids m1_gm m1_gds m1_cgg m1_cjd m2p_ids m2n_ids m2_gm m2_gmb m2_cgg mp_ids mp_gds mp_cdd mp_cjd unit neg_ids neg_gm v_hdr v_y v_x v_z > section_op{$code_value}.txt
+  let every = $every
+  print every m1_ids m1_gm m1_gds m1_cgg m1_cjd m2p_ids m2n_ids m2_gm m2_gmb m2_cgg mp_ids mp_gds mp_cdd mp_cjd unit neg_ids neg_gm v_hdr v_y v_x v_z > section_op{$code_value}.txt
   ac dec 2000 150meg 900meg
   let gain = v($x1p,$x1n)/v(inp,inn)
   wrdata section_code{$code_value}.dat gain

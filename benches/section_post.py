@@ -51,10 +51,18 @@ def worst(errors):
     return max(errors, key=abs)
 
 
+def codes_run(first_op):
+    """Every code, or code 0 alone where the deck ran the mismatch rows."""
+    every = sim.load_prints(first_op).get("every")
+    if every not in (0.0, 1.0):
+        raise sim.BenchError("the deck did not say which codes it ran")
+    return list(sim.CODES) if every == 1.0 else [0]
+
+
 def post():
     folder = sim.run_dir()
     q_values, f_values, m2_errors = [], [], []
-    for code in sim.CODES:
+    for code in codes_run(folder / "section_op0.txt"):
         op = sim.load_prints(folder / f"section_op{code}.txt")
         freq, real, imag = measure.load_table(folder / f"section_code{code}.dat", 3)
         freq_open, real_open, imag_open = measure.load_table(folder / f"section_open{code}.dat", 3)

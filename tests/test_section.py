@@ -135,3 +135,22 @@ def test_worst_error_in_either_order():
     assert section_post.worst([6.0, -2.0]) == 6.0
     with pytest.raises(sim.BenchError):
         section_post.worst([])
+
+
+# ------------------------------------------------------------------------------
+# Codes of a run
+# ------------------------------------------------------------------------------
+
+def test_codes_of_a_full_run():
+    assert section_post.codes_run(CASES / "section_op_every.txt") == list(range(16))
+
+
+def test_codes_of_a_mismatch_run():
+    assert section_post.codes_run(CASES / "section_op_single.txt") == [0]
+
+
+@pytest.mark.parametrize("name", ["section_op_no_flag.txt", "section_op_bad_flag.txt",
+                                  "no_such_op.txt"])
+def test_codes_without_a_clear_flag_fail(name):
+    with pytest.raises(sim.BenchError):
+        section_post.codes_run(CASES / name)

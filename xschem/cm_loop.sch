@@ -41,9 +41,9 @@ N 220 -540 220 -510 {lab=vpx}
 N 220 -540 360 -540 {lab=vpx}
 N 360 -540 360 -510 {lab=vpx}
 N 360 -540 460 -540 {lab=vpx}
-T {0.6 pF, sets the
-unity-gain frequency} 480 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 460 -600 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+T {0.34 pF, with neg_gm's PMOS gates
+sets the unity-gain frequency} 480 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 460 -600 0 0 {name=C1 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 460 -630 0 0 {name=l9 sig_type=std_logic lab=vdd}
 N 460 -570 460 -540 {lab=vpx}
 N 460 -540 580 -540 {lab=vpx}
@@ -106,9 +106,6 @@ C {lab_pin.sym} 1280 -380 0 0 {name=l23 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1320 -350 0 0 {name=l24 sig_type=std_logic lab=vss}
 N 1320 -380 1320 -350 {lab=vss}
 N 1440 -540 1520 -540 {lab=vpy}
-C {sg13g2_pr/cap_cmim.sym} 1520 -600 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1520 -630 0 0 {name=l25 sig_type=std_logic lab=vdd}
-N 1520 -570 1520 -540 {lab=vpy}
 N 1520 -540 1640 -540 {lab=vpy}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1620 -480 0 0 {name=MH2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1600 -480 0 0 {name=l26 sig_type=std_logic lab=os}
@@ -123,7 +120,8 @@ C {lab_pin.sym} 1760 -480 0 0 {name=l31 sig_type=std_logic lab=vdd}
 N 1760 -540 1760 -510 {lab=vpy}
 N 1760 -540 1800 -540 {lab=vpy}
 C {opin.sym} 1800 -540 0 0 {name=p12 lab=vpy}
-T {to M1's PMOS sources} 1700 -580 0 0 0.2 0.2 {}
+T {to M1's PMOS sources, whose gates
+set the unity-gain frequency} 1660 -600 0 0 0.2 0.2 {}
 N 1480 -480 1480 -320 {lab=yr}
 N 1480 -320 1860 -320 {lab=yr}
 N 1860 -320 1860 -480 {lab=yr}
