@@ -61,12 +61,14 @@ a few % of 2.1 loop units.
 
 ## 3. Figures measured
 
-Centre against temperature, code 8, typical process:
+Centre against temperature, code 8, typical process, commit 03f051d:
 `signoff sim signoff/boltpass.toml centre --corner typical --at temp=-20,27,85 --samples 0`
-gave 398.88, 401.19 and 396.77 MHz, that is +123 ppm/K from -20 to 27 C,
--190 ppm/K from 27 to 85 C and -50 ppm/K end to end (target within 400).
+gave 398.47, 400.90 and 396.60 MHz, that is +130 ppm/K from -20 to 27 C,
+-185 ppm/K from 27 to 85 C and -45 ppm/K end to end (target within 400).
+The same run on commit d839211 (pair at 4.56u) gave 398.88, 401.19 and
+396.77 MHz.
 
-Whole filter, commit 6b22024:
+Whole filter, commit 03f051d:
 `signoff sim signoff/boltpass.toml trim --corner typical,slow_cold,fast_hot,slow_fast_rc --samples 0`
 
 | Figure | typical | slow_cold | fast_hot | slow_fast_rc |
@@ -81,10 +83,10 @@ Whole filter, commit 6b22024:
 | Filter Q over the codes | 3.9 to 5.2 | 2.7 to 3.0 | 6.2 to 14.6 | 2.4 to 2.6 |
 | M2, resonator 1 (uA) | 39.5 | 23.9 | 61.5 | 30.7 |
 
-Kick, `signoff sim signoff/boltpass.toml kick --corner typical,slow_cold,slow_fast_rc --samples 0`
-and `--corner fast_hot --samples 0`: worst ratio 0.0069, 0.020, 0.012 and
-0.0018. With the pair at 4.56u the fast_hot run read 0.589 at code 0
-(`signoff sim ... kick --corner fast_hot`, before the change).
+Kick, commit 03f051d, `signoff sim signoff/boltpass.toml kick --corner typical,slow_cold,fast_hot,slow_fast_rc --samples 0`:
+worst ratio over 16 codes and both kicks 0.0028, 0.0093, 0.0013 and 0.0047.
+With the pair at 4.56u (commit d839211) the fast_hot run read 0.589 at
+code 0 (`signoff sim signoff/boltpass.toml kick --corner fast_hot`).
 
 Section, `signoff sim signoff/boltpass.toml section --corner typical,slow_cold,fast_hot,slow_fast_rc --samples 0`:
 
@@ -93,6 +95,17 @@ Section, `signoff sim signoff/boltpass.toml section --corner typical,slow_cold,f
 | F, largest over the codes | 1.84 | 1.51 | 2.26 | 1.44 |
 | M2 mean against 2.1 units, worst code (%) | +0.5 | +4.4 | -2.3 | +5.8 |
 | Q at X1 over the codes | 1.29 to 1.55 | 0.96 to 1.17 | 1.67 to 2.00 | 0.85 to 1.04 |
+
+Kick under mismatch, 8 samples at typical,
+`signoff sim signoff/boltpass.toml kick --corner typical --samples 8`:
+stability_mismatch worst 0.0077 (the first cut read 0.74); M2 of resonator
+1's positive side ran from 30.0 to 48.5 uA over the samples (one side, not
+the mean that the loop holds).
+
+Section under mismatch, 30 samples at typical, code 0,
+`signoff sim signoff/boltpass.toml section --corner typical --samples 30`:
+M2's mean -7.8 % to +4.6 % from its design value, F 1.65 to 2.37, Q at X1
+1.04 to 2.00 (sigma/mean 13.2 %).
 
 Common-mode loops, `signoff sim signoff/boltpass.toml cmloop --corner typical,slow_cold,fast_hot,slow_fast_rc`
 (C1 0.34 pF, no C2):
@@ -157,12 +170,19 @@ Attempts, all scratch at code 0, 8 or 15 over the four corners:
 | xr from a diode in series with part of the rppd | X 0.39 to 0.47 V, Q 12 to 28, slow_cold code 15 at 308 to 320 MHz |
 | M1 cascode with its gate on vgi (new port) | Q at code 8 of 11, 10, 17 and 6 with the pair at 3.42u, but M1's current falls to 110 uA at slow_cold and R_L then takes more than M1, so the Y loop saturates; doubling R_L made the two sections' centres part by up to 40 MHz |
 | M2 at 4u/0.5u so Y sits higher | slow-corner Q unchanged (2.5 to 3.9) |
+| xr from a wide diode (48u or 80u, ng 4) in series with 5 to 7 um of the rppd | X 0.33 to 0.36 V at every corner; slow-corner Q 6 to 9, but fast_hot Q 1.9 and gain -4 dB; slow_cold code 15 at 333 to 339 MHz |
+| xr from a diode (80u or 160u) in series with 11 to 14 um of the rppd, pair 4.56u | X 0.35 to 0.39 V; Q 8 to 35 at typical and slow_cold, 3.6 to 4.8 at fast_hot |
 | Constant-gm core at L = 0.13 or 0.5 um (bias_sch.py table, scratch copy only) | fast_hot Q rose to 31 with 0.13 um; 0.5 um changed nothing |
 
 **Centre at slow_cold (2.89 %, best code 15).** The untrimmed spread is
--19.4 % to +19.4 % and the steps are 2.7 to 3.1 %, so slow_cold lands on the
-last code with no spare. Steps near 3.5 % need a longer ladder, which was not
-redrawn in this pass.
+-19.4 % to +19.4 % and the steps are 2.2 to 3.1 %, so slow_cold lands on the
+last code with no spare. Geometric ladders were tried (scratch, typical and
+slow_cold, 16 codes): a segment ratio of 1.20 gave steps from 5.8 % at code
+0 to 1.2 % at code 15 and a top code at 454 MHz, a ratio of 1.25 steps from
+8.3 % to 1.2 % and a top at 461 MHz. The centre stops following Rf as Rf
+falls, so equal 3.5 % steps over a range of 1.675 need the centre at Rf = 0
+above about 515 MHz at typical, that is gm1 gm2 / (C_X C_Y) raised by about
+a fifth before the ladder is redrawn. The ladder was left as it was.
 
 **Y loop unity gain at slow_cold (8.0 MHz against 10).** MP's current is
 M1's less R_L's, 64 uA at slow_cold against 360 uA at fast_hot, so the Y
