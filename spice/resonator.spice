@@ -13,7 +13,7 @@ xindn vdd vss xn yn vz vpy vbn enb os osb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 
 xneg vdd vss xp xn vgn vpx os osb neg_gm
 
 * common-mode loops: M2's current and Y's level
-xloop vdd vss xp xn yp yn vbp vbn os osb vpx vpy cm_loop
+xloop vdd vss xp xn yp yn vbp vbn enb vpx vpy cm_loop
 
 * tank capacitor, two anti-parallel halves of 62 fF
 xcta xp xn cap_cmim w=6.0e-6 l=6.0e-6 m=1

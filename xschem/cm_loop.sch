@@ -7,7 +7,8 @@ E {}
 T {cm_loop.sch    Common-mode loops of one resonator section} 0 -1000 0 0 0.4 0.4 {}
 T {M2's current is set by its own gate-source voltage: two copies of M2 sense Y - X
 and are held to one PMOS unit, and Y's common mode is held on a diode copy of M2.
-Both outputs sit on vbp during the hold and go to vdd with vbp when disabled.} 0 -950 0 0 0.25 0.25 {}
+Both loops run through the hold, so they have settled when it ends; while
+the filter is disabled both outputs are pulled to vdd.} 0 -950 0 0 0.25 0.25 {}
 C {iopin.sym} 20 -820 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 20 -790 0 0 {name=p2 lab=vss}
 C {ipin.sym} 20 -760 0 0 {name=p3 lab=xp}
@@ -16,8 +17,7 @@ C {ipin.sym} 20 -700 0 0 {name=p5 lab=yp}
 C {ipin.sym} 20 -670 0 0 {name=p6 lab=yn}
 C {ipin.sym} 120 -820 0 0 {name=p7 lab=vbp}
 C {ipin.sym} 120 -790 0 0 {name=p8 lab=vbn}
-C {ipin.sym} 120 -760 0 0 {name=p9 lab=os}
-C {ipin.sym} 120 -730 0 0 {name=p10 lab=osb}
+C {ipin.sym} 120 -760 0 0 {name=p9 lab=enb}
 
 T {M2 current loop} 180 -700 0 0 0.3 0.3 {}
 T {PMOS unit, 20 uA} 240 -620 0 0 0.2 0.2 {}
@@ -47,19 +47,14 @@ C {sg13g2_pr/cap_cmim.sym} 460 -600 0 0 {name=C1 model=cap_cmim w=15e-6 l=15e-6 
 C {lab_pin.sym} 460 -630 0 0 {name=l9 sig_type=std_logic lab=vdd}
 N 460 -570 460 -540 {lab=vpx}
 N 460 -540 580 -540 {lab=vpx}
-T {hold on vbp} 560 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -480 0 0 {name=MH1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 -480 0 0 {name=l10 sig_type=std_logic lab=os}
-C {lab_pin.sym} 580 -450 0 0 {name=l11 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 580 -480 0 0 {name=l12 sig_type=std_logic lab=vss}
-N 580 -540 580 -510 {lab=vpx}
-N 580 -540 700 -540 {lab=vpx}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 -480 0 0 {name=MH1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 -480 0 0 {name=l13 sig_type=std_logic lab=osb}
-C {lab_pin.sym} 700 -450 0 0 {name=l14 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 700 -480 0 0 {name=l15 sig_type=std_logic lab=vdd}
-N 700 -540 700 -510 {lab=vpx}
-N 700 -540 780 -540 {lab=vpx}
+N 580 -540 780 -540 {lab=vpx}
+T {off when disabled} 600 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -600 0 0 {name=MOFF1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 -630 0 0 {name=l10 sig_type=std_logic lab=vdd}
+N 580 -600 580 -630 {lab=vdd}
+N 580 -570 580 -540 {lab=vpx}
+N 540 -600 520 -600 {lab=ena}
+N 520 -600 520 -680 {lab=ena}
 C {opin.sym} 780 -540 0 0 {name=p11 lab=vpx}
 T {to the folded PMOS
 sources at X (neg_gm)} 800 -580 0 0 0.2 0.2 {}
@@ -105,20 +100,35 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -380 0 0 {name=MT2 l=1u w=4u ng=1 m=1 model=
 C {lab_pin.sym} 1280 -380 0 0 {name=l23 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1320 -350 0 0 {name=l24 sig_type=std_logic lab=vss}
 N 1320 -380 1320 -350 {lab=vss}
-N 1440 -540 1520 -540 {lab=vpy}
-N 1520 -540 1640 -540 {lab=vpy}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1620 -480 0 0 {name=MH2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1600 -480 0 0 {name=l26 sig_type=std_logic lab=os}
-C {lab_pin.sym} 1640 -450 0 0 {name=l27 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1640 -480 0 0 {name=l28 sig_type=std_logic lab=vss}
-N 1640 -540 1640 -510 {lab=vpy}
-N 1640 -540 1760 -540 {lab=vpy}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1740 -480 0 0 {name=MH2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 -480 0 0 {name=l29 sig_type=std_logic lab=osb}
-C {lab_pin.sym} 1760 -450 0 0 {name=l30 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1760 -480 0 0 {name=l31 sig_type=std_logic lab=vdd}
-N 1760 -540 1760 -510 {lab=vpy}
-N 1760 -540 1800 -540 {lab=vpy}
+N 1440 -540 1640 -540 {lab=vpy}
+N 1640 -540 1800 -540 {lab=vpy}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -600 0 0 {name=MOFF2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1640 -630 0 0 {name=l26 sig_type=std_logic lab=vdd}
+N 1640 -600 1640 -630 {lab=vdd}
+N 1640 -570 1640 -540 {lab=vpy}
+N 1600 -600 1580 -600 {lab=ena}
+N 1580 -600 1580 -680 {lab=ena}
+
+T {enable inverter} 1000 -880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -820 0 0 {name=MIP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 -850 0 0 {name=l27 sig_type=std_logic lab=vdd}
+N 980 -820 980 -850 {lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 -740 0 0 {name=MIN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 -710 0 0 {name=l28 sig_type=std_logic lab=vss}
+N 980 -740 980 -710 {lab=vss}
+N 940 -820 920 -820 {lab=enb}
+N 920 -820 920 -780 {lab=enb}
+N 920 -780 920 -740 {lab=enb}
+N 920 -740 940 -740 {lab=enb}
+N 920 -780 900 -780 {lab=enb}
+C {lab_pin.sym} 900 -780 0 0 {name=l29 sig_type=std_logic lab=enb}
+N 980 -790 980 -780 {lab=ena}
+N 980 -780 980 -770 {lab=ena}
+N 980 -780 1020 -780 {lab=ena}
+N 1020 -780 1020 -680 {lab=ena}
+N 520 -680 1020 -680 {lab=ena}
+N 1020 -680 1580 -680 {lab=ena}
+C {lab_wire.sym} 1200 -680 0 0 {name=l30 sig_type=std_logic lab=ena}
 C {opin.sym} 1800 -540 0 0 {name=p12 lab=vpy}
 T {to M1's PMOS sources, whose gates
 set the unity-gain frequency} 1660 -600 0 0 0.2 0.2 {}

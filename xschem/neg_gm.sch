@@ -47,7 +47,7 @@ N 700 -640 820 -640 {lab=xn}
 N 700 -640 700 -530 {lab=xn}
 N 820 -640 880 -640 {lab=xn}
 
-T {Cross-coupled pair, four fingers of the vgn replica, ~90 uA a side
+T {Cross-coupled pair, four fingers of the vgn replica, ~80 uA a side
 sized so the highest-Q code stays stable at fast_hot} 320 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 -500 0 0 {name=MNA l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 300 -470 0 0 {name=l9 sig_type=std_logic lab=vss}
