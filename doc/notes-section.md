@@ -17,9 +17,11 @@ the gates of neg_gm's folded PMOS sources at X (vpx). M2 then carries about
 2.1 units. A second loop compares the common mode of Y with yr, the gate of a
 diode copy of M2 carrying one unit with its source on xr (one unit through an
 rppd of 14.6 kOhm, the replica tank level), and drives the gates of M1's PMOS
-sources (vpy). Both outputs are switched onto vbp while os is high, so they
-rest on the PMOS unit level during the hold and go to vdd with vbp when the
-filter is disabled.
+sources (vpy). Both loops run through the hold; while the filter is disabled
+an inverter on enb turns on two PMOS pull-ups that take vpx and vpy to vdd.
+The plan asked for the outputs to be held on their replica levels during the
+hold; held on vbp they sat 10 to 55 mV from their final levels and the wake
+grew (section 4, failure 4).
 
 Sizes changed in the existing leaves:
 
@@ -33,7 +35,7 @@ Sizes changed in the existing leaves:
 
 Port changes: active_inductor gains `y` (output) after `x` and takes `vpy`
 in place of `vbp`; neg_gm takes `vpx` in place of `vbp`; cm_loop is new
-(`vdd vss xp xn yp yn vbp vbn os osb vpx vpy`). The resonator's own ports and
+(`vdd vss xp xn yp yn vbp vbn enb vpx vpy`). The resonator's own ports and
 the xres1/xres2 lines of boltpass are unchanged.
 
 ## 2. Cause of the first cut's +1770 ppm/K
@@ -107,14 +109,15 @@ Section under mismatch, 30 samples at typical, code 0,
 M2's mean -7.8 % to +4.6 % from its design value, F 1.65 to 2.37, Q at X1
 1.04 to 2.00 (sigma/mean 13.2 %).
 
-Common-mode loops, `signoff sim signoff/boltpass.toml cmloop --corner typical,slow_cold,fast_hot,slow_fast_rc`
-(C1 0.34 pF, no C2):
+Common-mode loops, commit 435eb42, `signoff sim signoff/boltpass.toml cmloop kick --corner typical,slow_cold,slow_fast_rc --samples 0`
+and `signoff sim signoff/boltpass.toml pd cmloop --corner fast_hot` (C1 0.34 pF, no C2;
+the kick on this commit read 0.0029, 0.0094 and 0.0048 at those three corners):
 
 | Figure | typical | slow_cold | fast_hot | slow_fast_rc |
 |---|---|---|---|---|
 | M2 loop unity gain (MHz) | 14.5 | 9.9 | 20.6 | 13.8 |
 | M2 loop phase margin (deg) | 101.8 | 99.4 | 102.3 | 98.4 |
-| Y loop unity gain (MHz) | 21.4 | 8.0 | 32.6 | 13.3 |
+| Y loop unity gain (MHz) | 21.4 | 8.1 | 32.7 | 13.3 |
 | Y loop phase margin (deg) | 109.0 | 116.6 | 107.6 | 112.0 |
 | Loop current (uA) | 45.8 | 26.2 | 74.5 | 33.3 |
 
@@ -138,6 +141,16 @@ which ran the sampled row and was stopped before 85 C): sigma/mean 1.99 %,
 3. With the pair at 5.7u and the loop in place the fast_hot Q reached 774 at
    code 0 (trim, fast_hot). The pair was cut to 4.56u and then to 4u after
    the kick bench read 0.589 at code 0, fast_hot.
+
+4. With both loop outputs held on vbp during the hold, X2's common mode
+   fell from 0.52 V at release to 0.36 V at 1 us and Z followed through Cc:
+   wake 861.6 ns at typical, 727.8 ns at slow_cold, 375.8 ns at fast_hot
+   (`signoff sim signoff/boltpass.toml wake --corner typical,slow_cold,fast_hot --samples 0`,
+   commit b7c3631). With the loops running through the hold (commit 435eb42)
+   the same run gave 668.3, 730.2 and 123.0 ns, and wake_short 184.6, 729.8
+   and 125.1 ns. Z still drifts from 0.50 V at release to 0.53 V at 1 us at
+   typical, and z_settle reads 932 ns, so the remaining wake time is Z's
+   (FC-4, below), not the loops'.
 
 ## 5. Rows still missed and attempts
 
@@ -184,13 +197,19 @@ falls, so equal 3.5 % steps over a range of 1.675 need the centre at Rf = 0
 above about 515 MHz at typical, that is gm1 gm2 / (C_X C_Y) raised by about
 a fifth before the ladder is redrawn. The ladder was left as it was.
 
-**Y loop unity gain at slow_cold (8.0 MHz against 10).** MP's current is
+**Y loop unity gain at slow_cold (8.1 MHz against 10).** MP's current is
 M1's less R_L's, 64 uA at slow_cold against 360 uA at fast_hot, so the Y
 loop's gain spreads 4 to 1 and no single capacitor places both ends in 10 to
 40 MHz.
 
 **Loop current at fast_hot (74.5 uA against 50).** The loops run on bias
 units, which are 1.6 times typical at fast_hot; at typical they take 45.8 uA.
+
+**Power-down current (3.16 uA against 3 at fast_hot).**
+`signoff sim signoff/boltpass.toml pd --corner fast_hot` read 3.149 uA on
+commit b7c3631 and 3.162 uA on commit 435eb42; the first cut read 2.91 uA.
+The larger M2 (16u at 0.5 um) and the loops' off devices are the likely
+paths; the leakage of each branch was not separated.
 
 **Hold of the ladder's X side (not built).** xr is a 14.6 kOhm node, so a
 switch that holds the ladder end of Cc on it would move it by the ladder's
