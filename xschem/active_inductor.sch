@@ -54,7 +54,8 @@ N 500 -1000 500 -1030 {lab=vdd}
 
 N 320 -870 320 -820 {lab=y}
 N 320 -820 320 -750 {lab=y}
-N 320 -820 500 -820 {lab=y}
+N 320 -820 420 -820 {lab=y}
+N 420 -820 500 -820 {lab=y}
 N 500 -970 500 -820 {lab=y}
 N 500 -820 560 -820 {lab=y}
 N 560 -820 620 -820 {lab=y}
@@ -73,6 +74,13 @@ Z from the vz replica of one finger} 120 -780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -720 0 0 {name=M1 l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -690 0 0 {name=l8 sig_type=std_logic lab=vss}
 N 320 -720 320 -690 {lab=vss}
+T {Y pull-down while disabled,
+so M2 and its sink stay off} 440 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -720 0 0 {name=MYD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 420 -820 420 -750 {lab=y}
+C {lab_pin.sym} 380 -720 0 0 {name=l75 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 420 -690 0 0 {name=l99 sig_type=std_logic lab=vss}
+N 420 -720 420 -690 {lab=vss}
 
 T {M2 common drain, ~40 uA, X ~0.32 V
 L = 0.5 um so its copies in the loop match it;
@@ -205,7 +213,7 @@ N 1280 -370 1320 -370 {lab=n10}
 C {sg13g2_pr/rppd.sym} 1320 -340 0 0 {name=A4 w=1e-6 l=2.098e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -340 0 0 {name=S4 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 -340 0 0 {name=l40 sig_type=std_logic lab=t4}
-C {lab_pin.sym} 1400 -340 0 0 {name=l41 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1400 -340 0 0 {name=l76 sig_type=std_logic lab=vss}
 N 1320 -370 1400 -370 {lab=n10}
 N 1320 -310 1400 -310 {lab=n11}
 N 1400 -310 1440 -310 {lab=n11}
