@@ -10,9 +10,9 @@ the material of R_L, Rf and the degeneration, so every gm R product holds.} -300
 
 T {supply} 300 -630 0 0 0.2 0.2 {}
 C {iopin.sym} 300 -600 0 0 {name=p1 lab=vdd}
-N 300 -600 1800 -600 {lab=vdd}
+N 300 -600 2300 -600 {lab=vdd}
 C {iopin.sym} 300 100 0 0 {name=p2 lab=vss}
-N 300 100 1800 100 {lab=vss}
+N 300 100 2300 100 {lab=vss}
 
 T {Enable buffers
 enb drives the R_L headers (~0.4 pF)} -300 -400 0 0 0.2 0.2 {}
@@ -99,7 +99,16 @@ N 1040 -470 1040 -410 {lab=vpc}
 N 1040 -440 1300 -440 {lab=vpc}
 C {opin.sym} 1300 -440 0 0 {name=p8 lab=vpc}
 T {vpc ~0.67 V} 1100 -480 0 0 0.2 0.2 {}
-N 740 -470 740 -230 {lab=vcn}
+N 740 -470 740 -430 {lab=npc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -400 0 1 {name=MPC1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 740 -400 720 -400 {lab=vdd}
+C {lab_pin.sym} 720 -400 0 0 {name=l26 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 -400 2 0 {name=l27 sig_type=std_logic lab=vcasp}
+T {MPC1 holds npc a fixed
+drop below vpc, so MP1
+sees MP2's drain drop
+at every vdd. npc ~0.92 V} 800 -380 0 0 0.2 0.2 {}
+N 740 -370 740 -230 {lab=vcn}
 T {vcn ~0.35 V} 660 -320 0 0 0.2 0.2 {}
 
 T {MEN2 opens the core
@@ -108,7 +117,14 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1020 -380 0 0 {name=MEN2 l=0.13u w=4u ng=1 m=1 mo
 C {lab_pin.sym} 1000 -380 0 0 {name=l10 sig_type=std_logic lab=ena}
 N 1040 -380 1060 -380 {lab=vss}
 C {lab_pin.sym} 1060 -380 2 0 {name=l11 sig_type=std_logic lab=vss}
-N 1040 -350 1040 -230 {lab=ncd}
+N 1040 -350 1040 -330 {lab=ncd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 -300 0 0 {name=MNC2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 -300 0 0 {name=l28 sig_type=std_logic lab=vcasn}
+N 1040 -300 1060 -300 {lab=vss}
+C {lab_pin.sym} 1060 -300 2 0 {name=l29 sig_type=std_logic lab=vss}
+T {MNC2 holds MN2's drain
+near 0.41 V, off vpc} 1080 -330 0 0 0.2 0.2 {}
+N 1040 -270 1040 -230 {lab=ndn}
 
 T {Core gm devices. MN1, MN2 and MNBC take their length
 from core_length. Their gm tracks 1/RS in M1 and M2 only
@@ -128,8 +144,8 @@ T {K = 4 units} 1080 -250 0 0 0.2 0.2 {}
 N 1040 -200 1060 -200 {lab=vss}
 C {lab_pin.sym} 1060 -200 2 0 {name=l13 sig_type=std_logic lab=vss}
 N 1040 -170 1040 -140 {lab=ncs}
-C {sg13g2_pr/rppd.sym} 1040 -110 0 0 {name=RS w=1e-6 l=32.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {RS ~8.3 k
+C {sg13g2_pr/rppd.sym} 1040 -110 0 0 {name=RS w=1e-6 l=27.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RS ~7.1 k
 ncs ~0.08 V} 1080 -140 0 0 0.2 0.2 {}
 N 1040 -80 1040 100 {lab=vss}
 
@@ -188,13 +204,18 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -380 0 0 {name=MSBC l=0.13u w=8u ng=1 m=1 mo
 C {lab_pin.sym} 1480 -380 0 0 {name=l21 sig_type=std_logic lab=ena}
 N 1520 -380 1540 -380 {lab=vss}
 C {lab_pin.sym} 1540 -380 2 0 {name=l22 sig_type=std_logic lab=vss}
-N 1520 -350 1520 -230 {lab=nbc}
+N 1520 -350 1520 -330 {lab=nbc}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -300 0 0 {name=MCBC l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 -300 0 0 {name=l30 sig_type=std_logic lab=vcasn}
+N 1520 -300 1540 -300 {lab=vss}
+C {lab_pin.sym} 1540 -300 2 0 {name=l31 sig_type=std_logic lab=vss}
+N 1520 -270 1520 -230 {lab=nbd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -200 0 0 {name=MNBC l=\{core_length\} w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {2 x MN2} 1560 -260 0 0 0.2 0.2 {}
 N 1520 -200 1540 -200 {lab=vss}
 C {lab_pin.sym} 1540 -200 2 0 {name=l23 sig_type=std_logic lab=vss}
 N 1520 -170 1520 -140 {lab=nbcs}
-C {sg13g2_pr/rppd.sym} 1520 -110 0 0 {name=RSB w=2e-6 l=32.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1520 -110 0 0 {name=RSB w=2e-6 l=27.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {RS / 2} 1560 -120 0 0 0.2 0.2 {}
 N 1520 -80 1520 100 {lab=vss}
 
@@ -206,3 +227,57 @@ N 1660 -550 1660 -600 {lab=vdd}
 N 1660 -520 1680 -520 {lab=vdd}
 C {lab_pin.sym} 1680 -520 2 0 {name=l25 sig_type=std_logic lab=vdd}
 N 1660 -490 1660 -440 {lab=vpcb}
+
+T {Cascode bias
+vcasp follows vpc down by one NMOS Vgs,
+vcasn sits one long NMOS diode above vss.
+MSTC lifts vcasn from the enable edge,
+because MPCN waits for vpc to fall.} 1900 -800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 -500 0 0 {name=MNF l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1900 -500 0 0 {name=l32 sig_type=std_logic lab=vpc}
+N 1940 -530 1940 -600 {lab=vdd}
+N 1940 -500 1960 -500 {lab=vss}
+C {lab_pin.sym} 1960 -500 2 0 {name=l33 sig_type=std_logic lab=vss}
+N 1940 -470 1940 -230 {lab=vcasp}
+N 1940 -360 2000 -360 {lab=vcasp}
+C {lab_pin.sym} 2000 -360 2 0 {name=l34 sig_type=std_logic lab=vcasp}
+T {vcasp ~0.35 V} 1960 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 -200 0 0 {name=MNCP l=\{core_length\} w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN1 / 4
+2.5 uA} 1800 -260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1900 -200 0 0 {name=l35 sig_type=std_logic lab=vcn}
+N 1940 -200 1960 -200 {lab=vss}
+C {lab_pin.sym} 1960 -200 2 0 {name=l36 sig_type=std_logic lab=vss}
+N 1940 -170 1940 100 {lab=vss}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 2120 -500 0 0 {name=MPCN l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {~2.5 uA, long for
+a flat vcasn} 2080 -580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2100 -500 0 0 {name=l37 sig_type=std_logic lab=vpc}
+N 2140 -530 2140 -600 {lab=vdd}
+N 2140 -500 2160 -500 {lab=vdd}
+C {lab_pin.sym} 2160 -500 2 0 {name=l38 sig_type=std_logic lab=vdd}
+N 2140 -470 2140 -230 {lab=vcasn}
+N 2140 -360 2200 -360 {lab=vcasn}
+C {lab_pin.sym} 2200 -360 2 0 {name=l39 sig_type=std_logic lab=vcasn}
+T {vcasn ~0.81 V} 2160 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 -200 0 0 {name=MNCN l=6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long diode, so vcasn
+clears MN2 by ~0.4 V} 2160 -160 0 0 0.2 0.2 {}
+N 2100 -200 2080 -200 {lab=vcasn}
+N 2080 -200 2080 -260 {lab=vcasn}
+N 2080 -260 2140 -260 {lab=vcasn}
+N 2140 -200 2160 -200 {lab=vss}
+C {lab_pin.sym} 2160 -200 2 0 {name=l40 sig_type=std_logic lab=vss}
+N 2140 -170 2140 100 {lab=vss}
+
+N 560 -520 560 -570 {lab=startb}
+N 560 -570 2220 -570 {lab=startb}
+N 2220 -570 2220 -500 {lab=startb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -500 0 0 {name=MSTC l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2260 -530 2260 -600 {lab=vdd}
+N 2260 -500 2280 -500 {lab=vdd}
+C {lab_pin.sym} 2280 -500 2 0 {name=l41 sig_type=std_logic lab=vdd}
+N 2260 -470 2260 -420 {lab=vcasn}
+N 2260 -420 2140 -420 {lab=vcasn}
+C {lab_pin.sym} 820 -260 2 0 {name=l42 sig_type=std_logic lab=vcn}
