@@ -123,7 +123,7 @@ C {lab_pin.sym} 1000 -300 0 0 {name=l28 sig_type=std_logic lab=vcasn}
 N 1040 -300 1060 -300 {lab=vss}
 C {lab_pin.sym} 1060 -300 2 0 {name=l29 sig_type=std_logic lab=vss}
 T {MNC2 holds MN2's drain
-near 0.41 V, off vpc} 1080 -330 0 0 0.2 0.2 {}
+near 0.32 V, off vpc} 1080 -330 0 0 0.2 0.2 {}
 N 1040 -270 1040 -230 {lab=ndn}
 
 T {Core gm devices. MN1, MN2 and MNBC take their length
@@ -144,8 +144,8 @@ T {K = 4 units} 1080 -250 0 0 0.2 0.2 {}
 N 1040 -200 1060 -200 {lab=vss}
 C {lab_pin.sym} 1060 -200 2 0 {name=l13 sig_type=std_logic lab=vss}
 N 1040 -170 1040 -140 {lab=ncs}
-C {sg13g2_pr/rppd.sym} 1040 -110 0 0 {name=RS w=1e-6 l=27.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {RS ~7.1 k
+C {sg13g2_pr/rppd.sym} 1040 -110 0 0 {name=RS w=1e-6 l=26.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RS ~6.8 k
 ncs ~0.08 V} 1080 -140 0 0 0.2 0.2 {}
 N 1040 -80 1040 100 {lab=vss}
 
@@ -215,7 +215,7 @@ T {2 x MN2} 1560 -260 0 0 0.2 0.2 {}
 N 1520 -200 1540 -200 {lab=vss}
 C {lab_pin.sym} 1540 -200 2 0 {name=l23 sig_type=std_logic lab=vss}
 N 1520 -170 1520 -140 {lab=nbcs}
-C {sg13g2_pr/rppd.sym} 1520 -110 0 0 {name=RSB w=2e-6 l=27.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1520 -110 0 0 {name=RSB w=2e-6 l=26.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {RS / 2} 1560 -120 0 0 0.2 0.2 {}
 N 1520 -80 1520 100 {lab=vss}
 
@@ -248,7 +248,15 @@ T {MN1 / 4
 C {lab_pin.sym} 1900 -200 0 0 {name=l35 sig_type=std_logic lab=vcn}
 N 1940 -200 1960 -200 {lab=vss}
 C {lab_pin.sym} 1960 -200 2 0 {name=l36 sig_type=std_logic lab=vss}
-N 1940 -170 1940 100 {lab=vss}
+N 1940 -170 1940 -130 {lab=ncp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 -100 0 0 {name=MENC l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1900 -100 0 0 {name=l43 sig_type=std_logic lab=ena}
+N 1940 -100 1960 -100 {lab=vss}
+C {lab_pin.sym} 1960 -100 2 0 {name=l44 sig_type=std_logic lab=vss}
+T {MNF stays on while en is low,
+so MENC stacks a second off
+device under MNCP} 1980 -80 0 0 0.2 0.2 {}
+N 1940 -70 1940 100 {lab=vss}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 2120 -500 0 0 {name=MPCN l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {~2.5 uA, long for
@@ -260,10 +268,12 @@ C {lab_pin.sym} 2160 -500 2 0 {name=l38 sig_type=std_logic lab=vdd}
 N 2140 -470 2140 -230 {lab=vcasn}
 N 2140 -360 2200 -360 {lab=vcasn}
 C {lab_pin.sym} 2200 -360 2 0 {name=l39 sig_type=std_logic lab=vcasn}
-T {vcasn ~0.81 V} 2160 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2120 -200 0 0 {name=MNCN l=6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {vcasn ~0.70 V} 2160 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 -200 0 0 {name=MNCN l=6u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {long diode, so vcasn
-clears MN2 by ~0.4 V} 2160 -160 0 0 0.2 0.2 {}
+clears MN2 by ~0.4 V
+and MNC2 keeps its
+Vds at fast_hot, 1.08 V} 2160 -160 0 0 0.2 0.2 {}
 N 2100 -200 2080 -200 {lab=vcasn}
 N 2080 -200 2080 -260 {lab=vcasn}
 N 2080 -260 2140 -260 {lab=vcasn}
