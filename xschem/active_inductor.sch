@@ -33,7 +33,6 @@ C {ipin.sym} 20 -590 0 0 {name=p21 lab=t11}
 C {ipin.sym} 20 -560 0 0 {name=p22 lab=t12}
 C {ipin.sym} 20 -530 0 0 {name=p23 lab=t13}
 C {ipin.sym} 20 -500 0 0 {name=p24 lab=t14}
-C {ipin.sym} 20 -470 0 0 {name=p26 lab=vxh}
 
 T {R_L header, off when disabled} 340 -1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -1000 0 0 {name=MH l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -259,14 +258,10 @@ N 1960 -370 2040 -370 {lab=n14}
 N 1960 -310 2040 -310 {lab=r}
 N 2040 -310 2160 -310 {lab=r}
 
-T {Cc 2 pF, well above C_Z so Rf reaches Z} 2200 -170 0 0 0.2 0.2 {}
+T {Cc 2 pF, well above C_Z so Rf reaches Z} 2200 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2160 -280 0 0 {name=CC model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 N 2160 -250 2160 -200 {lab=z}
-N 2160 -200 1020 -200 {lab=z}
-N 1020 -200 980 -200 {lab=z}
-N 980 -200 900 -200 {lab=z}
-N 900 -200 860 -200 {lab=z}
-N 860 -200 740 -200 {lab=z}
+N 2160 -200 740 -200 {lab=z}
 N 740 -200 640 -200 {lab=z}
 N 640 -200 520 -200 {lab=z}
 N 520 -200 400 -200 {lab=z}
@@ -282,14 +277,13 @@ C {sg13g2_pr/rhigh.sym} 520 -170 0 0 {name=RZ w=0.5e-6 l=37e-6 model=rhigh body=
 C {lab_pin.sym} 520 -140 0 0 {name=l51 sig_type=std_logic lab=vz}
 T {Hold switch: ties Z to vz while os is high, so Z settles
 through a low impedance at wake-up and rests at 0 V when disabled.
-At slow_cold both halves see under 0.5 V of drive at Z ~0.6 V,
-so they are 4 and 8 um. With r held, Z sees all of Cc, so
-the injected charge moves it by about 1 mV.} 620 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 -170 0 0 {name=MTN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+Kept small: a wider switch injects enough charge at release
+to double the wake time} 620 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 -170 0 0 {name=MTN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 -170 0 0 {name=l52 sig_type=std_logic lab=os}
 C {lab_pin.sym} 640 -140 0 0 {name=l53 sig_type=std_logic lab=vz}
 C {lab_pin.sym} 640 -170 0 0 {name=l54 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 -170 0 0 {name=MTP l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -170 0 0 {name=MTP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 -170 0 0 {name=l55 sig_type=std_logic lab=osb}
 C {lab_pin.sym} 740 -140 0 0 {name=l56 sig_type=std_logic lab=vz}
 C {lab_pin.sym} 740 -170 0 0 {name=l57 sig_type=std_logic lab=vdd}
@@ -310,49 +304,3 @@ C {lab_wire.sym} 1520 -370 0 0 {name=l71 sig_type=std_logic lab=n11}
 C {lab_wire.sym} 1680 -370 0 0 {name=l72 sig_type=std_logic lab=n12}
 C {lab_wire.sym} 1840 -370 0 0 {name=l73 sig_type=std_logic lab=n13}
 C {lab_wire.sym} 2000 -370 0 0 {name=l74 sig_type=std_logic lab=n14}
-
-T {Hold switch of the ladder end of Cc: ties r to vxh, the section's copy
-of X's settled level, while os is high, so both plates of Cc sit at their
-final levels when the hold ends. r is near 0.2 V at slow_cold, where the
-NMOS carries the hold; charge left on r drains to X through the ladder.} 2300 -470 0 0 0.2 0.2 {}
-N 2160 -310 2380 -310 {lab=r}
-N 2380 -310 2500 -310 {lab=r}
-N 2500 -310 2620 -310 {lab=r}
-N 2620 -310 2660 -310 {lab=r}
-N 2660 -310 2740 -310 {lab=r}
-N 2740 -310 2780 -310 {lab=r}
-N 2380 -310 2380 -270 {lab=r}
-N 2500 -310 2500 -270 {lab=r}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2360 -240 0 0 {name=MXN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2340 -240 0 0 {name=l100 sig_type=std_logic lab=os}
-C {lab_pin.sym} 2380 -240 0 0 {name=l101 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2380 -210 0 0 {name=l102 sig_type=std_logic lab=vxh}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2480 -240 0 0 {name=MXP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2460 -240 0 0 {name=l103 sig_type=std_logic lab=osb}
-C {lab_pin.sym} 2500 -240 0 0 {name=l104 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2500 -210 0 0 {name=l105 sig_type=std_logic lab=vxh}
-T {half-size dummies on r} 2580 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -240 0 0 {name=MDXN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2580 -240 0 0 {name=l106 sig_type=std_logic lab=osb}
-C {lab_pin.sym} 2620 -240 0 0 {name=l107 sig_type=std_logic lab=vss}
-N 2620 -310 2620 -270 {lab=r}
-N 2660 -310 2660 -210 {lab=r}
-N 2660 -210 2620 -210 {lab=r}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2720 -240 0 0 {name=MDXP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2700 -240 0 0 {name=l108 sig_type=std_logic lab=os}
-C {lab_pin.sym} 2740 -240 0 0 {name=l109 sig_type=std_logic lab=vdd}
-N 2740 -310 2740 -270 {lab=r}
-N 2780 -310 2780 -210 {lab=r}
-N 2780 -210 2740 -210 {lab=r}
-
-T {half-size dummies on Z} 840 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 -170 0 0 {name=MDZN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -170 0 0 {name=l110 sig_type=std_logic lab=osb}
-C {lab_pin.sym} 860 -170 0 0 {name=l111 sig_type=std_logic lab=vss}
-N 860 -140 900 -140 {lab=z}
-N 900 -140 900 -200 {lab=z}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 -170 0 0 {name=MDZP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 940 -170 0 0 {name=l112 sig_type=std_logic lab=os}
-C {lab_pin.sym} 980 -170 0 0 {name=l113 sig_type=std_logic lab=vdd}
-N 980 -140 1020 -140 {lab=z}
-N 1020 -140 1020 -200 {lab=z}

@@ -8,8 +8,7 @@ T {cm_loop.sch    Common-mode loops of one resonator section} 0 -1000 0 0 0.4 0.
 T {M2's current is set by its own gate-source voltage: two copies of M2 sense Y - X
 and are held to one PMOS unit, and Y's common mode is held on a diode copy of M2.
 Both loops run through the hold, so they have settled when it ends; while
-the filter is disabled both outputs are pulled to vdd. A follower of the
-replica drives vxh, the level that holds the ladder end of Cc during the hold.} 0 -950 0 0 0.25 0.25 {}
+the filter is disabled both outputs are pulled to vdd.} 0 -950 0 0 0.25 0.25 {}
 C {iopin.sym} 20 -820 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 20 -790 0 0 {name=p2 lab=vss}
 C {ipin.sym} 20 -760 0 0 {name=p3 lab=xp}
@@ -19,8 +18,6 @@ C {ipin.sym} 20 -670 0 0 {name=p6 lab=yn}
 C {ipin.sym} 120 -820 0 0 {name=p7 lab=vbp}
 C {ipin.sym} 120 -790 0 0 {name=p8 lab=vbn}
 C {ipin.sym} 120 -760 0 0 {name=p9 lab=enb}
-C {ipin.sym} 120 -730 0 0 {name=p13 lab=os}
-C {ipin.sym} 120 -700 0 0 {name=p14 lab=osb}
 
 T {M2 current loop} 180 -700 0 0 0.3 0.3 {}
 T {PMOS unit, 20 uA} 240 -620 0 0 0.2 0.2 {}
@@ -162,59 +159,3 @@ C {lab_wire.sym} 1260 -550 0 0 {name=l36 sig_type=std_logic lab=db}
 C {lab_wire.sym} 1270 -430 0 0 {name=l37 sig_type=std_logic lab=t2}
 C {lab_wire.sym} 1600 -320 0 0 {name=l38 sig_type=std_logic lab=yr}
 C {lab_wire.sym} 1920 -435 0 0 {name=l39 sig_type=std_logic lab=xr}
-
-T {Hold level follower} 2280 -960 0 0 0.3 0.3 {}
-T {on only while os is high} 2360 -840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -820 0 0 {name=MEN l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 -850 0 0 {name=l40 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2280 -820 0 0 {name=l41 sig_type=std_logic lab=osb}
-N 2320 -820 2320 -850 {lab=vdd}
-N 2320 -790 2320 -770 {lab=bs}
-C {lab_wire.sym} 2320 -780 0 0 {name=l42 sig_type=std_logic lab=bs}
-T {1.5 PMOS units, ~28 uA at typical:
-the most vxh can source} 2360 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -740 0 0 {name=MBS l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2280 -740 0 0 {name=l43 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2320 -740 0 0 {name=l44 sig_type=std_logic lab=vdd}
-N 2320 -710 2320 -640 {lab=d}
-N 2320 -640 2320 -600 {lab=d}
-C {lab_wire.sym} 2420 -640 0 0 {name=l45 sig_type=std_logic lab=d}
-N 1920 -540 2100 -540 {lab=yr}
-N 2100 -540 2100 -570 {lab=yr}
-N 2100 -570 2280 -570 {lab=yr}
-T {follower at M2's density and body:
-1.5 units in three of M2's 4 um fingers,
-so vxh = yr - Vgs2 = X's level, not xr,
-which sits 40 to 70 mV below X} 2040 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -570 0 0 {name=MF l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 -570 0 0 {name=l46 sig_type=std_logic lab=vss}
-N 2320 -540 2320 -420 {lab=vxh}
-N 2320 -420 2500 -420 {lab=vxh}
-N 2320 -420 2320 -300 {lab=vxh}
-C {opin.sym} 2320 -300 0 0 {name=p15 lab=vxh}
-T {to the hold switches at the
-ladder end of Cc (active_inductor)} 2140 -270 0 0 0.2 0.2 {}
-N 2320 -640 2560 -640 {lab=d}
-N 2560 -640 2640 -640 {lab=d}
-N 2640 -640 2740 -640 {lab=d}
-N 2560 -640 2560 -390 {lab=d}
-N 2560 -390 2540 -390 {lab=d}
-T {shunt, takes the follower's current and
-the sink current; long so d sits ~0.45 V
-above X and MF stays saturated} 2580 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 -390 0 1 {name=MSH l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2500 -390 0 1 {name=l47 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2500 -360 0 1 {name=l48 sig_type=std_logic lab=vss}
-N 2500 -390 2500 -360 {lab=vss}
-T {d to vss while os is low or
-the filter is disabled} 2620 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2620 -560 0 0 {name=MPD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2600 -560 0 0 {name=l49 sig_type=std_logic lab=osb}
-C {lab_pin.sym} 2640 -560 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2640 -530 0 0 {name=l51 sig_type=std_logic lab=vss}
-N 2640 -640 2640 -590 {lab=d}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2720 -560 0 0 {name=MPD2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2700 -560 0 0 {name=l52 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 2740 -560 0 0 {name=l53 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2740 -530 0 0 {name=l54 sig_type=std_logic lab=vss}
-N 2740 -640 2740 -590 {lab=d}
