@@ -49,8 +49,8 @@ into vxh gave these levels:
 | slow_fast_rc | +6.0 | fails (source limit) | +22.6 |
 
 Against the unloaded level, the output resistance over 20 uA is therefore
-0.8 to 1.4 kOhm, not well under 1 kOhm, and the follower cannot source 20 uA at the slow corners,
-where 1.5 units are below 20 uA.
+0.8 to 1.4 kOhm, not well under 1 kOhm, and the follower cannot source
+20 uA at the slow corners, where 1.5 units are below 20 uA.
 
 The switch was 4 um NMOS and 4 um PMOS at 0.13 um, with 2 um dummies.
 
@@ -101,8 +101,10 @@ gave 165.2 and 202.4 ns at those two. Both attempts' runs were stopped during
 their crossings, once the four corners had shown the rows.
 
 Trim at typical, `signoff sim signoff/boltpass.toml trim --corner typical --samples 0`
-(main from an export of commit 1882510 under build/main-src, out
-build/sim-trim-main; attempt 2 out build/sim-trim):
+(main from an export of commit 1882510 under build/base-src, out
+build/sim-trim-base; attempt 2 out build/sim-trim). An export of main's
+later tip f855500 (out build/sim-trim-main) gave the same figures at
+typical.
 
 | Figure | main | attempt 2 |
 |---|---|---|
@@ -115,8 +117,10 @@ build/sim-trim-main; attempt 2 out build/sim-trim):
 | Loaded Q at best code | 4.05 | 3.84 |
 
 Kick at typical, `signoff sim signoff/boltpass.toml kick --corner typical --samples 0`
-(attempt 2, out build/sim-kick): worst decay ratio 0.0032 over the codes and
-both kicks. Kick was not run on main in this work.
+gave a worst decay ratio of 0.0032 on attempt 2 (out build/sim-kick, 30
+values in the stability row) and 0.0030 on main (export of commit 1882510,
+out build/sim-kick-base, 31 values). Why the row held one value fewer on the
+attempt was not looked into.
 
 ## 3. Failures met
 
