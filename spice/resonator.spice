@@ -15,9 +15,9 @@ xneg vdd vss xp xn vgn vpx os osb neg_gm
 * common-mode loops: M2's current and Y's level
 xloop vdd vss xp xn yp yn vbp vbn enb vpx vpy cm_loop
 
-* tank capacitor, two anti-parallel halves of 62 fF
-xcta xp xn cap_cmim w=6.0e-6 l=6.0e-6 m=1
-xctb xn xp cap_cmim w=6.0e-6 l=6.0e-6 m=1
+* tank capacitor, two anti-parallel halves of 52 fF
+xcta xp xn cap_cmim w=5.5e-6 l=5.5e-6 m=1
+xctb xn xp cap_cmim w=5.5e-6 l=5.5e-6 m=1
 
 * estimated wire loads
 xwirep xp vss cparasitic c=5f

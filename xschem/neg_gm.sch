@@ -47,12 +47,12 @@ N 700 -640 820 -640 {lab=xn}
 N 700 -640 700 -530 {lab=xn}
 N 820 -640 880 -640 {lab=xn}
 
-T {Cross-coupled pair, four fingers of the vgn replica, ~80 uA a side
-sized so the highest-Q code stays stable at fast_hot} 320 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 -500 0 0 {name=MNA l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Cross-coupled pair, four fingers of the vgn replica, ~85 uA a side,
+4.3u: slow-corner Q; fast_hot Q at code 0 about 30} 320 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 -500 0 0 {name=MNA l=0.13u w=4.3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 300 -470 0 0 {name=l9 sig_type=std_logic lab=vss}
 N 300 -500 300 -470 {lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 -500 0 0 {name=MNB l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 -500 0 0 {name=MNB l=0.13u w=4.3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 -470 0 0 {name=l10 sig_type=std_logic lab=vss}
 N 700 -500 700 -470 {lab=vss}
 
