@@ -1,18 +1,27 @@
 Bolt-Pass design notes
 ======================
 
-Each failure met while the first cut was built is kept here with its cause
-and its fix. Every figure comes from the schematic, never from a model or a
-layout. Figures marked "draft" come from scratch AC runs of the leaf
+Each failure met while the design was built is kept here with its cause and
+its fix, together with the attempts at every row that is still missed. Every
+figure comes from the schematic, never from a model or a layout, and each
+names the run that made it. Figures marked "draft" or "scratch" come from
+ngspice decks that carry the same kit corner libraries, temperature and
+supply as the header that ``signoff sim`` writes, changed as the note says,
+and none of them is committed.
+
+1. First cut at the typical corner
+----------------------------------
+
+The first cut's figures marked "draft" come from scratch AC runs of the leaf
 schematics with a bias stand-in of ideal current sources, before the bias
 cell existed. The others come from ``signoff sim`` of the bench that the
 note names (trim where none is named) at the corner given, and the corner
-figures of note 6 from the whole sign-off run that the README's results
-name. The 324 ns of note 12 comes from a whole sign-off run with the wider
-switch, before it was taken back.
+figures of note 6 from the whole sign-off run of the first cut. The 324 ns
+of note 12 comes from a whole sign-off run with the wider switch, before it
+was taken back.
 
 1. Fixed bias voltages starved M2
----------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A first section driven from fixed gate voltages put 85 uA of PMOS current
 into each tank node against 40 uA drawn by the cross-coupled pair, so M2
@@ -25,7 +34,7 @@ the tank-node level, and the gate biases come from one-finger replicas of
 the devices they bias.
 
 2. Input tail sinks in triode
------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the pair's gate bias 0.2 V too low, the input tail node sat at 0.11 V
 and the 0.5 um tail sinks carried less than their PMOS sources supplied, so
@@ -35,7 +44,7 @@ puts the tail node near 0.17 V, and every mirror device is 1 um (NMOS) or
 its current little.
 
 3. Active inductor with a Q below one
--------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With 100 fF at Y and no capacitor at Z, the section's loaded Q was about 1
 and twelve times Rf moved its centre by only 7% (draft, typical). Cause:
@@ -45,7 +54,7 @@ an explicit cap_cmim of 120 fF at Z makes the Rf term tune, and C_Y is kept
 small (40 fF) so that the Q enhancement grows slowly with Rf.
 
 4. The highest-Q codes oscillated
----------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With 140 uA in the cross-coupled pair, code 0 had right-half-plane poles
 (the phase of the gain rose through the peak) while code 8 had a loaded Q
@@ -55,7 +64,7 @@ reduced to 125 uA and C_Y to 40 fF, which left every code stable in the
 draft with the highest-Q code near Q 16.
 
 5. A single resistor in place of the ladder was 30% off
--------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A sweep of one plain rppd in place of the ladder put the centre at 559 MHz
 where the ladder of the same total resistance gave 433 MHz (draft,
@@ -65,7 +74,7 @@ are taken from an iterative search on the whole filter with the ladder in
 place, which gave steps of 2.9% to 3.4%.
 
 6. The tank nodes carried the mirrors' errors
----------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the bias cell in place, the input tails at 0.16 V of drain voltage
 carried 447 uA against 486 uA from their PMOS sources, and the difference
@@ -78,7 +87,7 @@ to 90 uA over mismatch samples, so the slow common-mode loop that the plan
 names for this case is the next fix, and it stands in the pending list.
 
 7. The cross-coupled pair's current went into M2
-------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Widening the cross-coupled pair raised its gm but Q hardly moved, because
 its gate replica set a current that its PMOS sources did not supply, and M2
@@ -88,7 +97,7 @@ than the 20 uA unit. The final pair carries about 125 uA with 6.5 units
 above it.
 
 8. Noise above the limit
-------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first assembled filter read 17.9 nV/rtHz at typical. The largest
 contributors were the folded PMOS sources of the input stage, then the PMOS
@@ -99,7 +108,7 @@ stage's degeneration was cut from 1 kOhm to 330 ohm. The typical figure is
 11.45 nV/rtHz. The higher coupling gain raised the swing at X2 (note 9).
 
 9. Coupling gain against linearity
-----------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With 330 ohm of degeneration in the coupling stage, X2 swings 99 mV per side
 for a 10 mV input, and the wake bench reads a transient gain 2.7 dB above the
@@ -109,7 +118,7 @@ code 4, because less loading from the coupling stage's drains raised its Q.
 The trade is open, and own row wake_linear stands in the pending list.
 
 10. Loaded Q against the code
------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The loaded Q of the whole filter ran from 664 at code 0 to 6 at code 15 when
 M1's PMOS source carried most of its current. Cause: the enhancement term
@@ -122,7 +131,7 @@ flat but near 2, and the cross-coupled pair could not restore it without
 the error of note 7.
 
 11. A rejection pole at the output
-----------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At a loaded Q of 5 the two sections gave 27.6 dB at 915 MHz (typical). A
 series rppd of 800 ohm at each output forms a pole near 700 MHz with the
@@ -131,7 +140,7 @@ mixer switch and its 200 fF, and it brought the rejection to 30.3 dB for
 rejection.
 
 12. A wider hold switch doubled the wake time
----------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The hold switch at Z was widened to 2 um and 4 um so that it would conduct
 at slow_cold, and the typical wake time rose from 153 ns to 324 ns. Cause:
@@ -140,7 +149,7 @@ settles through rhigh. Fix: the switch is back at 1 um, and Z's hold at
 slow_cold is left to the corner work.
 
 13. Benches too slow for CI
----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The kick bench first took 33 s a code, and the whole bench near nine
 minutes a run. It now starts from the enabled operating point and applies
@@ -149,9 +158,2128 @@ mode, with a step of a twenty-fifth of the period, for about two minutes a
 run. The wake bench's transient runs at a thirty-second of the period.
 
 14. A supply step read as an oscillation
-----------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A 20 mV supply step moves the tank common mode to a new level for good, so
 the late deviation from the level before the step read near 1 on a stable
 circuit. Fix: for the step alone the late deviation is taken about the mean
 of the late window, with tests on a settling step and a growing one.
+
+2. Bias in three drawn leaves
+-----------------------------
+The bias is three hand-drawn leaves. bias_core holds the constant-gm core on
+rppd, the reference steering and the enable buffers. bias_lines holds the
+line mirrors, the replicas, their boost copies, the vbp replica loop and the
+pull-downs. wake_hold holds the core-valid detector, the run latch, the
+two-stage RC one-shot and the drivers of os and osb. The devices and their
+connections are those of the first cut's generated bias, except where a
+section below says otherwise. The logic gates are the kit's standard cells.
+
+Every figure below comes from the schematic, through ``signoff sim
+signoff/boltpass.toml BENCH --corner CORNER -j 2`` at the corner named,
+unless it is marked as a scratch run. Scratch runs are the signoff run
+folder's own deck, changed as stated and run with ``ngspice -b`` on the same
+header, and none of them is committed.
+
+1. Ports
+~~~~~~~~
+
+The three leaves connect as follows in boltpass.spice. Only vbn, vbp, vz,
+vgn, vgi, vgb, enb, os and osb leave the bias, with the first cut's names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Inputs
+     - Outputs
+   * - bias_core
+     - en, iref, run, boost, boostb
+     - ena, enb, vpc, vpcb
+   * - bias_lines
+     - vpc, vpcb, ena, enb, boost, boostb
+     - vbn, vz, vgn, vgi, vgb, vbp
+   * - wake_hold
+     - ena, enb, vpc, vbn
+     - run, boost, boostb, os, osb
+
+
+2. Figures
+~~~~~~~~~~
+
+The startup bench now times all six lines after the first enable and after a
+second enable that follows 150 ns off, and prints the hold timing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+     - slow_fast_rc
+   * - settle_ns, slowest line, both enables
+     - 142.2
+     - 181.3
+     - 113.9
+     - 136.0
+   * - vbn, vbp settled after the enable edge (ns)
+     - 68.7, 71.0
+     - 88.9, 85.3
+     - 58.7, 60.7
+     - 82.9, 97.6
+   * - run set after the enable edge (ns)
+     - 34.7
+     - 46.5
+     - 28.2
+     - 42.6
+   * - hold_ns, one-shot from run to os low
+     - 104.2
+     - 129.8
+     - 84.08
+     - 89.36
+   * - hold_short_ns, after 150 ns off
+     - 104.2
+     - 129.8
+     - 84.08
+     - 89.36
+   * - release_ns, enable edge to os low
+     - 142.1
+     - 181.2
+     - 113.8
+     - 135.9
+   * - os_edge_ns, worst 10 to 90 % of os and osb
+     - 0.111
+     - 0.151
+     - 0.103
+     - 0.147
+   * - os_skew_ns, osb rise less os fall
+     - +0.015
+     - +0.037
+     - +0.008
+     - +0.037
+
+
+The shortest hold is at fast_hot (84 ns), not at slow_fast_rc (89 ns),
+because rppd is hot there as well as at its bcs sheet value. At the typical
+process with ``--at temp=-20,85`` the startup bench gave settle_ns 144.7 and
+139.9, hold_ns 104.3 and 104.9, and os_skew_ns +0.017 and +0.015.
+
+With 16 more hold-switch pairs of 4 um and half-size dummies hung on os and
+osb (scratch run of the startup deck), os_edge_ns was 0.194 at typical and
+0.269 at slow_cold and slow_fast_rc, and os_skew_ns +0.045, +0.079 and
++0.078. At slow_cold both timing capacitors were below 15 mV 6 ns after en
+fell, and os was high within 1 ns (scratch run).
+
+The lines keep the first cut's levels at typical within 0.3 mV: vbn 0.3374,
+vbp 0.6742, vz 0.5499, vgn 0.6259, vgi 0.8406 and vgb 0.9519 V (first cut
+0.9522 V), from the startup bench at typical on both netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Figure
+     - First cut
+     - Now
+   * - power, typical
+     - bias_ua
+     - 235
+     - 184.6
+   * - power, typical
+     - power_mw
+     - 4.92
+     - 4.859
+   * - pd, fast_hot
+     - idd_ua
+     - 2.91
+     - 2.953
+   * - pd, fast_hot
+     - bias_idd_ua
+     -  
+     - 0.287
+   * - trim, typical
+     - centre_error_pct, gain_db, noise_nv
+     - 0.20, 19.4, 11.45
+     - 0.184, 19.28, 11.48
+   * - wake, typical
+     - wake_ns, wake_short_ns
+     - 153, 157
+     - 147.8, 152.4
+
+
+The wake bench's own wake_linear row stays missed at typical (2.888 dB,
+first cut 2.7 dB). It belongs to the signal path.
+
+3. Design failures met
+~~~~~~~~~~~~~~~~~~~~~~
+
+1. Half-finger replicas sat 9 to 11 mV high. Replicas of vz, vgi and vgb at
+   half a finger and half the current (same nominal density) saved 66 uA,
+   but at typical vz rose from 0.5499 to 0.5593 V, vgi from 0.8406 to
+   0.8512 V and vgb from 0.9522 to 0.9614 V. The narrower device runs at a
+   higher effective density. vz sets M1's current directly, so its replica
+   is a whole M1 finger again. vgi and vgb only set the tail-node level of
+   the pairs and the follower's output level, since tails and sinks set
+   their currents, so they stay at half a finger and their source resistors
+   were shortened (RI 21.8 to 20.5 um, RB 72 to 69.7 um) until both lines
+   sat on the first cut's levels at typical.
+2. Halving the vg branch of the vbp replica (MGR 2 um at 5 uA, RREF twice
+   as long) moved vbp by -2.5 mV at typical, about 2 % in every PMOS
+   source. It was taken back. A half-unit vbp replica (MRP and MRN at 4 um,
+   saving 10 uA) moved vbp by +21 mV and stretched its settling to 188 ns
+   at typical, because MRS and MCL then weigh twice as much in the balance.
+   It was taken back too.
+3. osb led os by 126 ps at typical and 194 ps at slow_cold, because os
+   passed one more inverter. The dummies then switch before their switches.
+   An always-on pass gate (0.8 um each) in the osb path now matches the
+   inv_2 in the os path, and the skew is within 37 ps at every corner.
+4. The gate lines sit below their final during the hold. At typical, 130 ns
+   after the enable edge (in the hold's last 40 ns, after the boost copies
+   have let go), vz is 14 mV low (first cut 13 mV), vgb 12 mV (first cut
+   7 mV, its replica now runs at half the current) and vgi 2 mV. vz feeds
+   four Z nodes whose 2 pF Cc still moves with X, so the replica diode
+   carries a few uA of load. The line cannot fix this alone. Holding X on
+   its level during the hold (the active inductor's change) removes the
+   load. The wake at typical did not suffer (147.8 ns against 153 ns).
+   Two trials kept the boost copies on longer (wake bench, typical). With
+   every boost lasting until os falls, vz was 4.8 mV low at the hold's end
+   and vgb on its final, Z settled within 2 mV at 715 ns instead of 778 ns,
+   but the wake took 165.2 ns and wake_short 249 ns, because vbn and vbp
+   then take their boost switches' kick after the release. With only the
+   gate lines' copies lasting until os falls (a second boost pair), Z
+   settled at 733 ns, the wake took 150.3 ns and wake_short 154.8 ns, and
+   the core's mirror gate kicked vbn by 1.2 mV after the release. Neither
+   was kept. Once X is held, the second trial is worth repeating.
+
+4. Rows still missed
+~~~~~~~~~~~~~~~~~~~~
+
+The bias itself meets its 200 uA budget (184.6 uA, power, typical), but the
+whole filter draws 4.859 mW at typical against the plan's 4.8 mW (the
+specification's 5.4 mW is met). The bias alone would have to fall to about
+135 uA. Attempts: replicas at half a finger for vz, vgi and vgb (4.869 mW
+in the first try, vz taken back for failure 1), the vg branch at half its
+current and the vbp replica at half a unit (both taken back for failure 2).
+
+Power-down current is 2.953 uA at fast_hot against the plan's 1.5 uA (the
+specification's 3 uA is met). The bias's own supply-side devices draw
+0.287 uA of it. M2 of each of the four active inductors draws 0.53 to
+0.54 uA, 2.14 uA in all: with en low Y floats near vdd, so M2 conducts into
+X and its 32 um sink leaks with its gate on vss. Pulling Y to vss with enb
+while disabled would leave M2 and the sink stacked and off. That is the
+active inductor's change. In a scratch run of the pd deck at fast_hot with
+vz pulled to vdd while disabled (so M1 pulls Y down), the resonators' listed
+branches fell from 2.36 to 0.44 uA. That run is no fix, because the vz
+replica then conducts 258 uA, but it shows the size of the path. The bias
+was not changed for this row.
+
+5. Core gm devices at a 0.5 um length
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+MN1, MN2 and MNBC take their length from one parameter, core_length, in
+bias_core. With core_length at 0.5 um and the widths unchanged, the startup
+bench gave the following against 1 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical, 1 um
+     - typical, 0.5 um
+     - slow_fast_rc, 1 um
+     - slow_fast_rc, 0.5 um
+   * - MN1 current (uA)
+     - 10.29
+     - 8.89
+     - 8.50
+     - 7.05
+   * - vbn line current (uA)
+     - 20.06
+     - 17.30
+     - 16.62
+     - 13.79
+   * - run set after the enable edge (ns)
+     - 34.7
+     - 35.1
+     - 42.6
+     - 43.0
+   * - settle_ns
+     - 142.2
+     - 143.3
+     - 136.0
+     - 137.2
+   * - vbn, vbp (V)
+     - 0.3374, 0.6742
+     - 0.3270, 0.6850
+     - 0.3868, 0.5204
+     - 0.3762, 0.5317
+
+
+The currents are scratch runs of the startup deck, read at its end. The core
+starts from the enable edge at both lengths, and every line current falls
+with the core's (14 % at typical, 17 % at slow_fast_rc), because the lines
+mirror vpc at 0.4 um of PMOS width per uA. At integration the core's widths
+must follow the new density of M1 and M2, so that the core again carries
+10 uA a branch, or every mirror ratio must change with it.
+
+3. Bias currents over the supply
+--------------------------------
+The constant-gm core in bias_core now holds the drains of its two mirror
+devices off the supply. MNC2, an NMOS cascode between MEN2 and MN2, keeps
+MN2's drain near 0.32 V instead of on vpc, which followed vdd one for one.
+MPC1, a PMOS cascode between MP1 and vcn, keeps MP1's drain a fixed drop
+below vpc, so MP1 sees the same drain drop as the diode MP2 at every
+supply. MCBC does for MNBC what MNC2 does for MN2, so vpcb still equals vpc.
+
+The cascode gates come from the core itself. vcasn is a long NMOS diode
+(MNCN, 0.45/6 um) fed by MPCN from vpc. MPCN cannot pull vcasn up before
+the core conducts, so MSTC, a copy of the start device MST on startb, lifts
+vcasn from the enable edge until run is set. vcasp is an NMOS follower (MNF)
+on vpc, loaded by MNCP, a quarter copy of MN1. MENC under MNCP opens that
+branch while en is low. RS and RSB were shortened from 32 to 26 um to put
+every line back on its level at typical. No port list changed, and
+bias_lines and wake_hold are unchanged. The line pull-downs are untouched,
+and no bench was run to show the off rails on their own.
+
+Every figure below comes from the schematic through ``signoff sim
+signoff/boltpass.toml BENCH --corner CORNER -j 2``, with ``--at
+vdd=1.08,1.2,1.32`` where three supplies are given, unless it is marked as a
+scratch run. A scratch run is a signoff run folder's own deck with its cells
+changed as stated, run with ``ngspice -b`` on the same header, and none is
+committed.
+
+1. Line currents over the supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The startup bench now prints the settled current of the core diode MN1 and
+of each line's replica (i_core_ua, i_vbn_ua to i_vgb_ua), read at the end of
+the run, 600 ns after the second enable. The table gives each current at
+1.08, 1.2 and 1.32 V and its deviation from the 1.2 V value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Current
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+     - Deviation
+   * - typical
+     - core, MN1
+     - 9.273
+     - 9.435
+     - 9.575
+     - -1.71, +1.49 %
+   * - typical
+     - vbn, MDN
+     - 19.55
+     - 20.01
+     - 20.45
+     - -2.31, +2.21 %
+   * - typical
+     - vbp, MRP
+     - 17.99
+     - 19.54
+     - 20.94
+     - -7.93, +7.18 %
+   * - typical
+     - vz, MDZ
+     - 30.04
+     - 30.96
+     - 31.72
+     - -2.97, +2.46 %
+   * - typical
+     - vgn, MDG
+     - 30.41
+     - 31.33
+     - 32.20
+     - -2.92, +2.77 %
+   * - typical
+     - vgi, MDI
+     - 30.01
+     - 31.35
+     - 32.37
+     - -4.28, +3.23 %
+   * - typical
+     - vgb, MDB
+     - 17.43
+     - 18.77
+     - 19.59
+     - -7.17, +4.36 %
+   * - slow_cold
+     - core, MN1
+     - 5.973
+     - 6.078
+     - 6.171
+     - -1.72, +1.53 %
+   * - slow_cold
+     - vbn, MDN
+     - 12.53
+     - 12.86
+     - 13.16
+     - -2.62, +2.33 %
+   * - slow_cold
+     - vbp, MRP
+     - 11.20
+     - 12.36
+     - 13.48
+     - -9.39, +9.09 %
+   * - slow_cold
+     - vz, MDZ
+     - 18.47
+     - 19.37
+     - 20.09
+     - -4.63, +3.74 %
+   * - slow_cold
+     - vgn, MDG
+     - 19.29
+     - 19.97
+     - 20.55
+     - -3.41, +2.90 %
+   * - slow_cold
+     - vgi, MDI
+     - 19.22
+     - 20.09
+     - 20.80
+     - -4.36, +3.50 %
+   * - slow_cold
+     - vgb, MDB
+     - 11.56
+     - 12.19
+     - 12.68
+     - -5.14, +3.99 %
+   * - fast_hot
+     - core, MN1
+     - 14.00
+     - 14.41
+     - 14.72
+     - -2.90, +2.11 %
+   * - fast_hot
+     - vbn, MDN
+     - 30.14
+     - 31.03
+     - 31.71
+     - -2.87, +2.17 %
+   * - fast_hot
+     - vbp, MRP
+     - 27.10
+     - 30.13
+     - 32.13
+     - -10.06, +6.61 %
+   * - fast_hot
+     - vz, MDZ
+     - 47.52
+     - 48.93
+     - 50.02
+     - -2.88, +2.23 %
+   * - fast_hot
+     - vgn, MDG
+     - 47.25
+     - 48.92
+     - 50.15
+     - -3.40, +2.53 %
+   * - fast_hot
+     - vgi, MDI
+     - 45.27
+     - 48.35
+     - 50.18
+     - -6.37, +3.79 %
+   * - fast_hot
+     - vgb, MDB
+     - 23.91
+     - 27.27
+     - 29.57
+     - -12.35, +8.41 %
+
+
+Before the change the same figures at typical (scratch run of the startup
+deck on the first netlist) were 9.57, 10.29 and 10.96 uA for the core
+(-7.0, +6.5 %), 18.64, 20.06 and 21.35 uA for vbn, 17.35, 19.58 and
+21.73 uA for vbp, and 16.87, 18.80 and 20.38 uA for vgb. At fast_hot the
+core gave 14.04, 14.92 and 15.72 uA (-5.9, +5.4 %, scratch run).
+
+The lines stay on their levels at typical (startup bench, typical, 1.2 V,
+end of the run): vbn 0.3372, vbp 0.6744, vz 0.5499, vgn 0.6257, vgi 0.8401
+and vgb 0.9511 V, against 0.3374, 0.6742, 0.5499, 0.6259, 0.8406 and
+0.9519 V before.
+
+2. Start-up, power and filter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The start-up and hold figures come from the startup bench at typical
+(1.2 V), slow_cold (1.08 V), fast_hot (1.32 V) and slow_fast_rc, with the
+figures before the change in parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+     - slow_fast_rc
+   * - settle_ns, slowest line, both enables
+     - 144.8 (142.2)
+     - 183.1 (181.3)
+     - 117.0 (113.9)
+     - 138.1 (136.0)
+   * - hold_ns
+     - 104.2 (104.2)
+     - 129.8 (129.8)
+     - 84.08 (84.08)
+     - 89.36 (89.36)
+   * - release_ns
+     - 144.7 (142.1)
+     - 183.0 (181.2)
+     - 116.9 (113.8)
+     - 138.0 (135.9)
+   * - os_edge_ns
+     - 0.1097 (0.111)
+     - 0.151 (0.151)
+     - 0.1028 (0.103)
+     - 0.1467 (0.147)
+   * - os_skew_ns
+     - +0.015 (+0.015)
+     - +0.038 (+0.037)
+     - +0.008 (+0.008)
+     - +0.037 (+0.037)
+
+
+The core still starts from the enable edge alone. In a scratch run of the
+settled deck at slow_fast_rc (netlist before MENC was added), MN2's drain
+sits at 0.25 V, MNC2 has 0.22 V of drain drop, MP1 0.31 V, MPC1 0.37 V, MPCN 0.39 V and MNCP 0.14 V, the
+smallest in the new branches. At slow_cold and 1.08 V MN2's drain sits at
+0.22 V and MNC2 has 0.27 V. vbn and vbp at slow_fast_rc are 0.3884 and
+0.5190 V (0.3868 and 0.5204 V before).
+
+The bias draws 188.2 uA at typical (power bench, typical, power_mw
+4.869), against 184.6 uA before. The new branches take about 5 uA, and the
+core itself runs at 9.4 uA instead of 10.3 uA. With en low at fast_hot the pd
+bench gives idd_ua 2.944 and bias_idd_ua 0.2788, against 2.953 and 0.287
+before.
+
+The trim bench at typical (``signoff sim signoff/boltpass.toml trim --corner
+typical --samples 0 -j 2``, which also runs the own rows' crossings) gave the
+following before and after the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - centre_error_pct
+     - untrimmed_signed_pct
+     - gain_db
+     - noise_nv
+     - q_loaded
+   * - before, typical (bias notes)
+     - 0.184
+     -  
+     - 19.28
+     - 11.48
+     -  
+   * - before, typical, vdd 1.08
+     - 0.7473
+     - -5.091
+     - 0.4323
+     - 24.59
+     - 2.296
+   * - before, typical, vdd 1.32
+     - 0.3103
+     - +3.757
+     - 48.47
+     - 8.025
+     - 56.06
+   * - after, typical
+     - 0.357
+     - -0.357
+     - 19.61
+     - 11.36
+     - 5.923
+   * - after, typical, vdd 1.08
+     - 0.4563
+     - -2.596
+     - -4.704
+     - 35.68
+     - 1.888
+   * - after, typical, vdd 1.32
+     - 0.67
+     - +0.67
+     - 48.08
+     - 7.636
+     - 47.82
+
+
+The before rows at 1.08 and 1.32 V come from the same command with ``--at
+vdd=1.08,1.32``. The untrimmed centre now moves by -2.6 and +0.7 % over the
+supply instead of -5.1 and +3.8 %, and the typical row still meets its
+limits. The loaded Q still runs from 1.9 to 48 and the gain at 1.08 V fell
+further, so the Q's supply dependence does not come from the core's current
+alone. The vbp replica (section 4) and the vgb and vgi lines are the
+largest remaining bias terms.
+
+3. Design failures met
+~~~~~~~~~~~~~~~~~~~~~~
+
+1. The first cascode bias put vcasn at 0.56 V (MNCN 0.3/4 um), so MN2's
+   drain sat at 0.2 V and MN2 left saturation. The core fell to 7.4 uA and
+   still moved by +-3 % (scratch run, typical). A longer, narrower diode
+   raised vcasn.
+2. A long PMOS diode for vcasp (0.3/6 um) pulled vcasp down to 0.06 V, so
+   its NMOS sink went into triode and vcasp no longer followed vdd. The
+   core moved by -7, +6 % (scratch run, typical). vcasp now comes from the
+   follower MNF on vpc, which tracks vpc one for one apart from MNF's body
+   effect.
+3. With vcasp feeding MPCN as well, vcasn followed the supply through the
+   sink's drain and moved 37 mV over the supply (scratch run, typical).
+   MPCN now hangs on vpc. Because vpc stays at vdd until MN2 conducts
+   through MNC2, MSTC on startb was added with it to lift vcasn. The core
+   was not run without MSTC.
+4. vcasn at 0.81 V (MNCN 0.3/6 um) moved the core by -4.8, +2.7 % at
+   fast_hot (startup bench, fast_hot, at the three supplies). A scratch run
+   at fast_hot and 1.08 V showed vcasn at 0.90 V, MPCN with 0.18 V of drain
+   drop and MNC2 with 0.09 V, so the cascode had collapsed. MNCN at 0.45 um puts vcasn near 0.70 V with room at every
+   corner.
+5. With en low, the off rail pulls vpc to vdd, so MNF stays on and leaked
+   11 nA through the off sink MNCP at fast_hot. The pd bench gave idd_ua
+   2.955 and bias_idd_ua 0.2899, above the 2.953 and 0.287 before. MENC, an
+   ena switch under MNCP, stacks a second off device there.
+6. The label vcn on MNCP's gate first made a net of its own, because the
+   core's vcn wire carried no label. The netlist showed MNCP's gate on a
+   stray net. A vcn label on the core's wire fixed it.
+
+4. Targets still missed
+~~~~~~~~~~~~~~~~~~~~~~~
+
+No line meets its target, and the core misses +-1.5 % at typical by a
+little (-1.71 % at 1.08 V). It meets +-2 % at slow_cold. At fast_hot it
+still moves by -2.9 % at 1.08 V, where vcasn sits near 0.8 V and leaves
+MPCN and MNC2 little drain drop. MNCN at 0.6 um gave -2.4, +2.0 % at
+fast_hot (scratch run), but put MN2's drain at 0.25 V at typical, so it was
+not kept. Every line still follows the supply, for two reasons that the core
+cannot remove.
+
+Each line mirror has its drain on its line, so its source-drain voltage
+changes one for one with vdd, while MP2, the diode that it copies, keeps a
+fixed drop. At typical the vbn mirror alone adds about +-0.6 % to the core's
+deviation, vz and vgn about +-1.2 %, and the mirrors of vgi and vgb more,
+because their drop at 1.08 V is only 0.25 and 0.16 V. A PMOS cascode on
+each line does not fit under vgi (0.84 V) and vgb (0.95 V) at 1.08 V.
+
+The vbp replica's PMOS unit carries the current of MRN and MRS, whose drain
+rep follows the tank node X and so the supply (0.21 to 0.37 V). A cascode on
+MRN with its gate at 0.75 V (scratch run, typical, ideal gate source)
+collapsed at 1.08 V, because rep is at 0.25 V there. Holding MRN's current
+fixed would also stop the replica from following the signal path's own NMOS
+units on vbn, whose drains sit on X as well.
+
+Attempts, all scratch runs at typical unless named:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Core
+     - vbn
+     - Others
+   * - MNC2 only, ideal gate at 0.75 V
+     - -2.6, +2.3 %
+     - -2.6, +2.3 %
+     -  
+   * - MNC2 and MPC1, ideal gates
+     - -0.5, +0.4 %
+     - -1.5, +1.3 %
+     - vz -2.8, +2.2 %, vgb -4.3, +2.9 %
+   * - as built, with ideal vcasn
+     - -1.4, +1.2 %
+     - -2.0, +1.7 %
+     -  
+   * - every vpc and vpcb mirror at 1 um, widths doubled
+     - -1.4, +1.2 %
+     - -1.8, +1.5 %
+     - vz -3.0, +2.3 %, vgi -3.1, +2.3 %
+   * - every vpc mirror at 2 um, ideal cascode gates
+     - did not settle in 600 ns
+     -  
+     -  
+   * - vcasp from a replica diode and a PMOS diode instead of MNF
+     - -1.5, +1.1 %
+     - -2.2, +1.8 %
+     -  
+
+
+None of these was kept. The 1 um mirrors buy 0.5 % on vbn for four times
+the gate area on vpc. The replica-diode vcasp leaves its NMOS sink at
+0.14 V drop at typical and 1.08 V, so it would starve at slow_cold.
+
+4. Resonator section and its common-mode loops
+----------------------------------------------
+Every figure below comes from the schematic, never from a model or a layout.
+Figures marked "scratch" come from ngspice decks under build/diag that carry
+the same kit corner libraries, temperature and supply as the header that
+signoff writes (tt/ss/ff, res and cap typ/wcs/bcs), run on one thread; they
+are design exploration, not sign-off runs. Every other figure names its
+``signoff sim`` command.
+
+1. Design
+~~~~~~~~~
+
+Each section now holds a common-mode loop cell (cm_loop) beside its two
+active inductors and neg_gm. M2's current is no longer the sink less the
+folded sources. Two copies of M2 (5/16 of its width, L = 0.5 um, gate on Y,
+source on X) take one PMOS unit between them; the node where they meet drives
+the gates of neg_gm's folded PMOS sources at X (vpx). M2 then carries about
+2.1 units. A second loop compares the common mode of Y with yr, the gate of a
+diode copy of M2 carrying one unit with its source on xr (one unit through an
+rppd of 14.6 kOhm, the replica tank level), and drives the gates of M1's PMOS
+sources (vpy). Both loops run through the hold; while the filter is disabled
+an inverter on enb turns on two PMOS pull-ups that take vpx and vpy to vdd.
+The plan asked for the outputs to be held on their replica levels during the
+hold; held on vbp they sat 10 to 55 mV from their final levels and the wake
+grew (section 4, failure 4).
+
+Sizes changed in the existing leaves:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - First cut
+     - Now
+     - Reason
+   * - active_inductor M2
+     - 6u/0.13u, ng 2
+     - 16u/0.5u, ng 4
+     - copies must match it (10 um^2 class), and a long M2 keeps its current against the copies' lower Vds
+   * - active_inductor CY
+     - 5.16 um square
+     - 3.5 um square
+     - recentres code 8 after the larger M2 gate
+   * - active_inductor MP gate
+     - vbp
+     - vpy (Y loop)
+     - Y held on its replica
+   * - neg_gm MPA to MPD gates
+     - vbp
+     - vpx (M2 loop)
+     - M2's current set by the loop
+   * - neg_gm MNA, MNB
+     - 5.7u, ng 5
+     - 4u, ng 4
+     - code 0 at fast_hot read 0.589 in the kick bench at 4.56u
+
+
+Port changes: active_inductor gains ``y`` (output) after ``x`` and takes ``vpy``
+in place of ``vbp``; neg_gm takes ``vpx`` in place of ``vbp``; cm_loop is new
+(``vdd vss xp xn yp yn vbp vbn enb vpx vpy``). The resonator's own ports and
+the xres1/xres2 lines of boltpass are unchanged.
+
+2. Cause of the first cut's +1770 ppm/K
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Scratch, typical, code 8, first cut: M2's current was 31.9, 55.6 and 78.0 uA
+at -20, 27 and 85 C, gm2 0.506, 0.701 and 0.826 mS, and the filter's centre
+363.6, 402.7 and 431.3 MHz. Holding one group of devices at 27 C (trise) while
+the rest ran at 85 C gave these centres at 85 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Held at 27 C
+     - Centre at 85 C (MHz)
+   * - nothing
+     - 431.3
+   * - bias cell
+     - 418.8
+   * - active_inductor MOS
+     - 411.4
+   * - M1 and M2 only
+     - 432.4
+   * - ladder switches only
+     - 433.6
+   * - neg_gm
+     - 428.1
+   * - gm_input, gm_couple, out_buffer
+     - 417.7
+
+
+Holding M1 and M2 alone did not help, because M2's current is set by the
+balance at X, not by M2. The term was M2's current as a difference of the
+sinks, the pair and the folded sources. With the loop, scratch runs at
+typical, code 8, put M2 at 24.2 to 62.2 uA over the corners, always within
+a few % of 2.1 loop units.
+
+3. Figures measured
+~~~~~~~~~~~~~~~~~~~
+
+Centre against temperature, code 8, typical process, commit 03f051d:
+``signoff sim signoff/boltpass.toml centre --corner typical --at temp=-20,27,85 --samples 0``
+gave 398.47, 400.90 and 396.60 MHz, that is +130 ppm/K from -20 to 27 C,
+-185 ppm/K from 27 to 85 C and -45 ppm/K end to end (target within 400).
+The same run on commit d839211 (pair at 4.56u) gave 398.88, 401.19 and
+396.77 MHz.
+
+Whole filter, commit 03f051d:
+``signoff sim signoff/boltpass.toml trim --corner typical,slow_cold,fast_hot,slow_fast_rc --samples 0``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+     - slow_fast_rc
+   * - Centre error at best code (%)
+     - 0.64
+     - 2.89
+     - 1.40
+     - 0.03
+   * - Best code
+     - 8
+     - 15
+     - 2
+     - 8
+   * - Untrimmed error at code 8 (%)
+     - -0.64
+     - -19.4
+     - +19.4
+     - -0.03
+   * - Largest step (%)
+     - 3.06
+     - 3.03
+     - 2.93
+     - 2.65
+   * - Gain (dB)
+     - 14.6
+     - 1.6
+     - 28.5
+     - 3.2
+   * - Rejection at 915 MHz (dB)
+     - 27.2
+     - 23.4
+     - 35.9
+     - 19.6
+   * - Noise (nV/rtHz)
+     - 11.1
+     - 16.9
+     - 9.8
+     - 16.8
+   * - Filter Q over the codes
+     - 3.9 to 5.2
+     - 2.7 to 3.0
+     - 6.2 to 14.6
+     - 2.4 to 2.6
+   * - M2, resonator 1 (uA)
+     - 39.5
+     - 23.9
+     - 61.5
+     - 30.7
+
+
+Kick, commit 03f051d, ``signoff sim signoff/boltpass.toml kick --corner typical,slow_cold,fast_hot,slow_fast_rc --samples 0``:
+worst ratio over 16 codes and both kicks 0.0028, 0.0093, 0.0013 and 0.0047.
+With the pair at 4.56u (commit d839211) the fast_hot run read 0.589 at
+code 0 (``signoff sim signoff/boltpass.toml kick --corner fast_hot``).
+
+Section, ``signoff sim signoff/boltpass.toml section --corner typical,slow_cold,fast_hot,slow_fast_rc --samples 0``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+     - slow_fast_rc
+   * - F, largest over the codes
+     - 1.84
+     - 1.51
+     - 2.26
+     - 1.44
+   * - M2 mean against 2.1 units, worst code (%)
+     - +0.5
+     - +4.4
+     - -2.3
+     - +5.8
+   * - Q at X1 over the codes
+     - 1.29 to 1.55
+     - 0.96 to 1.17
+     - 1.67 to 2.00
+     - 0.85 to 1.04
+
+
+Kick under mismatch, 8 samples at typical,
+``signoff sim signoff/boltpass.toml kick --corner typical --samples 8``:
+stability_mismatch worst 0.0077 (the first cut read 0.74); M2 of resonator
+1's positive side ran from 30.0 to 48.5 uA over the samples (one side, not
+the mean that the loop holds).
+
+Section under mismatch, 30 samples at typical, code 0,
+``signoff sim signoff/boltpass.toml section --corner typical --samples 30``:
+M2's mean -7.8 % to +4.6 % from its design value, F 1.65 to 2.37, Q at X1
+1.04 to 2.00 (sigma/mean 13.2 %).
+
+Common-mode loops, commit 435eb42, ``signoff sim signoff/boltpass.toml cmloop kick --corner typical,slow_cold,slow_fast_rc --samples 0``
+and ``signoff sim signoff/boltpass.toml pd cmloop --corner fast_hot`` (C1 0.34 pF, no C2;
+the kick on this commit read 0.0029, 0.0094 and 0.0048 at those three corners):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+     - slow_fast_rc
+   * - M2 loop unity gain (MHz)
+     - 14.5
+     - 9.9
+     - 20.6
+     - 13.8
+   * - M2 loop phase margin (deg)
+     - 101.8
+     - 99.4
+     - 102.3
+     - 98.4
+   * - Y loop unity gain (MHz)
+     - 21.4
+     - 8.1
+     - 32.7
+     - 13.3
+   * - Y loop phase margin (deg)
+     - 109.0
+     - 116.6
+     - 107.6
+     - 112.0
+   * - Loop current (uA)
+     - 45.8
+     - 26.2
+     - 74.5
+     - 33.3
+
+
+Centre under mismatch, code 8, typical, 27 C, 30 samples (commit d839211,
+pair at 4.56u, from ``signoff sim signoff/boltpass.toml centre --corner typical --at temp=-20,27,85``,
+which ran the sampled row and was stopped before 85 C): sigma/mean 1.99 %,
+381.4 to 418.2 MHz. The first cut read 6.6 %.
+
+4. Design failures met
+~~~~~~~~~~~~~~~~~~~~~~
+
+1. Loop 1 first used a PMOS pair comparing X with xr. At X near 0.27 V the
+   pair's output could not rise above about 0.7 V without leaving
+   saturation, so the loop stalled with X 20 to 30 mV off xr (scratch,
+   typical). Fix: the copies of M2 sense Y - X themselves and drive vpx
+   directly, which also answers the review's point that X alone is not M2's
+   Vgs.
+2. A copy of M2 at L = 0.13 um carried 34 % less than M2's density because
+   its drain sits 0.5 V below M2's. M2 and its copies are now 0.5 um long;
+   the remaining ratio (2.1 units instead of 1.6) is the same at every
+   corner within the figures above.
+3. With the pair at 5.7u and the loop in place the fast_hot Q reached 774 at
+   code 0 (trim, fast_hot). The pair was cut to 4.56u and then to 4u after
+   the kick bench read 0.589 at code 0, fast_hot.
+
+4. With both loop outputs held on vbp during the hold, X2's common mode
+   fell from 0.52 V at release to 0.36 V at 1 us and Z followed through Cc:
+   wake 861.6 ns at typical, 727.8 ns at slow_cold, 375.8 ns at fast_hot
+   (``signoff sim signoff/boltpass.toml wake --corner typical,slow_cold,fast_hot --samples 0``,
+   commit b7c3631). With the loops running through the hold (commit 435eb42)
+   the same run gave 668.3, 730.2 and 123.0 ns, and wake_short 184.6, 729.8
+   and 125.1 ns. Z still drifts from 0.50 V at release to 0.53 V at 1 us at
+   typical, and z_settle reads 932 ns, so the remaining wake time is Z's
+   (FC-4, below), not the loops'.
+
+5. Rows still missed and attempts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+**Rejection at typical (27.2 dB against 30).** The pair at 4.56u gave 30.1 dB
+(trim, typical) but 0.589 in the fast_hot kick; at 4u the kick reads 0.0018
+and the rejection 27.2 dB. No pair size holds both, because the filter's Q
+at fast_hot is three to four times that at the slow corners.
+
+**Q and gain at the slow corners (loaded Q 2.4 to 3.0, gain 1.6 and 3.2 dB).**
+Three causes were found (scratch):
+
+- The bias currents follow the supply: the loop's PMOS unit carries 8.3, 9.4
+  and 10.4 uA at 1.08, 1.2 and 1.32 V (tt, 27 C), which moves the centre by
+  -6.4 % and +5.6 % and the filter's Q from 3.6 to 7.5. With the bias lines
+  replaced by fixed sources at their typical levels (scratch only) the
+  centre moved by 0.3 % and Q from 3.5 to 4.8 over the same supplies. The
+  bias, not this block, must fix that (see the report).
+- X follows xr = one unit times 14.6 kOhm, so it sits at 0.19 to 0.22 V at
+  slow_cold and slow_fast_rc, where the cross-coupled pair and the sinks
+  lose their gm, and at 0.46 V at fast_hot.
+- gds1 is 30 to 50 % of 1/R_L (171 uS against 347 uS at typical), so M1's
+  output conductance, not R_L, sets much of G_Y.
+
+Attempts, all scratch at code 0, 8 or 15 over the four corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - xr from a diode (4u/0.5u) instead of the rppd
+     - Q 4 to 9 at every corner, but X near 0.43 V everywhere and the ladder switches lose their drive at slow_cold: code 15 only reaches 298 MHz
+   * - xr from a diode (6u, 12u)
+     - X 0.33 to 0.41 V; fast_hot Q falls to 2 to 5, slow_cold code 15 at 309 to 329 MHz
+   * - xr from a diode in series with part of the rppd
+     - X 0.39 to 0.47 V, Q 12 to 28, slow_cold code 15 at 308 to 320 MHz
+   * - M1 cascode with its gate on vgi (new port)
+     - Q at code 8 of 11, 10, 17 and 6 with the pair at 3.42u, but M1's current falls to 110 uA at slow_cold and R_L then takes more than M1, so the Y loop saturates; doubling R_L made the two sections' centres part by up to 40 MHz
+   * - M2 at 4u/0.5u so Y sits higher
+     - slow-corner Q unchanged (2.5 to 3.9)
+   * - xr from a wide diode (48u or 80u, ng 4) in series with 5 to 7 um of the rppd
+     - X 0.33 to 0.36 V at every corner; slow-corner Q 6 to 9, but fast_hot Q 1.9 and gain -4 dB; slow_cold code 15 at 333 to 339 MHz
+   * - xr from a diode (80u or 160u) in series with 11 to 14 um of the rppd, pair 4.56u
+     - X 0.35 to 0.39 V; Q 8 to 35 at typical and slow_cold, 3.6 to 4.8 at fast_hot
+   * - Constant-gm core at L = 0.13 or 0.5 um (bias_sch.py table, scratch copy only)
+     - fast_hot Q rose to 31 with 0.13 um; 0.5 um changed nothing
+
+
+**Centre at slow_cold (2.89 %, best code 15).** The untrimmed spread is
+-19.4 % to +19.4 % and the steps are 2.2 to 3.1 %, so slow_cold lands on the
+last code with no spare. Geometric ladders were tried (scratch, typical and
+slow_cold, 16 codes): a segment ratio of 1.20 gave steps from 5.8 % at code
+0 to 1.2 % at code 15 and a top code at 454 MHz, a ratio of 1.25 steps from
+8.3 % to 1.2 % and a top at 461 MHz. The centre stops following Rf as Rf
+falls, so equal 3.5 % steps over a range of 1.675 need the centre at Rf = 0
+above about 515 MHz at typical, that is gm1 gm2 / (C_X C_Y) raised by about
+a fifth before the ladder is redrawn. The ladder was left as it was.
+
+**Y loop unity gain at slow_cold (8.1 MHz against 10).** MP's current is
+M1's less R_L's, 64 uA at slow_cold against 360 uA at fast_hot, so the Y
+loop's gain spreads 4 to 1 and no single capacitor places both ends in 10 to
+40 MHz.
+
+**Loop current at fast_hot (74.5 uA against 50).** The loops run on bias
+units, which are 1.6 times typical at fast_hot; at typical they take 45.8 uA.
+
+**Power-down current (3.16 uA against 3 at fast_hot).**
+``signoff sim signoff/boltpass.toml pd --corner fast_hot`` read 3.149 uA on
+commit b7c3631 and 3.162 uA on commit 435eb42; the first cut read 2.91 uA.
+The larger M2 (16u at 0.5 um) and the loops' off devices are the likely
+paths; the leakage of each branch was not separated.
+
+**Hold of the ladder's X side (not built).** xr is a 14.6 kOhm node, so a
+switch that holds the ladder end of Cc on it would move it by the ladder's
+current during the hold. A buffered tank-level line is needed.
+
+**Section Q at X1 (0.85 to 2.0 against 5).** Resonator 1's response at X1
+holds the input stage's output conductance (its folded sources at X1); the
+same scratch runs put resonator 2 (X2 over X1) at Q 2.3 to 13.8 at code 8.
+
+5. Tuning range
+---------------
+Every figure below comes from the schematic. Trim figures come from
+``signoff sim build/fast.toml trim --corner typical,slow_cold,fast_hot,slow_fast_rc --samples 0 -j 2``,
+where build/fast.toml is a copy of signoff/boltpass.toml without the rows
+that carry ``at`` or ``samples`` (the same benches, corners and limits). Each
+run is named by its output folder under build/. "Main" is the same command
+on this branch's parent, commit 1882510 (run sim-base); power and centre
+figures come from ``signoff sim build/fast.toml centre power --corner typical,fast_hot --samples 0``
+(run sim-cp0 on main). Run sim-base reads centre errors of 1.20, 4.54, 1.36
+and 0.45 % and best codes 8, 15, 2 and 9 at typical, slow_cold, fast_hot and
+slow_fast_rc, a little off the figures quoted for main before the last
+commit on it (1.06, 4.38, 1.39 and 0.60 %, best codes 8, 15, 1 and 9).
+
+1. Outcome
+~~~~~~~~~~
+
+The best candidate of section 2 (commit c168629) was taken into the design
+together with the supply-independent core of chapter 3. It meets the centre
+row at every corner with a spare code at each end, raises the gain at every
+corner, and keeps enabled power within the specification's 5.4 mW at
+typical, though above the plan's 4.8 mW budget, because a wider M1 takes
+more current from its vz finger. On that combination a trim run of the four
+corners (the same trimmed configuration, schematic) read centre errors of
+1.36, 1.59, 0.07 and 0.83 % at best codes 7, 14, 2 and 7, widest steps of
+3.92, 3.83, 3.85 and 3.53 %, and gains of 14.3, 3.1, 29.9 and 5.7 dB at
+typical, slow_cold, fast_hot and slow_fast_rc. The other candidates below
+each made one binding row worse: rejection (tank and C_Y only), power (M1
+wider still) or stability at fast_hot (a wider neg_gm pair).
+
+2. Best candidate, run sim-q2
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Main
+     - Candidate
+     - Reason
+   * - active_inductor M1
+     - 20u/0.13u, ng 8
+     - 26u/0.13u, ng 8
+     - gm1 and its current rise by 1.3 (mirror of one vz finger), which raises the centre at low Rf
+   * - active_inductor CY
+     - 3.5 um square
+     - 2.0 um square
+     - 6 fF; raises the top of the range by about 2.5 %
+   * - active_inductor R0, A0 to A14
+     - 0.873 um, 3.116 to 0.820 um (27.6 um)
+     - 0.882 um, 3.859 to 0.997 um (34.1 um)
+     - wider range, steps of 3.5 to 4 %
+   * - neg_gm MNA, MNB
+     - 4u, ng 4
+     - 4.3u, ng 4
+     - slow-corner Q and gain
+   * - resonator tank halves
+     - 6.0 um square
+     - 5.5 um square
+     - top of the range
+
+
+C_Z, Cc and M2 are as on main, and the cm_loop's copies of M2 are untouched
+(M2 reads 39.6, 23.6, 61.9 and 30.3 uA against 39.4, 23.5, 61.7 and 30.2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+     - slow_fast_rc
+   * - Centre error at best code (%), main / candidate
+     - 1.20 / 1.28
+     - 4.54 / 0.90
+     - 1.36 / 1.16
+     - 0.45 / 1.56
+   * - Best code, main / candidate
+     - 8 / 7
+     - 15 / 13
+     - 2 / 2
+     - 9 / 8
+   * - Widest step (%), main / candidate
+     - 3.02 / 3.92
+     - 2.95 / 3.85
+     - 2.92 / 3.83
+     - 2.58 / 3.51
+   * - Gain (dB), main / candidate
+     - 12.33 / 14.33
+     - 1.44 / 4.60
+     - 25.92 / 28.82
+     - 3.74 / 5.14
+   * - Rejection at 915 MHz (dB), main / candidate
+     - 28.06 / 28.73
+     - 25.62 / 26.36
+     - 36.67 / 38.54
+     - 21.97 / 22.08
+   * - Noise (nV/rtHz), main / candidate
+     - 11.61 / 11.60
+     - 15.66 / 14.73
+     - 10.41 / 10.44
+     - 14.07 / 14.18
+   * - Loaded Q at best code, main / candidate
+     - 4.05 / 4.20
+     - 2.92 / 3.24
+     - 11.16 / 13.35
+     - 2.63 / 2.63
+   * - Highest Q over the codes, main / candidate
+     - 5.33 / 5.61
+     - 3.13 / 3.26
+     - 19.22 / 30.04
+     - 2.83 / 3.03
+
+
+The centre and code-margin rows are met at every corner (best codes 7, 13, 2
+and 8), and gain and rejection rise at every corner. Enabled power at
+typical is 5.337 mW against 4.804 mW on main (limit 5.4; run sim-cpq2), and
+the centre's temperature coefficient is -144 ppm/K against -18 ppm/K on main
+in the same bench (limit 400). At fast_hot the kick bench reads 0.0270 (met) and the power
+9.659 mW against 8.739 mW on main
+(``signoff sim build/fast.toml kick power --corner fast_hot --samples 0``,
+run sim-kpq2). The power row, already missed on main at fast_hot, moves
+further from its limit; that is why the candidate is not the final state.
+
+Centres of the candidate at some codes (MHz):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - 0
+     - 1
+     - 8
+     - 13
+     - 14
+     - 15
+   * - typical
+     - 305.4
+     - 317.4
+     - 413.4
+     - 496.5
+     - 514.3
+     - 532.1
+   * - slow_cold
+     - 247.4
+     - 256.9
+     - 333.6
+     - 399.9
+     - 413.9
+     - 427.8
+   * - fast_hot
+     - 370.0
+     - 384.2
+     - 494.4
+     - 584.9
+     - 604.0
+     - 622.7
+   * - slow_fast_rc
+     - 313.1
+     - 324.1
+     - 409.8
+     - 478.9
+     - 493.2
+     - 507.1
+
+
+3. How the ladder was found
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Over one ladder the centre follows 1/f^2 = A + B L + C c to within 0.3 %,
+where L is the rppd length left in the ladder at code c; C takes the segment
+ends and the switches. The lengths were solved from a fit to one run for
+equal ratio steps at slow_cold, about 250 MHz at code 0 to 409 MHz at code
+14, and then simulated. The fit does not carry from one ladder to a longer
+one: the first ladder (36.6 um, run sim-l1) came out 3 to 6 % low at every
+code, most likely from the rppd's own capacitance, so each ladder must be
+checked by the whole-filter run. The same ladder served every run from
+sim-l2 on.
+
+4. Failures met
+~~~~~~~~~~~~~~~
+
+1. The first ladder (run sim-l1) put slow_cold code 0 at 238.7 MHz and the
+   trim bench failed there ("no -3 dB crossing below the centre"): at a Q
+   below 3 the lower -3 dB point falls under the search sweep's 200 MHz
+   start. Fix: code 0 at slow_cold is kept near 245 MHz or above. The same
+   failure came back in run sim-m24 (235.3 MHz), where the top of the range
+   was too low for the ladder.
+2. Raising the top of the range by the tank capacitor and C_Y alone costs Q
+   and rejection at the same centre: Q = w C R for the same loss, and a
+   smaller C at 403.5 MHz needs a larger L. Run sim-l2 met the range rows but
+   cut rejection at every corner (19.57 dB at slow_fast_rc against 21.97).
+   It was committed as a working state (df2f3ad) and not kept.
+3. A wider M1 raises gm1 with the same capacitors, but its current is a
+   mirror of one vz finger, so power grows with its width (5.522 mW at
+   typical with 28u, run sim-cp1), and a 28u M1 alone raised the noise to
+   12.31 nV/rtHz at typical (run sim-m28).
+4. The pair buys the slow corners' Q at a much higher price at fast_hot:
+   with M1 at 24u and a 5.3 um tank, the 4.4u pair put the fast_hot Q at
+   code 0 at 156 and the kick bench read 0.5604 at fast_hot
+   (``signoff sim build/fast.toml kick --corner fast_hot --samples 0``, run
+   sim-kickq1).
+
+5. Attempts
+~~~~~~~~~~~
+
+All runs use the trim command above with the changes listed from main;
+"ladder 2" is the candidate's ladder. Figures are typical / slow_cold /
+fast_hot / slow_fast_rc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Change from main
+     - Result
+   * - sim-cy2
+     - C_Y 2 um
+     - top code +2.4 % at typical; slow_cold still on code 15; rejection 27.18 / 24.78 / 37.62 / 21.80 dB
+   * - sim-t53
+     - C_Y 2 um, tank 5.3 um
+     - slow_cold on code 14, fast_hot on code 0; rejection 27.09 / 24.07 / 39.90 / 20.91 dB
+   * - sim-t49
+     - C_Y 2 um, tank 4.9 um
+     - fast_hot on code 0, 3.0 % off
+   * - sim-l1
+     - as sim-t49, first ladder (36.6 um)
+     - slow_cold bench failed (failure 1); typical steps 3.6 to 4.1 %
+   * - sim-l2
+     - C_Y 2 um, tank 4.4 um, ladder 2
+     - codes 7 / 14 / 1 / 8, widest step 3.71 %; rejection 25.41 / 22.95 / 35.77 / 19.57 dB; noise 11.19 / 14.12 / 10.35 / 13.37
+   * - sim-p44
+     - as sim-l2, pair 4.4u
+     - slow_cold gain 5.30 dB, rejection 21.09 dB at slow_fast_rc, fast_hot Q 158 at code 0
+   * - sim-m24
+     - M1 24u, ladder 2
+     - top of the range only +3 %; slow_cold bench failed at code 0
+   * - sim-m28
+     - M1 28u, C_Y 2 um, ladder 2
+     - range rows met; noise 12.31 / 16.17 / 10.98 / 14.99
+   * - sim-m28p44
+     - as sim-m28, pair 4.4u
+     - range rows met; gain 13.95 / 3.59 / 27.04 / 5.14 dB; rejection 29.32 / 26.79 / 37.52 / 23.17 dB; noise 11.85 / 15.62 / 10.54 / 14.48; kick worst 0.0658 (run sim-kick1, four corners); power 5.522 mW at typical, above 5.4 (run sim-cp1)
+   * - sim-q1
+     - M1 24u, C_Y 2 um, tank 5.3 um, pair 4.4u, ladder 2
+     - range rows met, noise 11.31 / 14.29 / 10.22 / 13.77; kick 0.5604 at fast_hot (failure 4)
+   * - sim-q2
+     - M1 26u, C_Y 2 um, tank 5.5 um, pair 4.3u, ladder 2
+     - the candidate (section 2)
+
+
+6. Slow-corner Q (not reached)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loaded Q at slow_cold and slow_fast_rc stays near 3.2 and 2.6, not 5.
+Only the pair was tried for it: the fast_hot Q at code 0 grows from 19 to
+30 to 156 while the slow corners' best-code Q moves by 0.1 to 0.4. The share
+of M1's current in R_L against MP was not tried; it moves G_Y and with it
+the ladder's slope, so each step needs a new ladder.
+
+7. Not run
+~~~~~~~~~~
+
+On the candidate, the rows with ``at`` crossings and under mismatch, and the
+wake, codestep, section, cmloop, startup and pd benches were not run; the
+kick and power benches ran at fast_hot only.
+
+6. Signal path, wake and code steps
+-----------------------------------
+Figures come from the schematic. Each names its run. Scratch runs used the
+deck that ``signoff sim`` wrote at typical (header and cells copied), changed
+only in its .param lines and .control block, and are marked "scratch".
+
+1. The code step from 8 to 0 oscillates only after a wake
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The codestep bench first started each run from the enabled operating point
+at its first code. Every step and kick then decayed, the worst ratio being
+0.0016 (``signoff sim signoff/boltpass.toml codestep --corner typical``,
+first form of the bench). The 307 MHz oscillation of the first cut did not
+appear.
+
+Cause: the state that a wake leaves is not the operating point. After the
+hold, Z of each active inductor settles through rhigh over microseconds
+(Bolt-Pass architecture, section 3), so 300 ns after the enable edge the
+tank common mode sits near 0.39 V instead of the 0.31 V of the operating
+point. A scratch run that woke
+the filter at code 8 and stepped to code 0 at 310 ns, with no kick, grew a
+differential oscillation from rounding to 355 mV peak to peak at X2 (250 mV
+at the outputs), still running at 1.1 us (scratch, typical). From the
+operating point the same step decayed.
+
+Fix: every codestep run now wakes the filter from the disabled state at
+its first code, steps the code at 410 ns, after the wake allowance, and
+kicks 5 ns later. On the first cut (commit f8e7a3e)
+(``signoff sim signoff/boltpass.toml codestep --corner typical``, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Kick ratio
+     - Step ratio
+     - Late output, peak to peak
+     - Ringing
+   * - step 8 to 0
+     - 0.714
+     - 0.422
+     - 256 mV
+     - 298 MHz
+   * - step 0 to 8
+     - 0.0008
+     - 0.078
+     -  
+     -  
+   * - step 8 to 15
+     - 0.0001
+     - 0.139
+     -  
+     -  
+   * - step 15 to 8
+     - 0.0001
+     - 0.047
+     -  
+     -  
+   * - step 0 to 15
+     - 0.0036
+     - 0.106
+     -  
+     -  
+   * - step 15 to 0
+     - 0.717
+     - 0.398
+     - 248 mV
+     - 300 MHz
+   * - 100 mV kick at code 0
+     - 0.456
+     -  
+     - 255 mV
+     - 297 MHz
+
+
+worst_ratio is 0.717, so the codestep row is missed at typical. Code 0
+oscillates after a wake whatever the step, and the 100 mV kick run reads
+0.456 only because its early response is large: its late output is a
+sustained 255 mV oscillation. The run takes 3 min 41 s on one core (4 min
+5 s on the new path at typical).
+
+2. The wake envelope drifts because Z is held at the wrong level
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The wake bench now runs its first enabled stretch for 1.0 us and takes the
+spread of the envelope over its last 500 ns (blocks of 20 periods) as
+wake_drift_db. The figures of this section and of section 6's first-cut
+column came from the bench with a 1.2 us first stretch and a 600 ns second
+one, which took 3 min 44 s a corner. The stretches were then cut to 1.0 us
+and 500 ns, which take 3 min 0 s at typical on one core. It also prints the error of Z and of each tank's common mode
+at the fall of os against the enabled operating point at the same code.
+
+At typical (``signoff sim signoff/boltpass.toml wake --corner typical``,
+schematic): wake_drift_db 0.64 dB, Z of resonator 1 18.6 mV and of
+resonator 2 21.7 mV below their settled level at release, X1 88 mV and X2
+102 mV above theirs, transient gain 21.82 dB against 19.36 dB AC.
+
+Cause: during the hold the bias line vz sags to 0.537 V while it charges
+the four Z nodes, against 0.551 V when settled, so every Z is released
+about 18 mV low. X is not held, and it sits about 4.7 times Z's error above
+its final level, so Z settles through rhigh with Cc multiplied by that gain.
+Its time constant is about 1.35 us at typical (Z 5.5 mV short at 2 us,
+2.6 mV at 3 us; scratch run without the tone, typical). The envelope
+follows the bias of M1 and M2, which is why it peaked early and then fell.
+The fix lies in the hold of both plates of Cc (X on the replica level) and a
+vz line that holds its level under the load, both outside the signal path.
+
+3. The input and coupling pairs were in triode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the enabled operating point at code 8, typical, the input pair carried
+535 uA with 0.685 V across its gate and source and 0.154 V across drain and
+source: its overdrive (0.22 V) exceeded its drain voltage, so it sat in
+triode with gds 1.29 mS against gm 4.39 mS (scratch operating point,
+typical). The coupling pair was the same (0.134 V across it against 0.19 V
+of overdrive, gds 0.42 mS against gm 1.33 mS). The pairs' gates sit at vgi,
+0.84 V, with the tank nodes near 0.31 V, and no pair size saturates under
+that gate level, because the tail node is vgi less the pair's Vgs.
+
+The triode input pair was the largest part of resonator 1's loss and a
+large part of the noise: its channel loaded X1, so the first stage's gain
+was 3.25 for a transconductance that should give twice that.
+
+Fix in gm_input: the pair is 20 fingers of 4 um in weak inversion, and its
+gate level comes from its own replica in the leaf, four PMOS units into four
+pair fingers whose sources sit on rppd at the tail level (vgl about 0.70 V,
+tails about 0.15 V at typical, so the tail current and the balance of M2's
+current in resonator 1 stay as before). vgi is no longer used by gm_input.
+The pair now has gds 0.26 mS against gm 5.8 mS at typical. At
+slow_fast_rc the tail falls to 0.09 V and the pair keeps 0.14 V (gds/gm
+0.11), while the tail sinks leave saturation (gds/gm 0.20). They were at
+0.104 V in the first cut, so the sinks' headroom there is set by X near
+0.21 to 0.23 V, not by the pair (scratch operating point at code 8,
+slow_fast_rc). The coupling pair stays in triode (see section 4).
+
+A replica of one unit charged the two 1 pF input gates too slowly: the
+folded sources lifted X1 to 0.89 V during the hold before the pair
+conducted, and Z1 was released 38 mV low, X1 172 mV high, with a wake of
+534 ns (``signoff sim signoff/boltpass.toml wake --corner typical``,
+schematic, four-unit replica without boost). Twelve more units into ten
+more fingers are switched in while os is high, so vgl rises with vbp and
+holds its settled level within 1 mV during the hold (scratch wake without
+the tone, typical).
+
+4. Gain split
+~~~~~~~~~~~~~
+
+The first cut gave 3.25 in the input stage, 4.34 in the coupling stage and
+0.66 in the buffer at code 8 (19.4 dB), with X1 at 16 mV and X2 at 70 mV
+per side for 10 mV at the input pins at the operating point (scratch AC,
+typical). Noise at typical was 11.45 nV/rtHz, of which resonator 2, its
+cross-coupled pair and the coupling stage gave 7.9 nV/rtHz.
+
+The split that was reached:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - First cut
+     - Now
+     - Reason
+   * - Input stage, inputs to X1
+     - 3.25
+     - 5.6
+     - saturated pair; the largest gain sits before the noisiest node
+   * - Coupling stage, X1 to X2
+     - 4.34
+     - 2.3
+     - half of the fingers carry DC only
+   * - Buffer and load, X2 to the IF nodes
+     - 0.66
+     - 0.66
+     - follower gain near 1/n, the 800 ohm pole kept for rejection
+   * - Whole filter at the best code (dB)
+     - 19.4
+     - 18.1
+     -  
+
+
+Figures at typical, code 8, from ``signoff sim signoff/boltpass.toml trim
+--corner typical`` (schematic, commit 737e019): gain 18.13 dB, noise
+10.91 nV/rtHz, rejection 33.34 dB. Stage gains from scratch AC runs of the
+same netlists.
+
+Why the coupling stage keeps its current: design note 9 of the first cut
+raised the coupling stage's degeneration for unity gain, which raised its
+output resistance, took loss out of resonator 2 and made it oscillate at
+code 4. Here four of each side's eight fingers take their gate from vgi
+instead of the coupling capacitor, so the stage keeps its DC current, the
+folded balance at X2 and its loading of resonator 2, and only its
+transconductance halves. Raising the degeneration instead raised the gain
+(2.3 um gave 4.34, 8 um 5.47, 12 um 6.39, scratch AC, typical), because it
+removed the triode pair's loading faster than it cut gm.
+
+Why 12 dB with 30 mV per side is not reached: X2's swing is 5 mV times the
+product of the first two stage gains, so 30 mV per side needs that product
+at 6. Resonator 2's own noise at X2 (about 110 nV/rtHz differential at
+typical) reaches the input divided by the same product, so at 6 it alone
+gives about 18 nV/rtHz, above the 12 nV/rtHz limit. The split does not
+change this: only a lower noise voltage of resonator 2 at X2 does (lower
+noise current or lower tank impedance at the same Q, which is the
+section's). The attempts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Gain (dB)
+     - Noise (nV/rtHz)
+     - Rejection (dB)
+     - Run
+   * - First cut
+     - 19.36
+     - 11.45
+     - 31.7
+     - trim, typical
+   * - Saturated input pair, coupling as first cut
+     - 25.2
+     - 6.5
+     - 34.0
+     - scratch AC and .noise, typical
+   * - and 4 of 8 coupling fingers
+     - 18.2
+     - 11.0
+     - 33.0
+     - scratch, typical
+   * - and 3 of 8 coupling fingers
+     - 15.8
+     - 13.8
+     - 33.0
+     - scratch, typical
+   * - Shunt cap of 0.5 pF at the coupling gates
+     - 16.0
+     - 13.3
+     - 33.9
+     - scratch, typical
+   * - Shunt cap of 1.0 pF at the coupling gates
+     - 11.6
+     - 21.4
+     - 33.8
+     - scratch, typical
+   * - Saturated coupling pair with 4.7 kOhm across X2
+     - 15.6 to 21.5
+     - 5.8 to 9.1
+     - 27.6 to 30.0
+     - scratch, typical, centre moved to 368-379 MHz
+
+
+The shunt caps load X1 through the coupling capacitor and detune
+resonator 1. The saturated coupling pair moves the tail current and so M2's
+current in resonator 2 (the folded balance of the first cut's design note
+6), which detuned it by 7%. With the common-mode loop that the section
+gains, that balance no longer sets M2's current, and the saturated coupling
+pair with a defined load across X2 becomes the better choice.
+
+5. Hold switches
+~~~~~~~~~~~~~~~~
+
+Each gate of gm_input, gm_couple and out_buffer is held on its line (vgl,
+vgi, vgb) through a CMOS pair while os is high, with half-size dummies
+(gate on the opposite phase, drain and source on the gate) that take back
+the channel charge at release. At 1.08 V and -20 C the NMOS sees 0.1 to
+0.4 V of gate drive at these levels, so the PMOS carries the hold. With
+a 2 um PMOS the gm_input and gm_couple gates lagged their lines by 6 to
+9 mV at release at slow_cold and slow_fast_rc. The PMOS is now 4 um (NMOS
+1 um, dummies 2 um and 0.5 um), and every gate is within 1.7 mV of its
+line at release at slow_fast_rc (scratch wake without the tone, code 8).
+The channel charge of the 4 um PMOS is about 2 fC, under 2 mV on the 1 pF
+and 0.5 pF gate nodes before the dummies take it back.
+
+After release the gm_couple gates still move by 8 to 21 mV, because X1,
+the other plate of their coupling capacitor, is not held and moves by
+about 100 mV. That is the hold of X, which the section owns.
+
+6. Whole path at typical
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+From ``signoff sim signoff/boltpass.toml wake --corner typical`` and
+``... codestep --corner typical`` (schematic), first cut (1.2 us stretch) and
+now (1.0 us stretch, commit 737e019):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - First cut
+     - Now
+   * - wake_ns, against the settled final
+     - 155.3
+     - 264.3
+   * - wake_short_ns
+     - 159.8
+     - 251.5
+   * - wake_drift_db
+     - 0.64
+     - 0.125
+   * - Transient gain less AC gain (dB)
+     - 2.46
+     - 2.39
+   * - X1 swing per side (mV)
+     - 23.9
+     - 32.6
+   * - X2 swing per side (mV)
+     - 95.4
+     - 81.5
+   * - Z1 error at release (mV)
+     - -18.6
+     - -26.4
+   * - X1 error at release (mV)
+     - +88
+     - +125
+   * - codestep worst_ratio
+     - 0.717
+     - 0.957
+   * - power (mW), ``... power --corner typical``
+     - 4.92
+     - 4.98
+
+
+The wake and codestep rows follow resonator 1 and 2 after the hold. The
+input stage now reaches full current later in the hold than the first
+cut's, whose gate line came from the bias with its own boost, so X1 sits
+higher during the hold and Z1 is released further from its level. The
+codestep failure is resonator 2 oscillating at code 0 near 297 MHz after a
+wake, with or without a step.
+
+7. Corners
+~~~~~~~~~~
+
+Each figure below is from ``signoff sim signoff/boltpass.toml BENCH --corner
+CORNER`` on the schematic, with the wake bench's 1.0 us stretch. First-cut
+figures at slow_fast_rc and the first cut's codestep at the three other
+corners came from the same command on a copy of the configuration that
+points at the first cut's leaf netlists (commit f8e7a3e); the first cut's
+other corner figures are the README's.
+
+The trim bench, now (first cut in parentheses):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - Noise (nV/rtHz)
+     - Rejection (dB)
+     - Best code
+     - Centre error (%)
+   * - typical
+     - 18.13 (19.36)
+     - 10.91 (11.45)
+     - 33.34 (31.68)
+     - 8
+     - 0.58
+   * - slow_cold
+     - 9.80 (11.1)
+     - 11.49 (11.98)
+     - 32.32 (30.7)
+     - 15
+     - 11.21
+   * - fast_hot
+     - 10.30 (11.8)
+     - 25.39 (22.9)
+     - 25.87 (25.2)
+     - 0
+     - 0.94
+   * - slow_fast_rc
+     - 7.77 (5.82)
+     - 11.88 (16.86)
+     - 24.76 (21.63)
+     - 10
+     - 0.38
+
+
+The trim figures are from commit 737e019. Noise at fast_hot rose by
+2.5 nV/rtHz, because the halved coupling gain
+divides resonator 2's noise by less where the sections' Q has collapsed
+(loaded Q 3.5 to 4.9). The fix of that row is the section's Q.
+
+The wake bench, now:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - wake_ns
+     - wake_short_ns
+     - wake_drift_db
+     - Gain less AC (dB)
+     - X1, X2 swing (mV)
+     - Z1, X1 error at release (mV)
+   * - typical
+     - 264.3
+     - 251.5
+     - 0.125
+     - 2.39
+     - 32.6, 81.5
+     - -26.4, +125
+   * - slow_cold
+     - 826.9
+     - not measured
+     - 2.63
+     - -7.92
+     - 15.2, 7.5
+     - -147.4, +204.5
+   * - fast_hot
+     - 829.4
+     - 452.2
+     - 2.87
+     - 10.37
+     - 23.2, 81.3
+     - -17.1, +95.1
+   * - slow_fast_rc
+     - 871.5
+     - not measured
+     - 7.67
+     - 6.11
+     - 26.1, 38.5
+     - -152.1, +220.8
+
+
+The wake and codestep figures of this section are from commit 737e019.
+At slow_cold and slow_fast_rc the second stretch ends 2.5 and 7.5 dB from
+the settled final, so wake_short can't be timed and the bench exits with a
+failure after printing the other figures. Every wake row follows Z and X
+at release.
+
+The kick bench at typical (commit 11bf1a3, before the pull-down on vgl,
+which draws under 50 nA when enabled): stability 0.021 over the 16 codes
+(met), stability_mismatch 1.136 at sample 2 (first cut 0.74), both from
+``signoff sim signoff/boltpass.toml kick --corner typical``.
+
+The codestep bench, worst_ratio now (first cut): typical 0.957 (0.717),
+slow_cold 0.374 (0.346), fast_hot 0.282 (0.463), slow_fast_rc 0.377
+(0.351). Only typical misses, through resonator 2 oscillating at code 0
+after a wake.
+
+8. Open: the input stage turns on late in the hold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut's wake bench, rerun with the 1.0 us stretch on the first
+cut's netlists, released Z1 67 mV low at slow_cold and 52 mV low at
+slow_fast_rc; the path now releases it 147 and 152 mV low (wake 854 and
+720 ns in the first cut, 827 and 872 ns now). Scratch wakes without the
+tone at slow_fast_rc (code 8) show why. vbp, which drives the folded
+sources and the new replica alike, falls only 60 to 90 ns after the enable
+edge, while vgi, with the bias's own boost, is up within 40 ns. The first
+cut's pair was therefore conducting when its folded sources turned on. Now
+vgl rises with vbp, the gates lag the line by about 45 mV while it climbs
+18 mV/ns, and X1 peaks at 0.82 V about 90 ns after the edge, which Cc
+carries into Z1 (0.71 V against 0.61 V settled). A 4 um NMOS hold switch
+did not change the peak (0.87 V, scratch, slow_fast_rc).
+
+The cure is a gate line at the new pair's level that is up before vbp:
+vgi made by the bias as one finger of the new pair (4 um, about 27 uA at
+typical) with its source at the tail level, about 0.15 V, under the bias's
+own boost. gm_input can then take vgi again and drop its replica and
+boost. This was not done here because vgi belongs to the bias, and gm_couple
+still uses today's vgi.
+
+9. Power-down current
+~~~~~~~~~~~~~~~~~~~~~
+
+With the wide input pair the power-down current at fast_hot rose from
+2.91 uA (first cut) to 3.50 uA (``signoff sim signoff/boltpass.toml pd
+--corner fast_hot``, schematic), above the 3 uA of the specification. The
+operating point of that run shows the path: Y of every active inductor
+rests at 1.19 V while disabled, so M2 conducts about 0.67 uA a side into X1,
+which sits at 0.90 V, and every device from X1 to vss carries it away. The
+80 um pair took 0.31 uA a side with its gate line floating at 35 mV.
+
+A long, narrow NMOS (0.15/10 um) now pulls vgl to vss while vbp is high,
+which leaves the pair's gates at 8 mV and its leakage at 0.18 uA a side:
+3.25 uA in all, still above the limit. Attempts, same command and corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Power-down current (uA)
+     - Noise at typical (nV/rtHz)
+   * - First cut
+     - 2.91
+     - 11.45
+   * - 80 um pair, vgl floating
+     - 3.50
+     - 11.04
+   * - 80 um pair, pair and replica 0.2 um long
+     - 3.87
+     - 12.17
+   * - 80 um pair, vgl pulled down by an inverter from vgi
+     - 3.19
+     - not run
+   * - 40 um pair, vgl pulled down by an inverter from vgi
+     - 3.04
+     - 12.89
+   * - 80 um pair, vgl pulled down by the 0.15/10 um NMOS on vbp
+     - 3.25
+     - 10.91
+
+
+A narrower pair gives back the noise that the saturated pair gained. The
+cause lies in Y resting high while disabled, against the plan's X and Y
+near 0 V, which the section owns. With Y low, X1 falls and the pair's
+drain-source voltage with it.
+
+7. Hold of the ladder end of Cc
+-------------------------------
+Every figure below comes from the schematic. Figures marked "scratch" come
+from ngspice decks under build/diag that include the header and cells of a
+``signoff sim`` run folder, run on one thread. They are design exploration,
+not sign-off runs. Every other figure names its ``signoff sim`` command.
+
+The hold was built and measured in two attempts (commit a524c3d holds the
+second). Both made rows worse than on main, so the design on this branch is
+main's again. This note records the design, the figures and the causes
+found.
+
+1. Design of the attempt
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each section's cm_loop gained a follower that drives vxh while os is high.
+Each active inductor gained a CMOS switch from the ladder end r to vxh, with
+half-size dummies on r, driven by os and osb.
+
+The follower is a flipped voltage follower. A PMOS current source at vbp
+(12u/0.5u, 1.5 units, about 28 uA at typical) feeds the drain d of an NMOS
+follower MF (12u/0.5u, three 4 um fingers) whose gate is on yr and whose
+source is vxh. A long shunt NMOS (1u/2u) with its gate on d sinks the
+follower's current and any load current. A series PMOS on osb turns the
+source off while os is low, and two small NMOS pull d to vss while os is low
+or the filter is disabled.
+
+The follower's gate sits on yr, not on xr, because xr is not X's level.
+Scratch operating points at code 8 gave these levels:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - xr (V)
+     - X settled (V)
+     - xr - X (mV)
+   * - typical
+     - 0.269
+     - 0.325
+     - -56
+   * - slow_cold
+     - 0.170
+     - 0.213
+     - -43
+   * - fast_hot
+     - 0.393
+     - 0.464
+     - -71
+
+
+Y sits within 4 mV of yr, and the replica diode MR runs at about twice M2's
+current density (one unit in 4 um against 2.1 units in 16 um), so its Vgs is
+larger than M2's. Changing MR or RX would move yr, Y and the whole operating
+point, so the replica was left alone and the follower was made a copy of M2's
+density and body instead (1.5 units in 12 um, source at X's level). Scratch
+operating points with the follower always on and 20 uA drawn from or fed
+into vxh gave these levels:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vxh - X, no load (mV)
+     - sourcing 20 uA (mV)
+     - sinking 20 uA (mV)
+   * - typical
+     - +3.0
+     - -25.8
+     - +18.2
+   * - slow_cold
+     - +0.8
+     - fails (source limit)
+     - +16.2
+   * - fast_hot
+     - +9.9
+     - -8.0
+     - +29.7
+   * - slow_fast_rc
+     - +6.0
+     - fails (source limit)
+     - +22.6
+
+
+Against the unloaded level, the output resistance over 20 uA is therefore
+0.8 to 1.4 kOhm, not well under 1 kOhm, and the follower cannot source
+20 uA at the slow corners, where 1.5 units are below 20 uA.
+
+The switch was 4 um NMOS and 4 um PMOS at 0.13 um, with 2 um dummies.
+
+Port changes of the attempt (reverted with it): cm_loop became
+``vdd vss xp xn yp yn vbp vbn enb os osb vpx vpy vxh``, active_inductor gained
+``vxh`` after ``t14``, and resonator.spice wired both. The resonator's own ports
+did not change.
+
+2. Figures
+~~~~~~~~~~
+
+The wake bench was run on main and on each attempt with
+``taskset -c 0-2 signoff sim signoff/boltpass.toml wake --corner typical,slow_cold,fast_hot,slow_fast_rc --samples 0 -j 3``.
+Main is commit 1882510 (out build/sim-wake-main). Attempt 1 is the follower
+and the r switch with the Z switch unchanged (1 um), from the working tree
+before commit a524c3d (out build/sim-wake). Attempt 2 is commit a524c3d,
+which also widened the Z switch (section 4, out build/sim-wake2). Errors are
+at the fall of os against the enabled operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Figure
+     - main
+     - attempt 1
+     - attempt 2
+   * - typical
+     - z1 / z2 release (mV)
+     - -25.5 / -18.8
+     - -7.1 / -9.8
+     - -3.3 / -3.3
+   * - typical
+     - x1 / x2 release (mV)
+     - -24.9 / -1.2
+     - -4.9 / -8.4
+     - -2.5 / -2.7
+   * - typical
+     - wake_ns
+     - 147.8
+     - 199.9
+     - 204.8
+   * - typical
+     - wake_short_ns
+     - 187.1
+     - 204.4
+     - 209.4
+   * - typical
+     - wake_drift_db
+     - 0.148
+     - 0.087
+     - 0.065
+   * - slow_cold
+     - z1 / z2 release (mV)
+     - -119.8 / -92.3
+     - -124.6 / -107.9
+     - -68.4 / -55.1
+   * - slow_cold
+     - x1 / x2 release (mV)
+     - +322 / +288
+     - +317 / +302
+     - +229 / +187
+   * - slow_cold
+     - wake_ns
+     - 727.8
+     - 693.1
+     - 457.6
+   * - slow_cold
+     - wake_short_ns
+     - 189.5
+     - 402.7
+     - 226.7
+   * - slow_cold
+     - wake_drift_db
+     - 1.834
+     - 1.638
+     - 0.820
+   * - fast_hot
+     - z1 / z2 release (mV)
+     - -5.4 / -5.2
+     - -5.2 / -5.2
+     - -4.7 / -4.7
+   * - fast_hot
+     - x1 / x2 release (mV)
+     - -1.2 / -1.0
+     - -1.3 / -1.3
+     - -1.6 / -1.7
+   * - fast_hot
+     - wake_ns
+     - 142.9
+     - 157.7
+     - 162.7
+   * - fast_hot
+     - wake_short_ns
+     - 144.9
+     - 159.8
+     - 162.3
+   * - fast_hot
+     - wake_drift_db
+     - 0.074
+     - 0.105
+     - 0.096
+   * - slow_fast_rc
+     - z1 / z2 release (mV)
+     - -125.5 / -90.5
+     - -137.6 / -115.5
+     - -82.4 / -55.4
+   * - slow_fast_rc
+     - x1 / x2 release (mV)
+     - +301 / +250
+     - +304 / +281
+     - +231 / +151
+   * - slow_fast_rc
+     - wake_ns
+     - 636.1
+     - 422.9
+     - 846.7
+   * - slow_fast_rc
+     - wake_short_ns
+     - 308.5
+     - 263.9
+     - not measured (bench failed)
+   * - slow_fast_rc
+     - wake_drift_db
+     - 1.856
+     - 0.745
+     - 2.979
+
+
+At slow_fast_rc, attempt 2's bench failed on the second stretch ("envelope
+outside the tolerance at the end of the record"). That is a failed measure,
+so it counts against the attempt. The crossings that the run holds (``at``
+rows) were measured on main at typical only (wake_ns 150.3 at -20 C, 187.5
+at 85 C); its other crossings did not run (section 3, failure 1). Attempt 2
+gave 165.2 and 202.4 ns at those two. Both attempts' runs were stopped during
+their crossings, once the four corners had shown the rows.
+
+Trim at typical, ``signoff sim signoff/boltpass.toml trim --corner typical --samples 0``
+(main from an export of commit 1882510 under build/base-src, out
+build/sim-trim-base; attempt 2 out build/sim-trim). An export of main's
+later tip f855500 (out build/sim-trim-main) gave the same figures at
+typical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - main
+     - attempt 2
+   * - Best code
+     - 8
+     - 10
+   * - Untrimmed error at code 8 (%)
+     - -1.20
+     - -5.17
+   * - Centre error at best code (%)
+     - 1.20
+     - 0.38
+   * - Gain (dB)
+     - 12.33
+     - 11.17
+   * - Rejection at 915 MHz (dB)
+     - 28.06
+     - 26.89
+   * - Noise (nV/rtHz)
+     - 11.61
+     - 11.76
+   * - Loaded Q at best code
+     - 4.05
+     - 3.84
+
+
+Kick at typical, ``signoff sim signoff/boltpass.toml kick --corner typical --samples 0``
+gave a worst decay ratio of 0.0032 on attempt 2 (out build/sim-kick, 30
+values in the stability row) and 0.0030 on main (export of commit 1882510,
+out build/sim-kick-base, 31 values). Why the row held one value fewer on the
+attempt was not looked into.
+
+3. Failures met
+~~~~~~~~~~~~~~~
+
+1. The main baseline's crossings failed with "Too many parameters for
+   subcircuit type active_inductor". The run reads spice/resonator.spice
+   from the worktree at each deck, and the file was edited while the run
+   went on. The four corners had read it before the edit and are valid.
+   Fix: no source file is edited while a run is going.
+2. xr sits 43 to 71 mV below X (section 1). Fix: the follower takes yr and
+   copies M2's density instead.
+3. A first follower of one unit (8u/0.5u, shunt 2u/1u) sat 11 to 45 mV below X
+   and could not source 20 uA (scratch). At fast_hot its drain sat 0.07 V
+   above its source. Fix: 1.5 units and a longer shunt (section 1 sizes).
+4. At slow_cold the follower rails during the hold. A scratch transient of
+   attempt 1 (wake deck of build/sim-wake, slow_cold, to 330 ns) shows d at
+   vdd from 170 ns to the release and vxh at 0.37 to 0.45 V against 0.21 V
+   settled, because X sits at 0.53 V and the shunt (1u/2u) cannot sink
+   what the ladder carries from it.
+
+4. What still moves Z
+~~~~~~~~~~~~~~~~~~~~~
+
+The same scratch transient shows the cause of the slow corners' Z error.
+Over the hold's last 100 ns vz is 0.55 to 0.62 V against its settled
+0.596 V, but Z sits at 0.37 to 0.45 V and follows r through Cc. At 1.08 V
+and -20 C the NMOS of the 1 um Z switch has 0.48 V of gate drive and the
+PMOS 0.6 V, both near their thresholds, and Z does not move toward vz, so
+the switch barely conducts and Z is not held. Z then settles through
+rhigh times Cc with X's gain, and X follows Z (X's error is 2.4 to 3.8 times
+Z's, opposite in sign). The r hold alone did not change this
+(attempt 1, slow_cold and slow_fast_rc).
+
+Attempt 2 widened the Z switch to 4 um NMOS and 8 um PMOS with half-size
+dummies. It cut Z's error by a third to nearly a half at slow_cold and
+slow_fast_rc and cut the
+drift at typical and slow_cold. But the switches' junction and overlap
+capacitance on Z and r lowered the centre by 4 % at code 8 (trim, typical),
+cost 1.2 dB of gain and 1.2 dB of rejection, and the slow_fast_rc wake grew
+to 846.7 ns with the second stretch never settling.
+
+At typical and fast_hot Z's error is small in every version, but the wake
+grows by 15 to 57 ns. The likely cause, not separated by a run, is that
+the r switches of both sides meet on vxh, so during the hold they short the
+two ladder ends together and the tank has no Q enhancement. The envelope
+then rings up only after release, where on main it is already up when os
+falls.
+
+5. Rows against main
+~~~~~~~~~~~~~~~~~~~~
+
+Against main, the attempts change the wake rows as follows (worst over the
+four corners). Attempt 1: wake 727.8 to 693.1 ns, wake_short 308.5 to 402.7
+ns (now over 400), wake_drift 1.856 to 1.638 dB. Attempt 2: wake 727.8 to
+846.7 ns, wake_short not measured at slow_fast_rc, wake_drift 1.856 to 2.979
+dB, and at typical trim the rejection and gain fall. Neither is kept.
+
+6. Open points
+~~~~~~~~~~~~~~
+
+- Z's switch must conduct at slow_cold without loading Z. A switch with its
+  gate boosted above vdd, or vz and Z held lower where the NMOS conducts,
+  are the candidates. The extra capacitance can be taken out of CZ, which
+  needs a trim run at every corner.
+- A hold of r must not short the two sides differentially during the hold.
+  One follower per side, or a hold of X's common mode only, would keep the
+  tank's Q.
+- The slow corners' X error during the hold is about 0.3 V, far more than a
+  20 uA follower can pull through the ladder at code 15, so it has to be
+  removed at its source (Z) first.
+- benches/cmloop.sp holds its own copy of the resonator with the port lists
+  of active_inductor and cm_loop, so any port change there must be made in
+  that copy too.

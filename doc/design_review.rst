@@ -148,3 +148,170 @@ specification.
        level.
      - ``wake`` prints the hold width. The wake run at slow transistors
        with fast passives belongs to the corner work and is pending.
+
+3. Findings on the first cut
+----------------------------
+
+The first cut met every binding row at typical and was then measured over
+temperature, the corners and mismatch. The table gives each finding, the
+change that the project carries for it and the bench or row that covers it.
+The figures that these rows reach are in the results of the README, and a
+row that is still missed stands in signoff/pending with its attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - FC-1
+     - The centre at code 8, typical process, moved by about +1700 ppm/K,
+       so the corners sat at -24% and +32%, beyond the tuning range.
+     - blocker
+     - The term was M2's current, set as the difference of the tank node's
+       sinks, the pairs and the folded sources, which grew from 32 to
+       78 uA between -20 and 85 C. A common-mode loop per section now sets
+       M2's current from a copy of M2, and M2 and its copies are 0.5 um
+       long.
+     - Own row ``centre_tempco`` (centre bench at -20, 27 and 85 C, typical
+       process). ``section`` prints gm1, gm2, G_Y and its parts and the
+       device parts of C_Y and C_Z per code (Rf, the ladder's capacitance
+       and C_X are not printed yet). ``code_margin`` at every corner.
+   * - FC-2
+     - Over 30 mismatch samples at code 8 the peak gain ran from -4 to
+       +42 dB and the centre's sigma/mean was 6.6%.
+     - blocker
+     - M2's current is held by the common-mode loop against a copy of M2.
+       neg_gm's share of the loss is bounded by the enhancement factor F.
+     - Own rows ``centre_mismatch``, ``gain_mismatch`` and
+       ``rejection_mismatch`` over 30 samples, each trimmed to its own best
+       code. ``stability_mismatch``, ``centre_sigma``, and the section's own
+       rows on F and on M2's current under mismatch.
+   * - FC-3
+     - Loaded Q collapsed to 3.5 to 4.7 at fast_hot, with rejection
+       25.2 dB and noise 22.9 nV/rtHz there, because M2's current was
+       104 uA.
+     - blocker
+     - As FC-2.
+     - ``trim`` at every corner, ``section`` Q and F at every code and
+       corner.
+   * - FC-4
+     - The wake took 820 to 850 ns at both extreme corners, because Z and
+       X re-settled through rhigh after the hold.
+     - blocker
+     - Hold switches on the gate side of every coupling capacitor are CMOS
+       pairs with half-size dummies. The common-mode loops run through the
+       hold, because held on vbp their outputs sat 10 to 55 mV off their
+       final levels and the wake grew longer. Two attempts at holding the
+       ladder end of Cc on a buffered tank level made the wake rows worse
+       and were not kept: Z's own hold switch barely conducts at slow_cold,
+       so Z is not held there (see the design notes and the pending list).
+     - ``wake`` and own row ``wake_short`` at every corner, printing Z's
+       and X's error at the fall of the hold.
+   * - FC-5
+     - The wake bench timed a final that was still drifting by 0.6 dB.
+     - major
+     - The bench takes the settled operating point as the reference and
+       prints the envelope's spread over its last 500 ns. The drift came
+       from vz sagging by about 14 mV during the hold, with X unheld, so Z
+       settled through rhigh with Cc multiplied by X's gain (about 1.35 us
+       at typical).
+     - Own row ``wake_drift`` at every corner.
+   * - FC-6
+     - A code step from 8 to 0 while enabled started a 307 MHz oscillation
+       that the kick bench never found.
+     - blocker
+     - The enhancement factor F is held to 3. The codestep bench wakes the
+       filter before each step, because the same step from the enabled
+       operating point decays.
+     - Own row ``codestep`` at every corner.
+   * - FC-7
+     - Gain 19.4 dB against a budget of 12 dB, X2 at 99 mV per side for
+       10 mV in, and the transient gain 2.7 to 9.6 dB away from the AC gain.
+     - major
+     - The input pair, which sat in triode, is saturated on its own gate
+       replica, and half of the coupling stage's fingers carry DC only. A
+       swing of 30 mV per side at X2 costs more noise than the limit allows
+       with today's resonator 2 (see the pending list).
+     - ``wake`` prints the X1 and X2 swings. Own row ``wake_linear`` at
+       every corner.
+   * - FC-8
+     - The bias was one generated schematic of label stubs, and every leaf
+       was drawn without wires. The bias drew 235 uA.
+     - major
+     - The bias is three hand-drawn leaves (bias_core, bias_lines,
+       wake_hold), and every leaf is drawn with wires. The bias draws
+       184.6 uA at typical.
+     - Reading the schematics. ``power``.
+   * - FC-9
+     - Power-down current 2.91 uA against 3 uA.
+     - minor
+     - The pd bench names the largest leaking branches. M2 and its sink in
+       each active inductor leaked because Y rested near vdd while
+       disabled, so Y is now pulled to vss with enb. The current is
+       1.74 uA, above the plan's 1.5 uA budget (see the pending list).
+     - ``pd`` at fast_hot.
+
+4. Findings on revision 2 of the plan
+-------------------------------------
+
+Revision 2 of the plan was read once more before it was built. The table
+gives each finding with the change and its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RV-1
+     - Holding X on a replica level leaves M2's current on Y - X, and Y
+       carries M1's error.
+     - blocker
+     - Two copies of M2 sense Y - X themselves and set neg_gm's folded
+       sources, and a second loop holds Y's common mode on a replica
+       through M1's PMOS sources.
+     - ``section`` prints M2's current per side and its mean, with own rows
+       at every corner and over 30 samples. ``cmloop`` prints both loops'
+       unity-gain frequency and phase margin.
+   * - RV-2
+     - Switches under a tenth of each segment hang about 0.6 pF on each
+       ladder.
+     - major
+     - The switches are kept, and the ladder was redrawn with the whole
+       filter in place, so their capacitance is part of every step.
+     - ``centre_tempco``, ``trim_gap``. The section bench does not print
+       the ladder's capacitance per code yet (see the pending list).
+   * - RV-3
+     - With the fourth corner the untrimmed span is about -19% to +27%.
+     - major
+     - C_Y and the tank cap were made smaller and M1 wider, so the centre
+       follows Rf further, and the ladder was redrawn for steps near 3.8%.
+       Every corner is trimmed, and the best code must lie one code from
+       either end.
+     - ``trim`` at four corners, ``trim_gap``, ``code_margin``.
+   * - RV-4
+     - Slow transistors with fast passives are the headroom corner.
+     - major
+     - The configuration carries the fourth corner slow_fast_rc, where
+       every row runs.
+     - Every row at slow_fast_rc.
+   * - RV-5
+     - A code step at zero input disturbs only the common mode.
+     - major
+     - Each step is followed 5 ns later by a 20 mV differential kick.
+     - ``codestep``.
+   * - RV-6
+     - The wake budget had no line for the loops, and F bounds only
+       neg_gm's share of Q's spread.
+     - minor
+     - The loops run through the hold and settle within it, and the
+       section bench prints Q's spread over 30 samples at the highest-Q
+       code.
+     - ``wake`` at every corner, ``cmloop``, ``section`` over samples.
