@@ -15,20 +15,23 @@ Bolt-Pass centre at the nominal code
 xdut vdd 0 inp inn outp outn iref en code0 code1 code2 code3 boltpass
 
 * analyses
-* The sweeps at -20 and 85 C set the circuit temperature in place of the
-* corner's. centre_post.py assumes these two temperatures.
+* The cold and hot sweeps set the circuit temperature in place of the
+* corner's, and write the two temperatures for centre_post.py.
 .control
 set wr_singlescale
+let t_cold = -20
+let t_hot  = 85
+print t_cold t_hot > centre_temps.txt
 ac dec 2000 200meg 800meg
 let gain = v(ifp,ifn)/v(inp,inn)
 wrdata centre_ac.dat gain
 destroy all
-option temp=-20
+option temp=$&t_cold
 ac dec 2000 200meg 800meg
 let gain = v(ifp,ifn)/v(inp,inn)
 wrdata centre_cold.dat gain
 destroy all
-option temp=85
+option temp=$&t_hot
 ac dec 2000 200meg 800meg
 let gain = v(ifp,ifn)/v(inp,inn)
 wrdata centre_hot.dat gain

@@ -5,15 +5,7 @@
 import sim
 from model import measure
 
-# ------------------------------------------------------------------------------
-# Temperatures of the deck's extra sweeps
-# ------------------------------------------------------------------------------
-
-T_COLD = -20.0
-T_HOT  = 85.0
-
-
-def tempco_ppm(centre_cold, centre_hot, centre_nominal, t_cold=T_COLD, t_hot=T_HOT):
+def tempco_ppm(centre_cold, centre_hot, centre_nominal, t_cold, t_hot):
     """Centre's temperature coefficient over the sweep, about the nominal centre."""
     if not centre_nominal > 0.0 or not t_hot > t_cold:
         raise sim.BenchError("temperature coefficient needs a positive centre and t_hot above t_cold")
@@ -26,12 +18,14 @@ def centre_of(name):
 
 
 def post():
+    temps = sim.load_prints(sim.run_dir() / "centre_temps.txt")
+    t_cold, t_hot = temps["t_cold"], temps["t_hot"]
     nominal = centre_of("centre_ac.dat")
     cold = centre_of("centre_cold.dat")
     hot = centre_of("centre_hot.dat")
-    sim.note(f"centre at {T_COLD:.0f} C {cold / 1e6:.3f} MHz, at {T_HOT:.0f} C {hot / 1e6:.3f} MHz")
+    sim.note(f"centre at {t_cold:.0f} C {cold / 1e6:.3f} MHz, at {t_hot:.0f} C {hot / 1e6:.3f} MHz")
     sim.figure("centre_mhz", nominal / 1e6, digits=7)
-    sim.figure("tempco_ppm", tempco_ppm(cold, hot, nominal))
+    sim.figure("tempco_ppm", tempco_ppm(cold, hot, nominal, t_cold, t_hot))
 
 
 if __name__ == "__main__":
