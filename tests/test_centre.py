@@ -42,15 +42,19 @@ def write_temps(folder, cold=-20.0, hot=85.0):
     (folder / "centre_temps.txt").write_text(f"t_cold = {cold:.6e}\nt_hot = {hot:.6e}\n")
 
 
-def test_post_prints_centre_and_tempco(tmp_path, monkeypatch, capsys):
-    write_temps(tmp_path)
-    resonance_table(tmp_path / "centre_ac.dat", 400e6)
-    resonance_table(tmp_path / "centre_cold.dat", 390e6)
-    resonance_table(tmp_path / "centre_hot.dat", 411e6)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def run_post(folder, monkeypatch, capsys):
+    resonance_table(folder / "centre_ac.dat", 400e6)
+    resonance_table(folder / "centre_cold.dat", 390e6)
+    resonance_table(folder / "centre_hot.dat", 411e6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     centre_post.post()
     lines = capsys.readouterr().out.splitlines()
-    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    return dict(line.split(" = ") for line in lines if " = " in line)
+
+
+def test_post_prints_centre_and_tempco(tmp_path, monkeypatch, capsys):
+    write_temps(tmp_path)
+    figures = run_post(tmp_path, monkeypatch, capsys)
     assert float(figures["centre_mhz"]) == pytest.approx(400.0, rel=1e-3)
     assert float(figures["tempco_ppm"]) == pytest.approx(500.0, rel=2e-2)
 
@@ -58,13 +62,7 @@ def test_post_prints_centre_and_tempco(tmp_path, monkeypatch, capsys):
 def test_post_takes_the_deck_temperatures(tmp_path, monkeypatch, capsys):
     # the same 21 MHz rise over 50 K instead of 105 K
     write_temps(tmp_path, cold=0.0, hot=50.0)
-    resonance_table(tmp_path / "centre_ac.dat", 400e6)
-    resonance_table(tmp_path / "centre_cold.dat", 390e6)
-    resonance_table(tmp_path / "centre_hot.dat", 411e6)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    centre_post.post()
-    lines = capsys.readouterr().out.splitlines()
-    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    figures = run_post(tmp_path, monkeypatch, capsys)
     assert float(figures["tempco_ppm"]) == pytest.approx(1050.0, rel=2e-2)
 
 
