@@ -33,23 +33,23 @@ N -80 0 120 0 {lab=vss}
 N 120 0 820 0 {lab=vss}
 N 820 0 1520 0 {lab=vss}
 
-T {Gate replica: four PMOS units into four pair
+T {Gate replica: two PMOS units into two pair
 fingers, their sources on rppd at the tail level.
 vgl ~0.70 V puts the tails at ~0.15 V (typical)
 and tracks because the unit current is 1/R.} 300 -980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -900 0 0 {name=MPR l=0.5u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -900 0 0 {name=MPR l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 -900 0 0 {name=l1 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 120 -900 0 1 {name=l2 sig_type=std_logic lab=vdd}
 N 120 -1000 120 -930 {lab=vdd}
 N 120 -870 120 -800 {lab=vgl}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -740 0 0 {name=MDR l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -740 0 0 {name=MDR l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -740 0 1 {name=l3 sig_type=std_logic lab=vss}
 N 120 -800 120 -770 {lab=vgl}
 N 80 -740 60 -740 {lab=vgl}
 N 60 -740 60 -800 {lab=vgl}
 N 60 -800 120 -800 {lab=vgl}
 N 120 -710 120 -670 {lab=sr}
-C {sg13g2_pr/rppd.sym} 120 -640 0 0 {name=RR w=4e-6 l=37e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 120 -640 0 0 {name=RR w=2e-6 l=37e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 120 -610 120 0 {lab=vss}
 
 T {Boost while os is high: twelve more units
@@ -91,7 +91,7 @@ N 200 -760 200 -540 {lab=vgl}
 
 T {Pulls vgl to vss while vbp is high (disabled),
 so the wide pair leaks less. At most ~50 nA
-against the replica's 80 uA when enabled.} 320 -800 0 0 0.2 0.2 {}
+against the replica's 40 uA when enabled.} 320 -800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 -700 0 0 {name=MOFF l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 -700 0 0 {name=l38 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 280 -700 0 1 {name=l39 sig_type=std_logic lab=vss}

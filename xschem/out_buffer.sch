@@ -6,7 +6,7 @@ S {}
 E {}
 T {out_buffer.sch    Source-follower output buffer to the mixer switches} -300 -1200 0 0 0.4 0.4 {}
 T {AC-coupled from X2 and biased through rhigh, so the output common mode
-sits near 0.35 V and the mixer switch, its gate held at vdd, conducts.} -300 -1160 0 0 0.25 0.25 {}
+sits near 0.42 V and the mixer switch, its gate held at vdd, conducts.} -300 -1160 0 0 0.25 0.25 {}
 
 T {Bias and hold inputs} -300 -960 0 0 0.3 0.3 {}
 C {iopin.sym} 60 -1000 0 1 {name=p1 lab=vdd}
@@ -81,22 +81,24 @@ N 640 -400 700 -400 {lab=gp}
 N 700 -400 740 -400 {lab=gp}
 N 740 -400 780 -400 {lab=gp}
 
-T {Follower, ~300 uA, source ~0.36 V} 860 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -400 0 0 {name=MFA l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Follower, ~100 uA, source ~0.42 V.
+Wider than its current needs, for gm} 860 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -400 0 0 {name=MFA l=0.13u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -400 0 1 {name=l9 sig_type=std_logic lab=vss}
 N 820 -1000 820 -430 {lab=vdd}
 N 820 -370 820 -300 {lab=fp}
 N 820 -300 820 -230 {lab=fp}
 
-T {Series 800 ohm: with the mixer load it
-adds a pole near 700 MHz, worth about 3 dB
-of rejection at 915 MHz for 1.5 dB of gain} 860 -180 0 0 0.2 0.2 {}
+T {Series rppd of 1.2 squares: with the follower's
+1/gm at 100 uA it sets the output pole where 800 ohm
+did at 300 uA, worth about 3 dB of rejection at
+915 MHz for 1.5 dB of gain} 860 -180 0 0 0.2 0.2 {}
 N 820 -300 960 -300 {lab=fp}
-C {sg13g2_pr/rppd.sym} 960 -270 0 0 {name=ROA w=1e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 960 -270 0 0 {name=ROA w=1e-6 l=1.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 960 -240 1040 -240 {lab=outp}
 
-T {Sinks, 15 units, ~300 uA} 580 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -200 0 0 {name=MSA l=1u w=120u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Sinks, 5 units, ~100 uA} 580 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -200 0 0 {name=MSA l=1u w=40u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -200 0 0 {name=l10 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 820 -200 0 1 {name=l11 sig_type=std_logic lab=vss}
 N 820 -170 820 0 {lab=vss}
@@ -140,17 +142,17 @@ N 1340 -400 1400 -400 {lab=gn}
 N 1400 -400 1440 -400 {lab=gn}
 N 1440 -400 1480 -400 {lab=gn}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -400 0 0 {name=MFB l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -400 0 0 {name=MFB l=0.13u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -400 0 1 {name=l20 sig_type=std_logic lab=vss}
 N 1520 -1000 1520 -430 {lab=vdd}
 N 1520 -370 1520 -300 {lab=fn}
 N 1520 -300 1520 -230 {lab=fn}
 
 N 1520 -300 1660 -300 {lab=fn}
-C {sg13g2_pr/rppd.sym} 1660 -270 0 0 {name=ROB w=1e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1660 -270 0 0 {name=ROB w=1e-6 l=1.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1660 -240 1740 -240 {lab=outn}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -200 0 0 {name=MSB l=1u w=120u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -200 0 0 {name=MSB l=1u w=40u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 -200 0 0 {name=l21 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1520 -200 0 1 {name=l22 sig_type=std_logic lab=vss}
 N 1520 -170 1520 0 {lab=vss}
