@@ -201,7 +201,11 @@ trim figures above already include it. vgl sits at 0.692 V and X1 and X2 at
 0.322 V.
 
 Margin to the plan's 4.8 mW is 7 uW. The wake and codestep benches were
-not run on 3e. No port list changed.
+not run on 3e. No port list changed. With 3e the pd bench gives idd_ua
+1.707 at fast_hot (bench, pd, `--corner fast_hot`), against 1.737, because
+the buffer's devices are smaller.
+
+The table gives the sizes that changed.
 
 | Leaf       | Device | Before                      | Now                       |
 |------------|--------|-----------------------------|---------------------------|
@@ -211,3 +215,120 @@ not run on 3e. No port list changed.
 | gm_input   | MPR    | 32 um / 0.5 um, 4 fingers   | 16 um / 0.5 um, 2 fingers  |
 | gm_input   | MDR    | 12 um / 0.13 um, 4 fingers  | 6 um / 0.13 um, 2 fingers  |
 | gm_input   | RR     | rppd 4 um x 37 um           | rppd 2 um x 37 um          |
+
+## 3. Crossings
+
+Each bench without a crossing row of its own ran at the specification's
+crossings with `signoff sim signoff/boltpass.toml startup pd power kick
+section cmloop logic` and one of `--corner typical --at temp=-20,85`,
+`--corner slow_cold --at vdd=1.32` or `--corner fast_hot --at vdd=1.08`,
+with `-j 1`. The runs took their netlists from build/xschem, so the design
+differs between runs as follows.
+
+- typical at -20 and 85 C, startup, pd, power and kick: commit 92694e6
+  (the design of 0e3664e). The run was stopped during the kick bench's
+  mismatch samples, so kick_post.py was run by hand on the two nominal
+  run folders.
+- Every other run of this list: the schematics of attempt 1 (gm_input as
+  committed, out_buffer at 100 uA with 7.5 um followers and ROA 2.8 um).
+  The section, cmloop and logic benches do not depend on out_buffer, and
+  startup and pd hardly do. The slow_cold run at 1.32 V ran the kick
+  bench's mismatch samples too.
+- pd, power and kick on the committed design (3e): section 3.2.
+
+### 3.1 Figures
+
+The table gives each bench's figures at the crossings, with the row that
+the figure feeds and its limit.
+
+| Bench and figure                  | Row and limit                  | typical, -20 C | typical, 85 C | slow_cold, 1.32 V | fast_hot, 1.08 V |
+|-----------------------------------|--------------------------------|----------------|---------------|-------------------|------------------|
+| startup settle_ns                 | startup, at most 300           | 155.7          | 167.6         | 168.1             | 157.4            |
+| startup hold_ns                   |                                | 104.3          | 104.9         | 123.7             | 86.57            |
+| startup release_ns                |                                | 146.6          | 145.8         | 167.2             | 123.9            |
+| startup os_skew_ns                |                                | +0.041         | +0.040        | +0.032            | +0.045           |
+| pd idd_ua                         | pd_current, at most 3          | 0.0090         | 0.417         | 0.0030            | 1.487            |
+| power power_mw                    | power, at most 5.4             | 3.630          | 7.316         | 2.914             | 6.778            |
+| power bias_ua                     |                                | 146.5          | 245.6         | 124.8             | 275.5            |
+| kick decay_ratio, worst of 32     | stability, at most 0.5         | 0.00386        | 0.00031       | 0.00433           | 0.00719          |
+| kick, 6 mismatch samples, worst   | stability_mismatch, at most 0.5 |               |               | 0.0352            |                  |
+| section q_min                     | section_q_low (stretch), at least 5 | 1.324     | 1.218         | 1.561             | 1.019            |
+| section q_max                     | section_q_high, at most 20     | 1.674          | 1.689         | 1.831             | 1.397            |
+| section f_max                     | section_enhancement, at most 3 | 1.904          | 2.017         | 2.084             | 1.838            |
+| section m2_error_pct              | section_m2_current, within 10  | -4.815         | +5.755        | -9.487            | +9.056           |
+| cmloop pm_min_deg                 | cmloop_phase_margin, at least 45 | 105.9        | 104.8         | 117.4             | 110.4            |
+| cmloop ugf_x_mhz, ugf_y_mhz       |                                | 9.03, 17.26    | 18.75, 29.33  | 2.90, 10.33       | 22.94, 31.61     |
+| cmloop loop_current_ua            |                                | 35.73          | 59.34         | 30.42             | 65.62            |
+| logic failures, unknown_outputs   | logic_bench, logic_reset, 0    | 0, 0           | 0, 0          | 0, 0              | 0, 0             |
+
+Every bench ran to its end and printed its figures at every crossing.
+
+### 3.2 Rows that fail at the crossings
+
+The power and power-down rows hold only at the corner that the
+specification names, so their figures at the crossings are reported and
+judged nothing. Were they judged there, power would fail at typical and
+85 C (7.316 mW) and at fast_hot and 1.08 V (6.778 mW), because every bias
+current follows the constant-gm core, whose rppd runs hot. The power-down
+current stays below 3 uA at every crossing.
+
+section_q_low, a stretch row, misses at every crossing as it does at the
+nominal corners (resonator 1's Q at X1, loaded by the input stage).
+section_m2_current holds, but with 0.5 % to spare at slow_cold and 1.32 V
+(-9.487 %) and 0.9 % at fast_hot and 1.08 V (+9.056 %). cmloop's X loop
+reaches only 2.9 MHz at slow_cold and 1.32 V, the low end of the spread
+listed as cmloop_bandwidth.
+
+Every other row holds at every crossing.
+
+### 3.3 PMOS mirror skew of 5 % at slow_cold
+
+The skew was applied in two scratch copies of the project, in which the
+widths of the five line mirrors of bias_lines (MPN, MPZ, MPG, MPI, MPB)
+and of their five boost copies (MPNB, MPZB, MPGB, MPIB, MPBB) were scaled
+by 1.05 in one and by 0.95 in the other, so every line carries 5 % more or
+less current than the core's diode MP2 sets. The core, the vbp replica
+loop and the signal path's own PMOS loads on vbp were not touched. The
+startup deck of the slow_cold run at 1.32 V was run again at 1.08 V, and
+benches/trim.py was run as in section 2.2, both on the cells of attempt 1
+(out_buffer at 100 uA, ROA 2.8 um) with only bias_lines replaced. The
+comparison is therefore between the three columns, not against the
+committed design.
+
+The table gives the figures at slow_cold.
+
+| Figure                          | no skew  | mirrors +5 % | mirrors -5 %        |
+|---------------------------------|----------|--------------|---------------------|
+| i_vbn_ua                        | 12.52    | 13.12        | 11.91               |
+| i_vbp_ua                        | 11.16    | 11.65        | 10.66               |
+| i_vz_ua                         | 17.94    | 18.83        | 17.04               |
+| i_vgn_ua                        | 19.26    | 20.17        | 18.34               |
+| i_vgi_ua                        | 19.12    | 19.99        | 18.25               |
+| i_vgb_ua                        | 11.53    | 12.00        | 11.04               |
+| settle_ns                       | 198.1    | 201.4        | 195.1               |
+| release_ns                      | 181.1    | 181.3        | 181.1               |
+| trim centre_error_pct           | 1.258    | 0.611        | bench fails         |
+| trim best_code                  | 14       | 13           |                     |
+| trim gain_db                    | 1.436    | 3.375        |                     |
+| trim rejection_db               | 26.49    | 27.51        |                     |
+| trim noise_nv                   | 15.72    | 14.63        |                     |
+
+With the mirrors 5 % weak the trim bench stops at code 0 ("no -3 dB
+crossing below the centre"), so the centre, gain, rejection and noise rows
+would fail there. The lines' start-up holds either way. Gain at slow_cold
+moves by about 2 dB for 5 % of line current, which shows how closely the
+slow corners' Q hangs on M1's current.
+
+## 4. Rows still missed
+
+The plan's power-down budget of 1.5 uA at fast_hot is not met. The best
+figure is 1.707 uA with the committed design (bench, pd, `--corner
+fast_hot`). The three attempts of section 1.3 reach 1.68 uA at best, and
+no change to the bias and signal-path leaves alone can take out the
+0.21 uA still needed, because they hold 0.42 uA in all while the section
+holds 1.0 uA. Stacked off devices under M2 and MH of the active inductor
+and in cm_loop are the next step, in the section.
+
+The plan's power budget of 4.8 mW at typical is met with 7 uW to spare
+(4.793 mW), with every trim figure held within 0.01 dB or better at the
+four corners and the kick bench met at all four.
