@@ -53,9 +53,9 @@ C {sg13g2_pr/rppd.sym} 120 -640 0 0 {name=RR w=2e-6 l=37e-6 model=rppd body=vss 
 N 120 -610 120 0 {lab=vss}
 
 T {Boost while os is high: twelve more units
-into ten more fingers on R/2.5 (the header
-drop takes the rest), so vgl keeps its level
-within ~1 mV and rises with vbp. Without it
+into ten more fingers on R/5 (the header
+drop takes the rest), so vgl rises with vbp
+near its level. Without it
 the folded sources lift X1 to ~0.9 V before
 the pair conducts.} -560 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 -900 0 0 {name=MHB l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}

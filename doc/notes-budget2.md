@@ -198,7 +198,9 @@ gave 3.997 mA. The follower's source now sits at 0.419 V, against about
 0.36 V before, because the wider follower runs at a lower current density.
 The mixer switch, whose gate is held at vdd, has 60 mV less overdrive. The
 trim figures above already include it. vgl sits at 0.692 V and X1 and X2 at
-0.322 V.
+0.322 V. The boost copy of the vgl replica (MPRB, MDRB, RRB) was left as it was,
+so during the hold it now weighs 6 to 1 against the main replica instead
+of 3 to 1. vgl's level during the hold was not measured again.
 
 Margin to the plan's 4.8 mW is 7 uW. The wake and codestep benches were
 not run on 3e. No port list changed. With 3e the pd bench gives idd_ua
@@ -227,13 +229,14 @@ differs between runs as follows.
 
 - typical at -20 and 85 C, startup, pd, power and kick: commit 92694e6
   (the design of 0e3664e). The run was stopped during the kick bench's
-  mismatch samples, so kick_post.py was run by hand on the two nominal
-  run folders.
+  mismatch samples, so kick_post.py was run by hand on the 85 C folder.
 - Every other run of this list: the schematics of attempt 1 (gm_input as
   committed, out_buffer at 100 uA with 7.5 um followers and ROA 2.8 um).
-  The section, cmloop and logic benches do not depend on out_buffer, and
-  startup and pd hardly do. The slow_cold run at 1.32 V ran the kick
-  bench's mismatch samples too.
+  The section and cmloop benches measure resonator 1 and its loops, ahead
+  of out_buffer, and logic and startup do not reach it. The slow_cold run
+  at 1.32 V ran the kick bench's mismatch samples too and was stopped
+  during the section bench's samples, so section, cmloop and logic ran
+  again there with `--samples 0`.
 - pd, power and kick on the committed design (3e): section 3.2.
 
 ### 3.1 Figures
@@ -263,23 +266,17 @@ the figure feeds and its limit.
 
 Every bench ran to its end and printed its figures at every crossing.
 
-### 3.2 Rows that fail at the crossings
+### 3.2 Committed design at the crossings
 
-The power and power-down rows hold only at the corner that the
-specification names, so their figures at the crossings are reported and
-judged nothing. Were they judged there, power would fail at typical and
-85 C (7.316 mW) and at fast_hot and 1.08 V (6.778 mW), because every bias
-current follows the constant-gm core, whose rppd runs hot. The power-down
-current stays below 3 uA at every crossing.
+pd, power and kick ran again on the committed design (3e) with `signoff sim
+signoff/boltpass.toml pd power kick --samples 0 -j 1` at the same three
+crossings. The table gives their figures.
 
-section_q_low, a stretch row, misses at every crossing as it does at the
-nominal corners (resonator 1's Q at X1, loaded by the input stage).
-section_m2_current holds, but with 0.5 % to spare at slow_cold and 1.32 V
-(-9.487 %) and 0.9 % at fast_hot and 1.08 V (+9.056 %). cmloop's X loop
-reaches only 2.9 MHz at slow_cold and 1.32 V, the low end of the spread
-listed as cmloop_bandwidth.
-
-Every other row holds at every crossing.
+| Figure                        | typical, -20 C | typical, 85 C | slow_cold, 1.32 V | fast_hot, 1.08 V |
+|-------------------------------|----------------|---------------|-------------------|------------------|
+| pd idd_ua                     | 0.0090         | 0.411         | 0.0030            | 1.513            |
+| power power_mw                | 3.209          | 6.604         | 2.919             | 6.785            |
+| kick decay_ratio, worst of 32 | 0.00360        | 0.00008       | 0.00434           | 0.00719          |
 
 ### 3.3 PMOS mirror skew of 5 % at slow_cold
 
@@ -319,6 +316,25 @@ would fail there. The lines' start-up holds either way. Gain at slow_cold
 moves by about 2 dB for 5 % of line current, which shows how closely the
 slow corners' Q hangs on M1's current.
 
+### 3.4 Rows that fail at the crossings
+
+The power and power-down rows hold only at the corner that the
+specification names, so their figures at the crossings are reported and
+judged nothing. Were they judged there, power would fail at typical and
+85 C (7.316 mW, 6.604 mW with 3e) and at fast_hot and 1.08 V (6.778 mW,
+6.785 mW with 3e), because every bias current follows the constant-gm
+core, whose rppd runs hot. The power-down
+current stays below 3 uA at every crossing.
+
+section_q_low, a stretch row, misses at every crossing as it does at the
+nominal corners (resonator 1's Q at X1, loaded by the input stage).
+section_m2_current holds, but with 0.5 % to spare at slow_cold and 1.32 V
+(-9.487 %) and 0.9 % at fast_hot and 1.08 V (+9.056 %). cmloop's X loop
+reaches only 2.9 MHz at slow_cold and 1.32 V, the low end of the spread
+listed as cmloop_bandwidth.
+
+Every other row holds at every crossing.
+
 ## 4. Rows still missed
 
 The plan's power-down budget of 1.5 uA at fast_hot is not met. The best
@@ -330,5 +346,7 @@ holds 1.0 uA. Stacked off devices under M2 and MH of the active inductor
 and in cm_loop are the next step, in the section.
 
 The plan's power budget of 4.8 mW at typical is met with 7 uW to spare
-(4.793 mW), with every trim figure held within 0.01 dB or better at the
-four corners and the kick bench met at all four.
+(4.793 mW). Every trim figure at the four corners is as good as on
+0e3664e or within 0.01 dB of it, except rejection at fast_hot, 0.07 dB
+lower and still 9 dB above its limit, and the kick bench is met at all
+four corners.
