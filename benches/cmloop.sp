@@ -23,8 +23,8 @@ xindp vdd vss xp yp vz vpy vbn enb os osb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 
 xindn vdd vss xn yn vz vpy vbn enb os osb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 active_inductor
 xneg vdd vss xp xn vgn vpx_load os osb neg_gm
 xloop vdd vss xp xn yp_sense yn_sense vbp vbn enb vpx vpy cm_loop
-xcta xp xn cap_cmim w=6.0e-6 l=6.0e-6 m=1
-xctb xn xp cap_cmim w=6.0e-6 l=6.0e-6 m=1
+xcta xp xn cap_cmim w=5.5e-6 l=5.5e-6 m=1
+xctb xn xp cap_cmim w=5.5e-6 l=5.5e-6 m=1
 xwirep xp vss cparasitic c=5f
 xwiren xn vss cparasitic c=5f
 

@@ -15,12 +15,30 @@ Bolt-Pass first resonator section at every code
 .include spice/boltpass.spice
 xdut vdd 0 inp inn outp outn iref en code0 code1 code2 code3 boltpass
 
+* test currents
+* One pair a node of resonator 1, in antiphase on its two sides, each off
+* except in its own sweep of the terms.
+Itx_p   0                   xdut.x1p            DC 0 AC 0
+Itx_n   xdut.x1n            0                   DC 0 AC 0
+Ity_p   0                   xdut.xres1.yp       DC 0 AC 0
+Ity_n   xdut.xres1.yn       0                   DC 0 AC 0
+Itz_p   0                   xdut.xres1.xindp.z  DC 0 AC 0
+Itz_n   xdut.xres1.xindn.z  0                   DC 0 AC 0
+Itn0_p  0                   xdut.xres1.xindp.n0 DC 0 AC 0
+Itn0_n  xdut.xres1.xindn.n0 0                   DC 0 AC 0
+Itr_p   0                   xdut.xres1.xindp.r  DC 0 AC 0
+Itr_n   xdut.xres1.xindn.r  0                   DC 0 AC 0
+
 * analyses
 * The response is taken at X1, so it holds the input stage, one section and
 * the coupling stage's load. The second sweep opens neg_gm's gate coupling
 * (the series resistor inside each coupling cap) for AC alone, so the ratio
 * of the two responses at the centre is the enhancement factor F. With
 * every_code = 0 (the mismatch rows) only code 0, the highest-Q code, runs.
+* The terms come from five more sweeps at 1, 403.5 and 806 MHz, with the
+* source off and a differential test current into one node of resonator 1
+* each (X, Y, Z, the ladder's first tap n0 and its Cc end r). Each file holds
+* the half-differential voltage of all five nodes.
 .control
 set wr_singlescale
 set res = xdut.xres1
@@ -60,6 +78,21 @@ foreach code_value $codes
   ac dec 2000 150meg 900meg
   let gain = v($x1p,$x1n)/v(inp,inn)
   wrdata section_code{$code_value}.dat gain
+  alter vsig acmag = 0
+  foreach node x y z n0 r
+    alter @it{$node}_p[acmag] = 1
+    alter @it{$node}_n[acmag] = 1
+    ac lin 3 1meg 806meg
+    let half_x  = (v($x1p) - v($x1n))/2
+    let half_y  = (v({$res}.yp) - v({$res}.yn))/2
+    let half_z  = (v({$res}.xindp.z) - v({$res}.xindn.z))/2
+    let half_n0 = (v({$res}.xindp.n0) - v({$res}.xindn.n0))/2
+    let half_r  = (v({$res}.xindp.r) - v({$res}.xindn.r))/2
+    wrdata section_terms{$code_value}_{$node}.dat half_x half_y half_z half_n0 half_r
+    alter @it{$node}_p[acmag] = 0
+    alter @it{$node}_n[acmag] = 0
+  end
+  alter vsig acmag = 1
   alter r.{$res}.xneg.xca.r1 = 1e12
   alter r.{$res}.xneg.xcb.r1 = 1e12
   ac dec 2000 150meg 900meg

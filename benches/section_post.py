@@ -2,14 +2,21 @@
 # section_post.py    Centre, Q, F and terms of one section per code
 # ==============================================================================
 
+import math
+
 import numpy as np
 
 import sim
 from model import measure
 
-# M2 carries this many PMOS units of the loop (its copies carry half a unit
-# each at 5/16 of its width, and its larger drain voltage adds the rest).
-M2_UNITS = 2.1
+# M2 carries this many times the current of the loop's PMOS source MU1 (its
+# two copies share MU1 at 4.5/16 of its width, and its larger drain voltage
+# adds the rest).
+M2_UNITS = 2.4
+
+# Nodes of the terms' test currents, in the order of each file's columns
+TERM_NODES = ("x", "y", "z", "n0", "r")
+TERM_FREQS = (1e6, 403.5e6)
 
 
 def enhancement(freq, closed, opened, centre):
@@ -23,6 +30,51 @@ def enhancement(freq, closed, opened, centre):
     if not (closed_at > 0.0 and opened_at > 0.0):
         raise measure.MeasureError("zero response at the centre")
     return closed_at / opened_at
+
+
+def node_admittance(responses):
+    """Admittance matrix Y[i, j] of the nodes, from the voltages at every node
+    (row) for a unit current into each node in turn (column)."""
+    impedance = np.asarray(responses, dtype=complex)
+    count = len(TERM_NODES)
+    if impedance.shape != (count, count):
+        raise measure.MeasureError(f"responses of shape {impedance.shape}, expected {count} by {count}")
+    if not np.all(np.isfinite(impedance)):
+        raise measure.MeasureError("non-finite node voltage")
+    if np.linalg.cond(impedance) > 1e12:
+        raise measure.MeasureError("node voltages do not resolve the admittances")
+    return np.linalg.inv(impedance)
+
+
+def ladder_terms(admittance, freq):
+    """Rf from X to the Cc end (R0 and the rest of the ladder in series), and
+    the capacitance to ground of the ladder's nodes from n0 to the Cc end."""
+    x, n0, r = (TERM_NODES.index(name) for name in ("x", "n0", "r"))
+    across = (admittance[x, n0], admittance[n0, r])
+    if not all(value.real < 0.0 for value in across):
+        raise measure.MeasureError("the ladder does not conduct between X, n0 and its Cc end")
+    resistance = sum((-1.0 / value).real for value in across)
+    shunt = admittance[n0, :].sum() + admittance[r, :].sum()
+    return resistance, shunt.imag / (2.0 * math.pi * freq)
+
+
+def x_capacitance(admittance, freq):
+    """Capacitance of X to ground and to the held nodes, R0's series branch left out."""
+    x, n0 = TERM_NODES.index("x"), TERM_NODES.index("n0")
+    return (admittance[x, x] + admittance[x, n0]).imag / (2.0 * math.pi * freq)
+
+
+def load_terms(folder, code):
+    """Admittance matrices of one code at 1 MHz and 403.5 MHz."""
+    columns = {freq: [] for freq in TERM_FREQS}
+    for node in TERM_NODES:
+        table = measure.load_table(folder / f"section_terms{code}_{node}.dat", 1 + 2 * len(TERM_NODES))
+        for freq in TERM_FREQS:
+            rows = np.nonzero(np.isclose(table[0], freq, rtol=1e-6))[0]
+            if len(rows) != 1:
+                raise measure.MeasureError(f"code {code}, current into {node}: no single row at {freq:.6g} Hz")
+            columns[freq].append(table[1::2, rows[0]] + 1j * table[2::2, rows[0]])
+    return {freq: node_admittance(np.array(columns[freq]).T) for freq in TERM_FREQS}
 
 
 def conductance_y(op):
@@ -74,6 +126,10 @@ def post():
         factor = enhancement(freq, gain, real_open + 1j * imag_open, centre)
         g_y = conductance_y(op)
         error = m2_error_pct(op)
+        terms = load_terms(folder, code)
+        rf_low, ladder_c = ladder_terms(terms[1e6], 1e6)
+        rf_high, _ = ladder_terms(terms[403.5e6], 403.5e6)
+        c_x = x_capacitance(terms[403.5e6], 403.5e6)
 
         sim.note(f"code {code:02d} section centre {centre / 1e6:8.3f} MHz q {q_value:6.2f} f {factor:5.2f}")
         sim.note(f"code {code:02d} gm1 {op['m1_gm'] * 1e3:.3f} mS gm2 {op['m2_gm'] * 1e3:.3f} mS "
@@ -83,6 +139,8 @@ def post():
         sim.note(f"code {code:02d} C_Z device part {op['m1_cgg'] * 1e15:.1f} fF (M1 gate), "
                  f"C_Y device part {(op['m2_cgg'] + op['mp_cjd'] + op['m1_cjd']) * 1e15:.1f} fF "
                  f"(M2 gate, PMOS and M1 drains), beside the cmim")
+        sim.note(f"code {code:02d} Rf {rf_low / 1e3:.3f} kOhm ({rf_high / 1e3:.3f} at 403.5 MHz), "
+                 f"ladder nodes {ladder_c * 1e15:.1f} fF, C_X {c_x * 1e15:.1f} fF at 403.5 MHz")
         sim.note(f"code {code:02d} M2 {op['m2p_ids'] * 1e6:.2f} and {op['m2n_ids'] * 1e6:.2f} uA, "
                  f"unit {op['unit'] * 1e6:.2f} uA, mean {error:+.1f} % from design, "
                  f"Y {op['v_y']:.3f} V X {op['v_x']:.3f} V Z {op['v_z']:.3f} V")

@@ -154,3 +154,106 @@ def test_codes_of_a_mismatch_run():
 def test_codes_without_a_clear_flag_fail(name):
     with pytest.raises(sim.BenchError):
         section_post.codes_run(CASES / name)
+
+
+# ------------------------------------------------------------------------------
+# Ladder and X terms
+# ------------------------------------------------------------------------------
+
+def stamp(matrix, first, second, admittance):
+    """A two-terminal branch between two nodes, or to ground where second is None."""
+    matrix[first, first] += admittance
+    if second is not None:
+        matrix[second, second] += admittance
+        matrix[first, second] -= admittance
+        matrix[second, first] -= admittance
+
+
+def section_nodes(freq, r0=300.0, rest=9000.0, c_n0=40e-15, c_r=60e-15, c_x=500e-15):
+    """Node admittances of a lumped section: a gyrator M2 (y to x, one way),
+    R0 and the rest of the ladder, Cc to Z and the ladder's shunt capacitance."""
+    s = 2j * math.pi * freq
+    x, y, z, n0, r = range(5)
+    matrix = np.zeros((5, 5), dtype=complex)
+    stamp(matrix, x, None, 1.3e-3 + s * c_x)
+    stamp(matrix, x, y, s * 45e-15)
+    stamp(matrix, y, None, 600e-6 + s * 6e-15)
+    stamp(matrix, z, None, 10e-6 + s * 120e-15)
+    stamp(matrix, x, n0, 1.0 / r0)
+    stamp(matrix, n0, r, 1.0 / rest)
+    stamp(matrix, n0, None, s * c_n0)
+    stamp(matrix, r, None, s * c_r)
+    stamp(matrix, r, z, s * 2e-12)
+    matrix[x, y] -= 650e-6
+    matrix[y, z] += 4.3e-3
+    return matrix
+
+
+@pytest.mark.parametrize("freq", [1e6, 403.5e6])
+def test_ladder_and_x_terms_of_a_known_section(freq):
+    responses = np.linalg.inv(section_nodes(freq))
+    admittance = section_post.node_admittance(responses)
+    resistance, capacitance = section_post.ladder_terms(admittance, freq)
+    assert resistance == pytest.approx(9300.0, rel=1e-6)
+    assert capacitance == pytest.approx(100e-15, rel=1e-6)
+    assert section_post.x_capacitance(admittance, freq) == pytest.approx(545e-15, rel=1e-6)
+
+
+def test_ladder_terms_follow_the_ladder():
+    responses = np.linalg.inv(section_nodes(1e6, rest=2000.0, c_n0=10e-15, c_r=5e-15))
+    resistance, capacitance = section_post.ladder_terms(section_post.node_admittance(responses), 1e6)
+    assert resistance == pytest.approx(2300.0, rel=1e-6)
+    assert capacitance == pytest.approx(15e-15, rel=1e-6)
+
+
+def test_swapped_injection_sign_fails():
+    responses = np.linalg.inv(section_nodes(1e6))
+    responses[:, 3] *= -1.0
+    with pytest.raises(measure.MeasureError):
+        section_post.ladder_terms(section_post.node_admittance(responses), 1e6)
+
+
+def test_short_or_garbled_responses_fail():
+    responses = np.linalg.inv(section_nodes(1e6))
+    with pytest.raises(measure.MeasureError):
+        section_post.node_admittance(responses[:4, :4])
+    responses[2, 1] = np.nan
+    with pytest.raises(measure.MeasureError):
+        section_post.node_admittance(responses)
+    with pytest.raises(measure.MeasureError):
+        section_post.node_admittance(np.ones((5, 5)))
+
+
+def write_terms(folder, freqs):
+    """wrdata files of a lumped section, one a test current, as the bench writes them."""
+    responses = [np.linalg.inv(section_nodes(freq)) for freq in freqs]
+    for column, node in enumerate(section_post.TERM_NODES):
+        lines = []
+        for freq, voltages in zip(freqs, responses):
+            fields = [freq]
+            for value in voltages[:, column]:
+                fields += [value.real, value.imag]
+            lines.append(" ".join(f"{field:.12e}" for field in fields))
+        (folder / f"section_terms3_{node}.dat").write_text("\n".join(lines) + "\n")
+
+
+def test_terms_read_from_files(tmp_path):
+    write_terms(tmp_path, [1e6, 403.5e6, 806e6])
+    terms = section_post.load_terms(tmp_path, 3)
+    resistance, capacitance = section_post.ladder_terms(terms[1e6], 1e6)
+    assert resistance == pytest.approx(9300.0, rel=1e-6)
+    assert capacitance == pytest.approx(100e-15, rel=1e-6)
+    assert section_post.x_capacitance(terms[403.5e6], 403.5e6) == pytest.approx(545e-15, rel=1e-6)
+
+
+def test_terms_without_the_rf_row_fail(tmp_path):
+    write_terms(tmp_path, [1e6, 806e6])
+    with pytest.raises(measure.MeasureError):
+        section_post.load_terms(tmp_path, 3)
+
+
+def test_missing_terms_file_fails(tmp_path):
+    write_terms(tmp_path, [1e6, 403.5e6, 806e6])
+    (tmp_path / "section_terms3_n0.dat").unlink()
+    with pytest.raises(measure.MeasureError):
+        section_post.load_terms(tmp_path, 3)

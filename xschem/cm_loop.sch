@@ -6,7 +6,7 @@ S {}
 E {}
 T {cm_loop.sch    Common-mode loops of one resonator section} 0 -1000 0 0 0.4 0.4 {}
 T {M2's current is set by its own gate-source voltage: two copies of M2 sense Y - X
-and are held to one PMOS unit, and Y's common mode is held on a diode copy of M2.
+and share one PMOS source, and Y's common mode is held on a diode copy of M2.
 Both loops run through the hold, so they have settled when it ends; while
 the filter is disabled both outputs are pulled to vdd.} 0 -950 0 0 0.25 0.25 {}
 C {iopin.sym} 20 -820 0 0 {name=p1 lab=vdd}
@@ -20,19 +20,19 @@ C {ipin.sym} 120 -790 0 0 {name=p8 lab=vbn}
 C {ipin.sym} 120 -760 0 0 {name=p9 lab=enb}
 
 T {M2 current loop} 180 -700 0 0 0.3 0.3 {}
-T {PMOS unit, 20 uA} 240 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 0 {name=MU1 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {7/8 of a PMOS unit, 17.5 uA} 240 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 0 {name=MU1 l=0.5u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -630 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 -600 0 0 {name=l2 sig_type=std_logic lab=vbp}
 N 220 -600 220 -630 {lab=vdd}
-T {copies of M2, 5/16 of it
-~9 uA each, so M2 ~40 uA
+T {copies of M2, 4.5u against its 16u,
+~8 uA each, so M2 ~40 uA
 after the Vds difference} 240 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -480 0 0 {name=MCP l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -480 0 0 {name=MCP l=0.5u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -480 0 0 {name=l3 sig_type=std_logic lab=yp}
 C {lab_pin.sym} 220 -450 0 0 {name=l4 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 220 -480 0 0 {name=l5 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 -480 0 0 {name=MCN l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 -480 0 0 {name=MCN l=0.5u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -480 0 0 {name=l6 sig_type=std_logic lab=yn}
 C {lab_pin.sym} 360 -450 0 0 {name=l7 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 360 -480 0 0 {name=l8 sig_type=std_logic lab=vss}
@@ -41,11 +41,8 @@ N 220 -540 220 -510 {lab=vpx}
 N 220 -540 360 -540 {lab=vpx}
 N 360 -540 360 -510 {lab=vpx}
 N 360 -540 460 -540 {lab=vpx}
-T {0.34 pF, with neg_gm's PMOS gates
-sets the unity-gain frequency} 480 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 460 -600 0 0 {name=C1 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 460 -630 0 0 {name=l9 sig_type=std_logic lab=vdd}
-N 460 -570 460 -540 {lab=vpx}
+T {no capacitor: neg_gm's PMOS gates
+set the unity-gain frequency} 440 -660 0 0 0.2 0.2 {}
 N 460 -540 580 -540 {lab=vpx}
 N 580 -540 780 -540 {lab=vpx}
 T {off when disabled} 600 -640 0 0 0.2 0.2 {}
@@ -78,7 +75,7 @@ N 1220 -530 1220 -510 {lab=db}
 N 1220 -530 1320 -530 {lab=db}
 N 1320 -530 1320 -510 {lab=db}
 T {pair senses Y of both sides
-against yr, 5 uA a side} 1060 -420 0 0 0.2 0.2 {}
+against yr, 4.4 uA a side} 1060 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -480 0 0 {name=M2A l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 -480 0 0 {name=l18 sig_type=std_logic lab=yp}
 C {lab_pin.sym} 1220 -480 0 0 {name=l19 sig_type=std_logic lab=vss}
@@ -95,8 +92,8 @@ N 1320 -450 1320 -430 {lab=t2}
 N 1320 -430 1440 -430 {lab=t2}
 N 1440 -450 1440 -430 {lab=t2}
 N 1320 -430 1320 -410 {lab=t2}
-T {half unit} 1340 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -380 0 0 {name=MT2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {7/16 unit} 1340 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -380 0 0 {name=MT2 l=1u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 -380 0 0 {name=l23 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1320 -350 0 0 {name=l24 sig_type=std_logic lab=vss}
 N 1320 -380 1320 -350 {lab=vss}
@@ -137,7 +134,7 @@ N 1480 -320 1860 -320 {lab=yr}
 N 1860 -320 1860 -480 {lab=yr}
 
 T {Replica of Y and X} 1880 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -600 0 0 {name=MRP l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -600 0 0 {name=MRP l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -630 0 0 {name=l32 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1880 -600 0 0 {name=l33 sig_type=std_logic lab=vbp}
 N 1920 -600 1920 -630 {lab=vdd}
@@ -146,14 +143,16 @@ N 1920 -540 1920 -510 {lab=yr}
 N 1880 -480 1860 -480 {lab=yr}
 N 1860 -480 1860 -540 {lab=yr}
 N 1860 -540 1920 -540 {lab=yr}
-T {diode copy of M2 at one unit
-yr ~0.68 V} 1960 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -480 0 0 {name=MR l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {diode copy of M2 at a quarter unit,
+1.6u: holds yr ~0.68 V as the 4u diode
+at one unit did} 1960 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -480 0 0 {name=MR l=0.5u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 -480 0 0 {name=l34 sig_type=std_logic lab=vss}
 N 1920 -450 1920 -420 {lab=xr}
 T {tank level xr ~0.27 V, rppd
-so it follows the unit's I R} 1960 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1920 -390 0 0 {name=RX w=0.5e-6 l=28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+so it follows the unit's I R,
+four times long at a quarter unit} 1960 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1920 -390 0 0 {name=RX w=0.5e-6 l=112e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 -360 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 1260 -550 0 0 {name=l36 sig_type=std_logic lab=db}
 C {lab_wire.sym} 1270 -430 0 0 {name=l37 sig_type=std_logic lab=t2}

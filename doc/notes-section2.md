@@ -1,0 +1,118 @@
+# Notes of the section2 branch
+
+Every figure here comes from the schematic. Each names the `signoff sim`
+command that made it and its output folder under build/; all runs used
+`taskset -c 4,5` and `-j 2`, with `--samples 0`.
+
+## 1. Section terms
+
+The section bench now prints, at each code, Rf, the capacitance of the
+ladder's nodes and C_X as notes. They come from five more AC sweeps per code
+in which the input source is off and a differential test current drives one
+node of resonator 1 (X, Y, Z, the ladder's first tap n0 and its Cc end r).
+The five responses at each frequency form the node impedance matrix, whose
+inverse is the node admittance matrix Y of those five nodes.
+
+| Term | Definition | Frequency |
+|---|---|---|
+| Rf | Re(-1/Y[x,n0]) + Re(-1/Y[n0,r]), R0 and the rest of the ladder in series | 1 MHz (also printed at 403.5 MHz) |
+| Ladder capacitance | Im of the row sums of n0 and r, over omega: every capacitance of the ladder's nodes from n0 to r to ground or to the switch gates | 1 MHz |
+| C_X | Im(Y[x,x] + Y[x,n0]) over omega: X to ground and to the held nodes (Cgs2 included), R0's series branch left out | 403.5 MHz |
+
+C_X is taken at 403.5 MHz because neg_gm's gate coupling (96 fF into
+100 kOhm) turns its transconductance into a large susceptance at 1 MHz.
+
+The table below is from
+`signoff sim signoff/boltpass.toml section --corner typical,slow_cold,fast_hot,slow_fast_rc --samples 0 -j 1`
+(run sim-s6, design of section 2's sim-cm6), typical corner; the run was
+stopped after typical to free the core, and the other corners' terms are in
+section 1.1.
+
+| Code | Rf at 1 MHz (kOhm) | Rf at 403.5 MHz (kOhm) | Ladder (fF) | C_X (fF) | Section centre at X1 (MHz) |
+|---|---|---|---|---|---|
+| 0 | 9.877 | 8.382 | 189.8 | 496.9 | 284.005 |
+| 1 | 8.956 | 7.953 | 196.3 | 497.0 | 295.266 |
+| 2 | 8.113 | 7.420 | 202.8 | 497.3 | 307.023 |
+| 3 | 7.342 | 6.846 | 209.3 | 497.7 | 319.207 |
+| 4 | 6.639 | 6.270 | 215.8 | 498.3 | 331.780 |
+| 5 | 5.999 | 5.716 | 222.3 | 498.9 | 344.734 |
+| 6 | 5.418 | 5.195 | 228.9 | 499.5 | 358.081 |
+| 7 | 4.890 | 4.712 | 235.4 | 499.8 | 371.843 |
+| 8 | 4.412 | 4.268 | 241.9 | 499.6 | 386.074 |
+| 9 | 3.981 | 3.863 | 248.4 | 499.0 | 400.830 |
+| 10 | 3.593 | 3.496 | 254.9 | 498.3 | 416.187 |
+| 11 | 3.245 | 3.163 | 261.4 | 497.8 | 432.234 |
+| 12 | 2.933 | 2.865 | 267.9 | 497.4 | 449.073 |
+| 13 | 2.655 | 2.599 | 274.4 | 497.1 | 466.770 |
+| 14 | 2.409 | 2.365 | 280.9 | 496.9 | 485.312 |
+| 15 | 2.190 | 2.161 | 287.4 | 496.8 | 504.554 |
+
+Rf falls to 2.19 kOhm at code 15. Scaled from code 0 (9.88 kOhm over about
+35 um of rppd with every switch open), R0 and A14 give about 0.53 kOhm, so
+the fourteen closed switches (8u/0.13u each) add about 1.6 kOhm, and the top
+of the range is set by their on-resistance more than by the ladder. Each
+switch that closes adds about 6.5 fF to the ladder's nodes (190 to 287 fF
+from code 0 to 15), and the ladder's distributed capacitance lowers its
+resistance at 403.5 MHz by 15 % at code 0 and by 1 % at code 15. C_X stays
+within 497 to 500 fF over the codes.
+
+TERMS_OTHER
+
+## 2. Common-mode loop bandwidth
+
+The two loops' unity-gain frequencies must lie in 10 to 40 MHz at every
+corner, with a phase margin of at least 45 degrees and at most 50 uA in the
+loops of one section. The base (commit 92694e6) missed the M2 loop at
+slow_cold and the current at fast_hot, because the loops' bias units grow by
+3 to 1 from slow_cold to fast_hot. Since each loop's gain tracks its own
+current (weak inversion pairs), its unity-gain frequency spreads about
+2.4 to 1 over the corners, which fits in the 4 to 1 window once the centre
+of the spread is placed. The current was found by running the replica of
+Y and X at a quarter unit and the M2 loop's PMOS source at 7/8 of a unit,
+and the bandwidth by giving the Y loop's tail 7/16 of a unit and dropping C1,
+so that neg_gm's PMOS gates alone load vpx.
+
+Every row below comes from
+`signoff sim signoff/boltpass.toml cmloop --corner typical,slow_cold,fast_hot,slow_fast_rc --samples 0 -j 2`,
+figures typical / slow_cold / fast_hot / slow_fast_rc.
+
+| Run | Change from the base | M2 loop (MHz) | Y loop (MHz) | Current (uA) | Worst margin (deg) |
+|---|---|---|---|---|---|
+| sim-base | none (the bench's tank still at 6.0 um) | 14.04 / 8.13 / 21.30 / 12.97 | 24.26 / 13.83 / 34.59 / 19.69 | 45.74 / 25.42 / 76.76 / 33.98 | 101.4 |
+| sim-cm1 | C1 0.17 pF, Y loop tail and replica at a quarter unit (MR 1u, RX 112 um) | 17.59 / 10.83 / 25.91 / 16.36 | 12.03 / 5.89 / 17.93 / 8.44 | 27.41 / 15.14 / 46.30 / 20.27 | 101.1 |
+| sim-cm2 | as sim-cm1, MU1 and the copies at 3/4 (6u, 3.75u), no C1, tail at half a unit | 16.19 / 9.89 / 23.71 / 14.48 | 22.43 / 13.47 / 30.25 / 18.50 | 27.61 / 15.16 / 46.92 / 20.45 | 104.1 |
+| sim-cm3 | as sim-cm2, MU1 and the copies at 7/8 (7u, 4.375u), tail 7/16 | 19.33 / 12.09 / 27.92 / 17.46 | 20.52 / 12.02 / 28.06 / 16.61 | 28.61 / 15.73 / 48.54 / 21.18 | 103.8 |
+| sim-cm5 | as sim-cm3, copies 4.6u, MR 1.6u (operating point restored) | 20.08 / 12.37 / 28.97 / 17.87 | 20.26 / 11.44 / 28.46 / 16.21 | 28.52 / 15.67 / 48.42 / 21.10 | 102.7 |
+| sim-cm6 | as sim-cm5, copies 4.5u (kept) | 19.57 / 11.97 / 28.33 / 17.37 | 20.07 / 11.31 / 28.29 / 16.04 | 28.52 / 15.67 / 48.42 / 21.10 | 103.0 |
+
+sim-cm3 met every loop row but moved the operating point: the 1u replica
+diode (narrow-channel Vth) put Y 32 to 47 mV and X 25 to 37 mV above the
+base, and M2 carried 7 to 10 % more than before. The filter's Q rose at every
+corner and fast_hot oscillated (section 3, run sim-tk3). A 2u diode put X 10
+to 14 mV below the base; 1.6u with copies of 4.6u put X within 4 mV and M2
+within 3 % of the base at every corner
+(`signoff sim signoff/boltpass.toml section --corner typical,slow_cold,fast_hot,slow_fast_rc --at every_code=0 --samples 0 -j 2`,
+runs sim-op4 and sim-op5). On sim-cm5 the kick bench read 0.5167 at fast_hot,
+code 0 (run sim-tk5), against 0.081 on the base, most likely because the
+smaller copies load X less and M2 ran 2 % higher there; copies of 4.5u
+(sim-cm6) read
+0.3406 (`signoff sim signoff/boltpass.toml kick --corner fast_hot --samples 0 -j 1`,
+run sim-k6).
+
+## 3. Slow-corner Q
+
+RL_TABLE
+
+## 4. Failures met
+
+1. The first sweep of the terms used `ac lin 2 1meg 403.5meg`, which wrote
+   only the 1 MHz row. Fix: `ac lin 3 1meg 806meg`, whose middle point is
+   403.5 MHz.
+2. Ten single-point sweeps per code (one per node and frequency) made the
+   section bench several times slower, because each sweep repeats the
+   operating point: after five minutes the four-corner run had not finished
+   its first two corners (it had taken two minutes a corner before). It was
+   stopped. Fix: one three-point sweep per node.
+3. benches/cmloop.sp still carried the tank halves at 6.0 um; they now follow
+   spice/resonator.spice (5.5 um). The loops are common-mode, so their
+   figures did not move.
