@@ -134,6 +134,7 @@ N 1480 -320 1860 -320 {lab=yr}
 N 1860 -320 1860 -480 {lab=yr}
 
 T {Replica of Y and X} 1880 -700 0 0 0.3 0.3 {}
+T {quarter unit, 5 uA} 1960 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -600 0 0 {name=MRP l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -630 0 0 {name=l32 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1880 -600 0 0 {name=l33 sig_type=std_logic lab=vbp}

@@ -1,8 +1,10 @@
 # Notes of the section2 branch
 
 Every figure here comes from the schematic. Each names the `signoff sim`
-command that made it and its output folder under build/; all runs used
-`taskset -c 4,5` and `-j 2`, with `--samples 0`.
+command that made it and its output folder under build/ (the run). All runs
+were made under `taskset` on cores 4 and 5. The kept design is that of
+commit 081d539 (loops of run sim-cm6); runs sim-s6, sim-s6c, sim-k6, sim-t6a
+and sim-t6b were made on it.
 
 ## 1. Section terms
 
@@ -24,7 +26,7 @@ C_X is taken at 403.5 MHz because neg_gm's gate coupling (96 fF into
 
 The table below is from
 `signoff sim signoff/boltpass.toml section --corner typical,slow_cold,fast_hot,slow_fast_rc --samples 0 -j 1`
-(run sim-s6, design of section 2's sim-cm6), typical corner; the run was
+(run sim-s6), typical corner; the run was
 stopped after typical to free the core, and the other corners' terms are in
 section 1.1.
 
@@ -56,14 +58,34 @@ from code 0 to 15), and the ladder's distributed capacitance lowers its
 resistance at 403.5 MHz by 15 % at code 0 and by 1 % at code 15. C_X stays
 within 497 to 500 fF over the codes.
 
-TERMS_OTHER
+### 1.1 Other corners at code 0
+
+The table below is from
+`signoff sim build/fast.toml section --corner slow_cold,fast_hot,slow_fast_rc --at every_code=0 --samples 0 -j 1`
+(run sim-s6c, same design), code 0 only; the typical row is code 0 of run
+sim-s6.
+
+| Corner | Rf at 1 MHz (kOhm) | Rf at 403.5 MHz (kOhm) | Ladder (fF) | C_X (fF) | M2 against 2.4 MU1 (%) |
+|---|---|---|---|---|---|
+| typical | 9.877 | 8.382 | 189.8 | 496.9 | +2.0 |
+| slow_cold | 10.734 | 8.694 | 195.9 | 513.8 | +5.3 |
+| fast_hot | 9.028 | 7.965 | 182.9 | 476.2 | -0.5 |
+| slow_fast_rc | 8.995 | 7.794 | 195.5 | 477.5 | +7.8 |
+
+M2's design value is now 2.4 times MU1's current, because the copies shrank
+with MU1 (section 2). M2 carries 23.56, 64.88 and 32.07 uA at slow_cold,
+fast_hot and slow_fast_rc against 22.78, 64.34 and 31.17 uA on the base
+(`signoff sim signoff/boltpass.toml section cmloop --corner typical,slow_cold,fast_hot,slow_fast_rc --samples 0 -j 2`,
+run sim-base on commit 92694e6).
 
 ## 2. Common-mode loop bandwidth
 
 The two loops' unity-gain frequencies must lie in 10 to 40 MHz at every
 corner, with a phase margin of at least 45 degrees and at most 50 uA in the
 loops of one section. The base (commit 92694e6) missed the M2 loop at
-slow_cold and the current at fast_hot, because the loops' bias units grow by
+slow_cold and the current at fast_hot (the pending list names the Y loop at
+8.1 MHz; this run reads 8.1 MHz for the M2 loop and 13.8 MHz for the Y
+loop), because the loops' bias units grow by
 3 to 1 from slow_cold to fast_hot. Since each loop's gain tracks its own
 current (weak inversion pairs), its unity-gain frequency spreads about
 2.4 to 1 over the corners, which fits in the 4 to 1 window once the centre
@@ -73,8 +95,9 @@ and the bandwidth by giving the Y loop's tail 7/16 of a unit and dropping C1,
 so that neg_gm's PMOS gates alone load vpx.
 
 Every row below comes from
-`signoff sim signoff/boltpass.toml cmloop --corner typical,slow_cold,fast_hot,slow_fast_rc --samples 0 -j 2`,
-figures typical / slow_cold / fast_hot / slow_fast_rc.
+`signoff sim signoff/boltpass.toml cmloop --corner typical,slow_cold,fast_hot,slow_fast_rc --samples 0 -j 2`
+(sim-base also ran the section bench, sim-cm6 ran with `-j 1`), figures
+typical / slow_cold / fast_hot / slow_fast_rc.
 
 | Run | Change from the base | M2 loop (MHz) | Y loop (MHz) | Current (uA) | Worst margin (deg) |
 |---|---|---|---|---|---|
@@ -101,7 +124,50 @@ run sim-k6).
 
 ## 3. Slow-corner Q
 
-RL_TABLE
+The loaded Q at slow_cold and slow_fast_rc stays near 3.2 and 2.6 on the
+kept design, as on the base. Two levers were tried, each on top of the kept
+loops (sim-cm6): the tank level (seen in sim-cm3) and R_L's
+share of M1's current against MP, with the ladder's lengths scaled with
+R_L so that Rf G_Y, and with it the range, stays about the same. Neither is
+kept. Alone, each lifts the slow corners' Q but drives fast_hot towards oscillation,
+because G_Y and the tank loss fall at every corner, and fast_hot already
+sits closest to the edge (filter Q 9 to 77 over the codes there).
+
+Trim figures come from
+`signoff sim build/fast.toml trim --corner CORNERS --samples 0 -j 1`, where
+build/fast.toml is signoff/boltpass.toml without the rows that carry `at` or
+`samples` (same benches, corners and limits); the R_L runs use copies
+(build/fast-rl*.toml) that point at netlists of the changed active_inductor
+(and, for sim-rl3, neg_gm) under build/, with the kept cm_loop. Figures are
+typical / slow_cold / fast_hot / slow_fast_rc; "-" marks a corner not run.
+
+| Run | Change | Loaded Q at best code | Gain (dB) | Rejection (dB) | Noise (nV/rtHz) | Widest step (%) | Highest Q over the codes | Kick, worst |
+|---|---|---|---|---|---|---|---|---|
+| base (sign-off run on 0e3664e) | none | 4.2 / 3.2 / 13 to 15 / 2.6 | 14.3 / 3.1 / 29.9 / 5.7 | 28.7 / 25.5 / 39.3 / 22.5 | 11.6 / 15.5 / 10.4 / 13.9 | 3.92 / 3.83 / 3.85 / 3.53 | - | 0.081 |
+| sim-t6a, sim-t6b (kept) | loops of sim-cm6 | 4.27 / 3.22 / 18.1 / 2.64 | 14.73 / 3.59 / 31.92 / 5.97 | 29.06 / 25.81 / 41.19 / 22.71 | 11.41 / 15.20 / 10.10 / 13.72 | 3.91 / 3.82 / 3.83 / 3.53 | 5.85 / 3.22 / 76.9 / 3.11 | 0.3406 at fast_hot, code 0 (sim-k6); 0.0023 and 0.0032 at slow_cold and slow_fast_rc (sim-t6b); typical KICKTYP |
+| sim-tk3 | loops of sim-cm3: X 25 to 37 mV and Y 32 to 47 mV above the base | 5.71 / 3.95 / 340 / 3.34 | 18.68 / 7.73 / 58.56 / 10.52 | 32.47 / 29.15 / 67.34 / 26.12 | 10.47 / 12.99 / 9.43 / 11.55 | 3.85 / 3.73 / 3.78 / 3.41 | 9.52 / 4.19 / 340 / 3.89 | 0.963 at fast_hot, code 0 |
+| sim-rl1 | R_L 33 um (4.4 kOhm), R0 and A0 to A14 times 1.2 | - / 4.58 / 68.3 / - | - / 8.62 / 44.12 / - | - / 30.95 / 53.43 / - | - / 13.69 / 10.07 / - | - / 4.31 / 4.35 / - | - / 4.58 / 1826 / - | not run |
+| sim-rl2 | R_L 27.5 um (3.6 kOhm), R0 and A0 to A14 times 1.1 | - / 3.89 / 49.4 / - | - / 6.23 / 40.82 / - | - / 28.51 / 49.94 / - | - / 14.36 / 10.06 / - | - / 4.08 / 4.11 / - | - / 3.89 / 176 / - | 0.937 at fast_hot, code 0 (codes 1 and 2 read 0.824 and 0.507; run sim-rl2k) |
+| sim-rl3 | as sim-rl2, neg_gm pair 4.0u (from 4.3u) | - / 3.67 / 13.9 / - | - / 5.29 / 29.27 / - | - / 27.61 / 38.50 / - | - / 14.76 / 10.39 / - | - / 4.10 / 4.11 / - | - / 3.67 / 51.6 / - | RL3KICK |
+
+sim-tk3 ran `signoff sim signoff/boltpass.toml trim kick --corner typical,slow_cold,fast_hot,slow_fast_rc --samples 0 -j 2`.
+The kept loops' kick figures come from
+`signoff sim build/fast.toml trim kick --corner slow_cold,slow_fast_rc,typical --samples 0 -j 1`
+(run sim-t6b) and the fast_hot figure from run sim-k6 (section 2).
+
+Per step of R_L, the slow_cold Q rose from 3.22 to 3.89 and 4.58 while the
+fast_hot Q at its worst code rose from 77 to 176 and 1826, so the fast_hot
+Q grows much faster than the slow corners' Q. With the neg_gm pair cut from
+4.3u to 4.0u as well (sim-rl3), the slow_cold Q stays at 3.67 (against
+3.22 on the kept design) while the fast_hot Q over the codes falls to 11 to
+52 (against 9 to 77), so R_L's share and the pair together trade better
+than either alone. It is not kept: the ladder scaled by 1.1 widened the
+steps to 4.1 % (trim_gap at most 4 %), typical and slow_fast_rc were not
+run, and slow_cold still reads 3.67 against the target of 5 (gain 5.29 dB
+against 6). The range does not scale with Rf alone, because the switches'
+on-resistance (section 1) does not scale with the ladder, so the next step
+is a ladder re-fitted from a run of this candidate (lengths times about
+1.05) with R_L raised further and the pair cut with it.
 
 ## 4. Failures met
 
@@ -116,3 +182,9 @@ RL_TABLE
 3. benches/cmloop.sp still carried the tank halves at 6.0 um; they now follow
    spice/resonator.spice (5.5 um). The loops are common-mode, so their
    figures did not move.
+4. `--samples 0` leaves out the sampled rows but not those with `at`, so the
+   trim runs sim-tk3 and sim-tk5 went on to the temperature and supply
+   crossings at every corner and held both cores long after their corner
+   figures were out, slowing the runs beside them. sim-tk3 ran to its end;
+   sim-tk5 was stopped. Later runs use build/fast.toml (section 3). The
+   crossing figures of sim-tk3 are not used here.
