@@ -139,8 +139,9 @@ def post():
         sim.note(f"code {code:02d} C_Z device part {op['m1_cgg'] * 1e15:.1f} fF (M1 gate), "
                  f"C_Y device part {(op['m2_cgg'] + op['mp_cjd'] + op['m1_cjd']) * 1e15:.1f} fF "
                  f"(M2 gate, PMOS and M1 drains), beside the cmim")
-        sim.note(f"code {code:02d} Rf {rf_low / 1e3:.3f} kOhm ({rf_high / 1e3:.3f} at 403.5 MHz), "
-                 f"ladder nodes {ladder_c * 1e15:.1f} fF, C_X {c_x * 1e15:.1f} fF at 403.5 MHz")
+        sim.note(f"code {code:02d} Rf: {rf_low / 1e3:.3f} kOhm ({rf_high / 1e3:.3f} at 403.5 MHz)")
+        sim.note(f"code {code:02d} ladder nodes: {ladder_c * 1e15:.1f} fF")
+        sim.note(f"code {code:02d} C_X: {c_x * 1e15:.1f} fF at 403.5 MHz")
         sim.note(f"code {code:02d} M2 {op['m2p_ids'] * 1e6:.2f} and {op['m2n_ids'] * 1e6:.2f} uA, "
                  f"unit {op['unit'] * 1e6:.2f} uA, mean {error:+.1f} % from design, "
                  f"Y {op['v_y']:.3f} V X {op['v_x']:.3f} V Z {op['v_z']:.3f} V")

@@ -144,11 +144,11 @@ typical / slow_cold / fast_hot / slow_fast_rc; "-" marks a corner not run.
 | Run | Change | Loaded Q at best code | Gain (dB) | Rejection (dB) | Noise (nV/rtHz) | Widest step (%) | Highest Q over the codes | Kick, worst |
 |---|---|---|---|---|---|---|---|---|
 | base (sign-off run on 0e3664e) | none | 4.2 / 3.2 / 13 to 15 / 2.6 | 14.3 / 3.1 / 29.9 / 5.7 | 28.7 / 25.5 / 39.3 / 22.5 | 11.6 / 15.5 / 10.4 / 13.9 | 3.92 / 3.83 / 3.85 / 3.53 | - | 0.081 |
-| sim-t6a, sim-t6b (kept) | loops of sim-cm6 | 4.27 / 3.22 / 18.1 / 2.64 | 14.73 / 3.59 / 31.92 / 5.97 | 29.06 / 25.81 / 41.19 / 22.71 | 11.41 / 15.20 / 10.10 / 13.72 | 3.91 / 3.82 / 3.83 / 3.53 | 5.85 / 3.22 / 76.9 / 3.11 | 0.3406 at fast_hot, code 0 (sim-k6); 0.0023 and 0.0032 at slow_cold and slow_fast_rc (sim-t6b); typical KICKTYP |
+| sim-t6a, sim-t6b (kept) | loops of sim-cm6 | 4.27 / 3.22 / 18.1 / 2.64 | 14.73 / 3.59 / 31.92 / 5.97 | 29.06 / 25.81 / 41.19 / 22.71 | 11.41 / 15.20 / 10.10 / 13.72 | 3.91 / 3.82 / 3.83 / 3.53 | 5.85 / 3.22 / 76.9 / 3.11 | 0.3406 at fast_hot, code 0 (sim-k6); 0.0023 and 0.0032 at slow_cold and slow_fast_rc (sim-t6b); 0.0028 at typical (sim-t6b) |
 | sim-tk3 | loops of sim-cm3: X 25 to 37 mV and Y 32 to 47 mV above the base | 5.71 / 3.95 / 340 / 3.34 | 18.68 / 7.73 / 58.56 / 10.52 | 32.47 / 29.15 / 67.34 / 26.12 | 10.47 / 12.99 / 9.43 / 11.55 | 3.85 / 3.73 / 3.78 / 3.41 | 9.52 / 4.19 / 340 / 3.89 | 0.963 at fast_hot, code 0 |
 | sim-rl1 | R_L 33 um (4.4 kOhm), R0 and A0 to A14 times 1.2 | - / 4.58 / 68.3 / - | - / 8.62 / 44.12 / - | - / 30.95 / 53.43 / - | - / 13.69 / 10.07 / - | - / 4.31 / 4.35 / - | - / 4.58 / 1826 / - | not run |
 | sim-rl2 | R_L 27.5 um (3.6 kOhm), R0 and A0 to A14 times 1.1 | - / 3.89 / 49.4 / - | - / 6.23 / 40.82 / - | - / 28.51 / 49.94 / - | - / 14.36 / 10.06 / - | - / 4.08 / 4.11 / - | - / 3.89 / 176 / - | 0.937 at fast_hot, code 0 (codes 1 and 2 read 0.824 and 0.507; run sim-rl2k) |
-| sim-rl3 | as sim-rl2, neg_gm pair 4.0u (from 4.3u) | - / 3.67 / 13.9 / - | - / 5.29 / 29.27 / - | - / 27.61 / 38.50 / - | - / 14.76 / 10.39 / - | - / 4.10 / 4.11 / - | - / 3.67 / 51.6 / - | RL3KICK |
+| sim-rl3 | as sim-rl2, neg_gm pair 4.0u (from 4.3u) | - / 3.67 / 13.9 / - | - / 5.29 / 29.27 / - | - / 27.61 / 38.50 / - | - / 14.76 / 10.39 / - | - / 4.10 / 4.11 / - | - / 3.67 / 51.6 / - | 0.1723 at fast_hot, code 0 (run sim-rl3k) |
 
 sim-tk3 ran `signoff sim signoff/boltpass.toml trim kick --corner typical,slow_cold,fast_hot,slow_fast_rc --samples 0 -j 2`.
 The kept loops' kick figures come from
@@ -161,7 +161,10 @@ Q grows much faster than the slow corners' Q. With the neg_gm pair cut from
 4.3u to 4.0u as well (sim-rl3), the slow_cold Q stays at 3.67 (against
 3.22 on the kept design) while the fast_hot Q over the codes falls to 11 to
 52 (against 9 to 77), so R_L's share and the pair together trade better
-than either alone. It is not kept: the ladder scaled by 1.1 widened the
+than either alone, and the kick bench reads 0.1723 at fast_hot, code 0,
+against 0.3406 on the kept design
+(`signoff sim build/fast-rl3.toml kick --corner fast_hot --samples 0 -j 1`,
+run sim-rl3k). It is not kept: the ladder scaled by 1.1 widened the
 steps to 4.1 % (trim_gap at most 4 %), typical and slow_fast_rc were not
 run, and slow_cold still reads 3.67 against the target of 5 (gain 5.29 dB
 against 6). The range does not scale with Rf alone, because the switches'
