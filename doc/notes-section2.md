@@ -149,6 +149,7 @@ typical / slow_cold / fast_hot / slow_fast_rc; "-" marks a corner not run.
 | sim-rl1 | R_L 33 um (4.4 kOhm), R0 and A0 to A14 times 1.2 | - / 4.58 / 68.3 / - | - / 8.62 / 44.12 / - | - / 30.95 / 53.43 / - | - / 13.69 / 10.07 / - | - / 4.31 / 4.35 / - | - / 4.58 / 1826 / - | not run |
 | sim-rl2 | R_L 27.5 um (3.6 kOhm), R0 and A0 to A14 times 1.1 | - / 3.89 / 49.4 / - | - / 6.23 / 40.82 / - | - / 28.51 / 49.94 / - | - / 14.36 / 10.06 / - | - / 4.08 / 4.11 / - | - / 3.89 / 176 / - | 0.937 at fast_hot, code 0 (codes 1 and 2 read 0.824 and 0.507; run sim-rl2k) |
 | sim-rl3 | as sim-rl2, neg_gm pair 4.0u (from 4.3u) | - / 3.67 / 13.9 / - | - / 5.29 / 29.27 / - | - / 27.61 / 38.50 / - | - / 14.76 / 10.39 / - | - / 4.10 / 4.11 / - | - / 3.67 / 51.6 / - | 0.1723 at fast_hot, code 0 (run sim-rl3k) |
+| sim-rl4 | R_L 27.5 um, R0 and A0 to A14 times 1.05, neg_gm pair 4.0u | 4.78 / 3.63 / 17.6 / 2.85 | 15.27 / 6.02 / 31.49 / 6.79 | 29.51 / 28.11 / 40.98 / 23.73 | 11.60 / 14.44 / 10.39 / 13.82 | 4.08 / 3.99 / 4.00 / 3.71 | 6.25 / 3.66 / 54.2 / 3.50 | 0.1843 at fast_hot, code 0, and 0.0029 at typical (run sim-rl4k); slow corners not run |
 
 sim-tk3 ran `signoff sim signoff/boltpass.toml trim kick --corner typical,slow_cold,fast_hot,slow_fast_rc --samples 0 -j 2`.
 The kept loops' kick figures come from
@@ -169,8 +170,22 @@ steps to 4.1 % (trim_gap at most 4 %), typical and slow_fast_rc were not
 run, and slow_cold still reads 3.67 against the target of 5 (gain 5.29 dB
 against 6). The range does not scale with Rf alone, because the switches'
 on-resistance (section 1) does not scale with the ladder, so the next step
-is a ladder re-fitted from a run of this candidate (lengths times about
-1.05) with R_L raised further and the pair cut with it.
+is a ladder re-fitted from a run of this candidate.
+
+sim-rl4 takes that step with the ladder scaled by 1.05 and ran at all four
+corners (`signoff sim build/fast-rl4.toml trim --corner typical,slow_cold,fast_hot,slow_fast_rc --samples 0 -j 2`).
+It is the best candidate found: the centre rows hold (1.84, 1.79, 1.35 and
+1.27 %, best codes 8, 13, 2 and 7), the gain meets 6 dB at every corner
+(6.02 dB at slow_cold, 6.79 dB at slow_fast_rc), and rejection and the
+slow corners' noise improve at every corner against the kept design. It
+misses trim_gap by a hair at typical (4.08 %) and fast_hot (4.004 %). The
+kick bench reads 0.1843 at fast_hot, code 0, and 0.0029 at typical
+(`signoff sim build/fast-rl4.toml kick --corner fast_hot,typical --samples 0 -j 2`,
+run sim-rl4k); the slow corners' kick was not run. Also,
+the slow corners' Q (3.63 and 2.85) stays below 5. It was not taken into the
+schematics because the ladder still needs its re-fit for steps under 4 %,
+and the section, cmloop, wake and codestep benches were not run on it.
+Its ladder lengths in um (rppd, 1 um wide) are R0 0.926, A14 1.047, A13 1.177, A12 1.318, A11 1.468, A10 1.629, A9 1.802, A8 1.988, A7 2.187, A6 2.400, A5 2.630, A4 2.876, A3 3.140, A2 3.423, A1 3.726, A0 4.052.
 
 ## 4. Failures met
 
