@@ -262,8 +262,10 @@ N 2040 -310 2160 -310 {lab=r}
 T {Cc 2 pF, well above C_Z so Rf reaches Z} 2200 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2160 -280 0 0 {name=CC model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 N 2160 -250 2160 -200 {lab=z}
-N 2160 -200 740 -200 {lab=z}
-N 740 -200 640 -200 {lab=z}
+N 2160 -200 960 -200 {lab=z}
+N 960 -200 920 -200 {lab=z}
+N 920 -200 780 -200 {lab=z}
+N 780 -200 640 -200 {lab=z}
 N 640 -200 520 -200 {lab=z}
 N 520 -200 400 -200 {lab=z}
 N 400 -200 200 -200 {lab=z}
@@ -276,18 +278,99 @@ C {lab_pin.sym} 400 -140 0 0 {name=l50 sig_type=std_logic lab=vss}
 T {~100 k from vz, Z ~0.55 V} 480 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 520 -170 0 0 {name=RZ w=0.5e-6 l=37e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 -140 0 0 {name=l51 sig_type=std_logic lab=vz}
-T {Hold switch: ties Z to vz while os is high, so Z settles
-through a low impedance at wake-up and rests at 0 V when disabled.
-Kept small: a wider switch injects enough charge at release
-to double the wake time} 620 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 -170 0 0 {name=MTN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 600 -170 0 0 {name=l52 sig_type=std_logic lab=os}
-C {lab_pin.sym} 640 -140 0 0 {name=l53 sig_type=std_logic lab=vz}
-C {lab_pin.sym} 640 -170 0 0 {name=l54 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 -170 0 0 {name=MTP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 700 -170 0 0 {name=l55 sig_type=std_logic lab=osb}
-C {lab_pin.sym} 740 -140 0 0 {name=l56 sig_type=std_logic lab=vz}
-C {lab_pin.sym} 740 -170 0 0 {name=l57 sig_type=std_logic lab=vdd}
+T {Z hold: while os is high an amplifier drives Z through MTP and senses
+Z itself through MTS, so Z sits on vz at release however weakly MTP
+conducts. vz only sees a gate. With en low vbn is at 0 V, the
+amplifier is off and RZ takes Z to 0 V.} 1240 -160 0 0 0.2 0.2 {}
+
+T {sense, ~0.6 V, no current;
+well on zs} 480 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 -130 0 0 {name=MTS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 600 -130 0 0 {name=l52 sig_type=std_logic lab=osb}
+N 640 -200 640 -160 {lab=z}
+N 640 -130 660 -130 {lab=zs}
+N 660 -130 660 -100 {lab=zs}
+N 640 -100 660 -100 {lab=zs}
+N 640 -100 640 170 {lab=zs}
+N 640 170 840 170 {lab=zs}
+C {lab_wire.sym} 640 60 0 0 {name=l53 sig_type=std_logic lab=zs}
+
+T {drive, PMOS only with its well on zh:
+the NMOS has ~0.45 V of gate drive at
+slow_cold and the well tie removes
+the body effect. 12u for ~2 k at slow_cold} 680 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -130 0 0 {name=MTP l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 -130 0 0 {name=l54 sig_type=std_logic lab=osb}
+N 780 -200 780 -160 {lab=z}
+N 780 -130 800 -130 {lab=zh}
+N 800 -130 800 -100 {lab=zh}
+N 780 -100 800 -100 {lab=zh}
+N 780 -100 780 100 {lab=zh}
+N 780 100 880 100 {lab=zh}
+C {lab_wire.sym} 780 40 0 0 {name=l55 sig_type=std_logic lab=zh}
+
+T {dummy, half of MTP,
+takes back its charge} 980 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -130 0 0 {name=MTD l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 -130 0 0 {name=l56 sig_type=std_logic lab=os}
+C {lab_pin.sym} 920 -130 0 0 {name=l57 sig_type=std_logic lab=vdd}
+N 920 -200 920 -160 {lab=z}
+N 920 -100 960 -100 {lab=z}
+N 960 -100 960 -200 {lab=z}
+
+T {mirror, 40 uA a side during the hold, wide so that
+da sits near zh (~0.56 V at slow_fast_rc): the drain
+mismatch set a 9 mV offset with 16u/0.5u} 1200 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 40 0 1 {name=MHB l=0.5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 10 0 0 {name=l77 sig_type=std_logic lab=vdd}
+N 880 40 880 10 {lab=vdd}
+N 880 70 880 100 {lab=zh}
+N 880 100 880 140 {lab=zh}
+N 920 40 1000 40 {lab=da}
+N 1000 40 1040 40 {lab=da}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 40 0 0 {name=MHA l=0.5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 10 0 0 {name=l78 sig_type=std_logic lab=vdd}
+N 1080 40 1080 10 {lab=vdd}
+N 1080 70 1080 90 {lab=da}
+N 1080 90 1000 90 {lab=da}
+N 1000 90 1000 40 {lab=da}
+N 1180 90 1080 90 {lab=da}
+N 1080 90 1080 140 {lab=da}
+C {lab_wire.sym} 1040 90 0 0 {name=l79 sig_type=std_logic lab=da}
+T {holds the mirror off
+after the hold} 1220 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 40 0 0 {name=MHO l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1140 40 0 0 {name=l80 sig_type=std_logic lab=os}
+C {lab_pin.sym} 1180 10 0 0 {name=l81 sig_type=std_logic lab=vdd}
+N 1180 40 1180 10 {lab=vdd}
+N 1180 70 1180 90 {lab=da}
+
+T {pair, weak inversion,
+gm ~1 mS at slow_cold} 700 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 170 0 0 {name=MHS l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 170 0 0 {name=l82 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 170 0 0 {name=MHR l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1040 170 0 0 {name=l83 sig_type=std_logic lab=vz}
+C {lab_pin.sym} 1080 170 0 0 {name=l84 sig_type=std_logic lab=vss}
+N 880 200 880 230 {lab=tail}
+N 880 230 980 230 {lab=tail}
+N 980 230 1080 230 {lab=tail}
+N 1080 200 1080 230 {lab=tail}
+C {lab_wire.sym} 930 230 0 0 {name=l85 sig_type=std_logic lab=tail}
+
+T {on during the hold only} 1010 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 300 0 0 {name=MHE l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 940 300 0 0 {name=l86 sig_type=std_logic lab=os}
+C {lab_pin.sym} 980 300 0 0 {name=l87 sig_type=std_logic lab=vss}
+N 980 230 980 270 {lab=tail}
+N 980 330 980 370 {lab=tn}
+C {lab_wire.sym} 980 350 0 0 {name=l90 sig_type=std_logic lab=tn}
+T {tail, 8 units, ~80 uA;
+0 A with en low (vbn at 0 V)} 1010 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 400 0 0 {name=MHT l=1u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 940 400 0 0 {name=l88 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 980 430 0 0 {name=l89 sig_type=std_logic lab=vss}
+N 980 400 980 430 {lab=vss}
 C {lab_wire.sym} 1200 -200 0 0 {name=l58 sig_type=std_logic lab=z}
 C {lab_wire.sym} 2100 -310 0 0 {name=l59 sig_type=std_logic lab=r}
 C {lab_wire.sym} 1040 -570 0 0 {name=l60 sig_type=std_logic lab=n0}
