@@ -118,8 +118,8 @@ N 1800 -420 1860 -420 {lab=boost}
 C {opin.sym} 1860 -420 0 0 {name=p9 lab=boost}
 
 T {Hold stage
-RO2 76 k, CO2 1.5 pF: the
-hold ends ~80 ns after boost} 1920 -760 0 0 0.2 0.2 {}
+RO2 95 k, CO2 1.5 pF: the
+hold ends ~100 ns after boost} 1920 -760 0 0 0.2 0.2 {}
 N 1900 -480 1900 -240 {lab=earlyb}
 N 1900 -240 1900 -160 {lab=earlyb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2040 -480 0 0 {name=MOC2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -128,7 +128,7 @@ N 2060 -510 2060 -600 {lab=vdd}
 N 2060 -480 2080 -480 {lab=vdd}
 C {lab_pin.sym} 2080 -480 2 0 {name=l15 sig_type=std_logic lab=vdd}
 N 2060 -450 2060 -430 {lab=rtop2}
-C {sg13g2_pr/rppd.sym} 2060 -400 0 0 {name=RO2 w=0.5e-6 l=148e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2060 -400 0 0 {name=RO2 w=0.5e-6 l=185e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 2060 -370 2060 -300 {lab=oneshot}
 N 2060 -300 2060 -230 {lab=oneshot}
 C {sg13g2_pr/cap_cmim.sym} 2060 -200 0 0 {name=CO2 model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
