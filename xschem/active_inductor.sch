@@ -262,9 +262,7 @@ N 2040 -310 2160 -310 {lab=r}
 T {Cc 2 pF, well above C_Z so Rf reaches Z} 2200 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2160 -280 0 0 {name=CC model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 N 2160 -250 2160 -200 {lab=z}
-N 2160 -200 960 -200 {lab=z}
-N 960 -200 920 -200 {lab=z}
-N 920 -200 780 -200 {lab=z}
+N 2160 -200 780 -200 {lab=z}
 N 780 -200 640 -200 {lab=z}
 N 640 -200 520 -200 {lab=z}
 N 520 -200 400 -200 {lab=z}
@@ -295,11 +293,14 @@ N 640 -100 640 170 {lab=zs}
 N 640 170 840 170 {lab=zs}
 C {lab_wire.sym} 640 60 0 0 {name=l53 sig_type=std_logic lab=zs}
 
-T {drive, PMOS only with its well on zh:
-the NMOS has ~0.45 V of gate drive at
-slow_cold and the well tie removes
-the body effect. 12u for ~2 k at slow_cold} 680 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 -130 0 0 {name=MTP l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drive, PMOS only with its well on zh: an NMOS
+has ~0.45 V of gate drive at slow_cold, and the well
+tie removes the body effect. Drain (inner diffusion)
+on Z and no dummy, to keep Z's added capacitance
+small: 12u with a 6u dummy lowered the centre by
+2.6 % at slow_cold and changed Z at release by
+under 0.5 mV} 680 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -130 2 1 {name=MTP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 -130 0 0 {name=l54 sig_type=std_logic lab=osb}
 N 780 -200 780 -160 {lab=z}
 N 780 -130 800 -130 {lab=zh}
@@ -308,15 +309,6 @@ N 780 -100 800 -100 {lab=zh}
 N 780 -100 780 100 {lab=zh}
 N 780 100 880 100 {lab=zh}
 C {lab_wire.sym} 780 40 0 0 {name=l55 sig_type=std_logic lab=zh}
-
-T {dummy, half of MTP,
-takes back its charge} 980 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -130 0 0 {name=MTD l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 880 -130 0 0 {name=l56 sig_type=std_logic lab=os}
-C {lab_pin.sym} 920 -130 0 0 {name=l57 sig_type=std_logic lab=vdd}
-N 920 -200 920 -160 {lab=z}
-N 920 -100 960 -100 {lab=z}
-N 960 -100 960 -200 {lab=z}
 
 T {mirror, 40 uA a side during the hold, wide so that
 da sits near zh (~0.56 V at slow_fast_rc): the drain
