@@ -69,6 +69,15 @@ No port list changed.
    of the four MHR gates lifts vz by about 7 mV for a few ns (scratch,
    slow_cold). Z and X then lie 2 to 3 mV and 4 to 5 mV above their finals
    40 ns after the release and are still coming down.
+9. The amplifier's offset changes sign over the corners. Z is released
+   9.3 mV high at typical and 20.2 mV high at fast_hot (X within 2.2 mV,
+   because the Y loop holds it), against 1 to 3.6 mV low at the slow
+   corners. The mirror's diode sits near vdd less a PMOS threshold, well
+   above zh at the fast corners, so the drain mismatch that failure 5 cut
+   at slow_fast_rc turns over. Z then settles through RZ over 600 to 700 ns
+   (z_settle_ns). The drift stays at 0.035 and 0.073 dB there. A mirror
+   whose diode follows zh (a cascode, or a diode level shifted to vz) is
+   the next step. It was not tried.
 
 ## 3. Attempts and figures
 
@@ -85,6 +94,7 @@ The wake bench, `signoff sim signoff/boltpass.toml wake --corner CORNER`:
 | 8u switch, no dummy (commit 75d9da8) | slow_cold | 266.8 | 268.8 | 0.0469 | -1.1 / +0.4 | build/sim-d-sc |
 | 8u switch, no dummy (commit 75d9da8) | slow_fast_rc | 249.4 | 241.6 | 0.0683 | -3.4 / +14.2 | build/sim-d-sf |
 | 8u switch, no dummy (commit 75d9da8) | typical | 239.5 | 241.6 | 0.0727 | +9.3 / -1.2 | build/sim-d-ty |
+| 8u switch, no dummy (commit 75d9da8) | fast_hot | 192.4 | 192.0 | 0.0351 | +20.2 / -2.2 | build/sim-d-fh |
 
 The commands were, in order: `taskset -c 2 signoff sim signoff/boltpass.toml
 wake --corner slow_cold -j 1 --out build/sim-wake-base` (commit 92694e6, same
@@ -117,3 +127,36 @@ slow_fast_rc against the 1u CMOS pair. Every centre row is still within
 2 %, but at typical the margin falls from 0.64 to 0.23 %. A CZ smaller by
 the added junction would give it back. CZ is not part of this change, and
 no run has sized that.
+
+Kick, `signoff sim signoff/boltpass.toml kick --corner CORNER --samples 0 -j 2`
+on commit 75d9da8 (out build/sim-e-fast and build/sim-e-slow):
+
+| Corner | Worst decay ratio | Result |
+|---|---|---|
+| typical | 0.00199 | met |
+| fast_hot | 0.0516 | met |
+| slow_cold | none | bench failed: "Transient op failed, timestep too small" |
+| slow_fast_rc | none | bench failed: code 0 has x1p at 0.818 V before the kick, M2 at 0.012 uA |
+
+The stability row is therefore missed at the slow corners with this hold,
+where it was met at commit 0e3664e. The likely cause, not yet checked by a
+run, is that zh and zs float while os is low: only leakage sets them, so the
+kick deck's operating point can put MTP's well (zh) low, forward the
+junction of Z into it and hold Z, and with it M1, off (X at 0.818 V is the
+off state of M2). An operating point of the same netlist at slow_fast_rc,
+code 0, from the scratch deck finds zh at 1.026 V, zs at 1.007 V and X at
+0.218 V, so the solution depends on the deck. The fix to try first is a
+PMOS on os from vdd to zh and one to zs (as MHO does for da), so that both
+sit at vdd whenever the hold is off.
+
+## 5. Code steps
+
+`signoff sim signoff/boltpass.toml codestep kick --corner
+slow_cold,slow_fast_rc --samples 0 -j 2` on commit 75d9da8 (out
+build/sim-e-slow): worst_ratio 0.3794 at slow_cold and 0.0032 at
+slow_fast_rc, against 0.965 and 0.749 at commit 0e3664e. The row is met at
+both slow corners. Code 0 rang after the wake because the wake left Z 120
+mV low and X 300 mV high, far from the operating point from which code 0
+decays (the kick bench starts there). With Z and X within a few mV at
+release the state at the 410 ns step is close to the operating point. The
+codestep bench was not run at typical or fast_hot.
