@@ -259,9 +259,15 @@ N 1960 -370 2040 -370 {lab=n14}
 N 1960 -310 2040 -310 {lab=r}
 N 2040 -310 2160 -310 {lab=r}
 
-T {Cc 2 pF, well above C_Z so Rf reaches Z} 2200 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2160 -280 0 0 {name=CC model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+T {Cc 2 pF, well above C_Z so Rf reaches Z;
+two 25.81 um halves, since the layout's
+cap_cmim is at most 30 um a side} 2320 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2160 -280 0 0 {name=CC model=cap_cmim w=25.81e-6 l=25.81e-6 m=1 spiceprefix=X}
 N 2160 -250 2160 -200 {lab=z}
+C {sg13g2_pr/cap_cmim.sym} 2280 -280 0 0 {name=CC2 model=cap_cmim w=25.81e-6 l=25.81e-6 m=1 spiceprefix=X}
+N 2160 -310 2280 -310 {lab=r}
+N 2280 -250 2280 -200 {lab=z}
+N 2280 -200 2160 -200 {lab=z}
 N 2160 -200 780 -200 {lab=z}
 N 780 -200 640 -200 {lab=z}
 N 640 -200 520 -200 {lab=z}
@@ -336,6 +342,21 @@ C {lab_pin.sym} 1140 40 0 0 {name=l80 sig_type=std_logic lab=os}
 C {lab_pin.sym} 1180 10 0 0 {name=l81 sig_type=std_logic lab=vdd}
 N 1180 40 1180 10 {lab=vdd}
 N 1180 70 1180 90 {lab=da}
+
+T {pull zh and zs to vdd once the hold ends,
+so MTP's and MTS's wells never float} 460 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 40 0 0 {name=MHU l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 40 0 0 {name=l120 sig_type=std_logic lab=os}
+C {lab_pin.sym} 760 10 0 0 {name=l121 sig_type=std_logic lab=vdd}
+N 760 40 760 10 {lab=vdd}
+N 760 70 760 100 {lab=zh}
+N 760 100 780 100 {lab=zh}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 100 0 0 {name=MSU l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 560 100 0 0 {name=l122 sig_type=std_logic lab=os}
+C {lab_pin.sym} 600 70 0 0 {name=l123 sig_type=std_logic lab=vdd}
+N 600 100 600 70 {lab=vdd}
+N 600 130 600 170 {lab=zs}
+N 600 170 640 170 {lab=zs}
 
 T {pair, weak inversion,
 gm ~1 mS at slow_cold} 700 200 0 0 0.2 0.2 {}
