@@ -12,9 +12,10 @@ NETLISTS = $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all venv netlists filter test signoff check sim-% clean
 
-all: netlists rtl
+all: netlists rtl section
 
 include mk/logic.mk
+include mk/layout.mk
 
 # ------------------------------------------------------------------------------
 # Python environment
