@@ -1,32 +1,38 @@
 # ==============================================================================
-# extblock.py    EXTBlock over the rppd resistors of a GDS
+# extblock.py    EXTBlock and nSD over the poly resistors of a GDS
 # ==============================================================================
-# Magic writes rppd without the kit's EXTBlock layer (111/0), so neither the
-# rule deck nor the extraction sees a resistor there. The block is drawn over
-# each rppd's pSD, as the kit's own resistor cell places it.
+# Magic writes rppd and rhigh without the kit's EXTBlock layer (111/0), and
+# rhigh without its nSD (7/0), so neither the rule deck nor the extraction
+# sees a resistor there. Both are drawn over each resistor's pSD, as the
+# kit's own resistor cells place them.
 
 import sys
 
 import klayout.db as db
 
 PSD = (14, 0)
+NSD = (7, 0)
 EXTBLOCK = (111, 0)
-RESISTOR_PREFIXES = ("rppd",)
+
+# cell name prefix and the layers that Magic leaves out of it
+ADDED = {"rppd": (EXTBLOCK,), "rhigh": (EXTBLOCK, NSD)}
 
 
 def add_extblock(source, target):
     layout = db.Layout()
     layout.read(source)
     psd = layout.layer(*PSD)
-    block = layout.layer(*EXTBLOCK)
     count = 0
     for cell in layout.each_cell():
-        if cell.name.startswith(RESISTOR_PREFIXES):
-            region = db.Region(cell.begin_shapes_rec(psd)).merged()
-            if region.is_empty():
-                raise RuntimeError(f"resistor cell {cell.name} has no pSD")
-            cell.shapes(block).insert(region)
-            count += 1
+        prefix = next((name for name in ADDED if cell.name.startswith(name)), None)
+        if prefix is None:
+            continue
+        region = db.Region(cell.begin_shapes_rec(psd)).merged()
+        if region.is_empty():
+            raise RuntimeError(f"resistor cell {cell.name} has no pSD")
+        for layer in ADDED[prefix]:
+            cell.shapes(layout.layer(*layer)).insert(region)
+        count += 1
     layout.write(target)
     return count
 
