@@ -335,8 +335,9 @@ N 1000 90 1000 40 {lab=da}
 N 1180 90 1080 90 {lab=da}
 N 1080 90 1080 140 {lab=da}
 C {lab_wire.sym} 1040 90 0 0 {name=l79 sig_type=std_logic lab=da}
-T {holds the mirror off
-after the hold} 1220 60 0 0 0.2 0.2 {}
+T {MHO holds the mirror off after the hold and
+MHD while disabled: with os high and en low the
+mirror's leak reached vz through MTP and Z} 1440 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 40 0 0 {name=MHO l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 40 0 0 {name=l80 sig_type=std_logic lab=os}
 C {lab_pin.sym} 1180 10 0 0 {name=l81 sig_type=std_logic lab=vdd}
@@ -357,6 +358,26 @@ C {lab_pin.sym} 600 70 0 0 {name=l123 sig_type=std_logic lab=vdd}
 N 600 100 600 70 {lab=vdd}
 N 600 130 600 170 {lab=zs}
 N 600 170 640 170 {lab=zs}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 40 0 1 {name=MHD l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1240 10 0 0 {name=l124 sig_type=std_logic lab=vdd}
+N 1240 40 1240 10 {lab=vdd}
+N 1240 70 1240 90 {lab=da}
+N 1240 90 1180 90 {lab=da}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 100 0 1 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1400 100 0 1 {name=l125 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1360 70 0 0 {name=l126 sig_type=std_logic lab=vdd}
+N 1360 100 1360 70 {lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 190 0 1 {name=MIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1400 190 0 1 {name=l127 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1360 220 0 0 {name=l128 sig_type=std_logic lab=vss}
+N 1360 190 1360 220 {lab=vss}
+N 1360 130 1360 145 {lab=ea}
+N 1360 145 1360 160 {lab=ea}
+N 1360 145 1320 145 {lab=ea}
+N 1320 145 1320 40 {lab=ea}
+N 1320 40 1280 40 {lab=ea}
+C {lab_wire.sym} 1320 100 0 0 {name=l129 sig_type=std_logic lab=ea}
 
 T {pair, weak inversion,
 gm ~1 mS at slow_cold} 700 200 0 0 0.2 0.2 {}
@@ -379,11 +400,19 @@ N 980 230 980 270 {lab=tail}
 N 980 330 980 370 {lab=tn}
 C {lab_wire.sym} 980 350 0 0 {name=l90 sig_type=std_logic lab=tn}
 T {tail, 8 units, ~80 uA;
-0 A with en low (vbn at 0 V)} 1010 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 400 0 0 {name=MHT l=1u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 940 400 0 0 {name=l88 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 980 430 0 0 {name=l89 sig_type=std_logic lab=vss}
-N 980 400 980 430 {lab=vss}
+0 A with en low (vbn at 0 V)} 1010 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 500 0 0 {name=MHT l=1u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 940 500 0 0 {name=l88 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 980 530 0 0 {name=l89 sig_type=std_logic lab=vss}
+N 980 500 980 530 {lab=vss}
+T {cuts the tail while disabled, when os is
+high and MHD holds da at vdd} 1040 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 1 {name=MHF l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 400 0 0 {name=l130 sig_type=std_logic lab=vss}
+N 980 430 980 470 {lab=tm}
+C {lab_wire.sym} 980 450 0 0 {name=l131 sig_type=std_logic lab=tm}
+N 1320 145 1320 400 {lab=ea}
+N 1320 400 1020 400 {lab=ea}
 C {lab_wire.sym} 1200 -200 0 0 {name=l58 sig_type=std_logic lab=z}
 C {lab_wire.sym} 2100 -310 0 0 {name=l59 sig_type=std_logic lab=r}
 C {lab_wire.sym} 1040 -570 0 0 {name=l60 sig_type=std_logic lab=n0}
