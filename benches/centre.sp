@@ -10,7 +10,6 @@ Bolt-Pass centre at the nominal code
 .param enabled = 1
 
 * device under test
-.include spice/resonator.spice
 .include spice/boltpass.spice
 xdut vdd 0 inp inn outp outn iref en code0 code1 code2 code3 boltpass
 

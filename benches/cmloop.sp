@@ -17,12 +17,12 @@ Bolt-Pass common-mode loop gain of resonator 1
 * the loop's inputs through 1 GH, so each loop closes at DC and opens at AC.
 * A 1 F capacitor injects the test signal on the far side of each break. The
 * driver of vpx keeps its load through a copy of neg_gm's PMOS gates.
-.subckt resonator vdd vss xp xn vz vgn vbp vbn enb os osb
+.subckt resonator_sch vdd vss xp xn vz vgn vbp vbn enb os osb
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
-xindp vdd vss xp yp vz vpy vbn enb os osb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 active_inductor
-xindn vdd vss xn yn vz vpy vbn enb os osb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 active_inductor
-xneg vdd vss xp xn vgn vpx_load os osb neg_gm
-xloop vdd vss xp xn yp_sense yn_sense vbp vbn enb vpx vpy cm_loop
+xindp vdd vss xp yp vz vpy vbn enb os osb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 active_inductor_sch
+xindn vdd vss xn yn vz vpy vbn enb os osb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 active_inductor_sch
+xneg vdd vss xp xn vgn vpx_load os osb neg_gm_sch
+xloop vdd vss xp xn yp_sense yn_sense vbp vbn enb vpx vpy cm_loop_sch
 xcta xp xn cap_cmim w=5.5e-6 l=5.5e-6 m=1
 xctb xn xp cap_cmim w=5.5e-6 l=5.5e-6 m=1
 xwirep xp vss cparasitic c=5f
@@ -38,10 +38,11 @@ Lyn     yn        yn_sense  1g
 Cyp     yp_sense  y_drive   1
 Cyn     yn_sense  y_drive   1
 Vy      y_drive   vss       DC 0 AC {inject_y}
-.ends resonator
+.ends resonator_sch
 
-.include spice/boltpass.spice
-xdut vdd 0 inp inn outp outn iref en code0 code1 code2 code3 boltpass
+.include build/spice/leaves_sch.spice
+.include build/spice/boltpass_sch.spice
+xdut vdd 0 inp inn outp outn iref en code0 code1 code2 code3 boltpass_sch
 
 * analyses
 .control

@@ -15,7 +15,6 @@ Bolt-Pass code steps while enabled at zero input
 .param t_kick     = 415n
 
 * device under test
-.include spice/resonator.spice
 .include spice/boltpass.spice
 xdut vdd 0 inp inn outp outn iref en code0 code1 code2 code3 boltpass
 

@@ -13,7 +13,6 @@ Bolt-Pass kick response at every code
 .param t_supply    = 10n
 
 * device under test
-.include spice/resonator.spice
 .include spice/boltpass.spice
 xdut vdd 0 inp inn outp outn iref en code0 code1 code2 code3 boltpass
 
@@ -29,16 +28,16 @@ set wr_singlescale
 foreach code_value 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $code_value
   reset
-  save v(outp) v(outn) v($x1p) v($x1n) v($x2p) v($x2n) $im2_res1 $im2_res2
+  save v(outp) v(outn) v($x1p) v($x1n) v($x2p) v($x2n) v($y1) v($y2)
   tran 100p 180n 0 100p
-  wrdata kick_code{$code_value}.dat v(outp) v(outn) v($x1p) v($x1n) v($x2p) v($x2n) $im2_res1 $im2_res2
+  wrdata kick_code{$code_value}.dat v(outp) v(outn) v($x1p) v($x1n) v($x2p) v($x2n) v($y1) v($y2)
   destroy all
 end
 echo bench deck complete
 .endc
 
 * printed figures
-* kick_post.py prints decay_ratio for both kicks and im2 per section at
-* every code from kick_code*.dat.
+* kick_post.py prints decay_ratio for both kicks and M2's gate-source
+* voltage per section at every code from kick_code*.dat.
 
 .end

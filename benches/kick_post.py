@@ -1,5 +1,5 @@
 # ==============================================================================
-# kick_post.py    Kick decay ratios and M2 currents from the kick deck
+# kick_post.py    Kick decay ratios and M2 bias from the kick deck
 # ==============================================================================
 
 import numpy as np
@@ -12,7 +12,7 @@ T_KICK         = 10e-9
 T_SUPPLY       = 10e-9
 TANK_LOW_V     = 0.15
 TANK_HIGH_V    = 0.60
-COLUMNS        = ("time", "outp", "outn", "x1p", "x1n", "x2p", "x2n", "im2_res1", "im2_res2")
+COLUMNS        = ("time", "outp", "outn", "x1p", "x1n", "x2p", "x2n", "y1", "y2")
 TANKS          = ("x1p", "x1n", "x2p", "x2n")
 
 
@@ -41,8 +41,9 @@ def judge(code, wave):
         sim.note(f"code {code:02d} {kind} kick decay ratio {ratio:.4f}")
         sim.figure("decay_ratio", ratio)
 
-    for section in ("im2_res1", "im2_res2"):
-        sim.figure(f"{section}_ua", float(np.interp(T_KICK, t, wave[section])) * 1e6)
+    for section, y_node, x_node in (("res1", "y1", "x1p"), ("res2", "y2", "x2p")):
+        gate_source = np.interp(T_KICK, t, wave[y_node] - wave[x_node])
+        sim.figure(f"m2_vgs_{section}_mv", float(gate_source) * 1e3)
     return [f"code {code:02d} {problem}" for problem in problems]
 
 

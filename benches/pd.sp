@@ -12,7 +12,6 @@ Bolt-Pass power-down supply current
 .param iref_on  = 0
 
 * device under test
-.include spice/resonator.spice
 .include spice/boltpass.spice
 xdut vdd 0 inp inn outp outn iref en code0 code1 code2 code3 boltpass
 
@@ -27,11 +26,8 @@ set wr_singlescale
 save i(vdd)
 
 * filter supply branches
-save @n.xdut.xres1.xindp.xm2.nsg13_lv_nmos[ids] @n.xdut.xres1.xindn.xm2.nsg13_lv_nmos[ids] @n.xdut.xres2.xindp.xm2.nsg13_lv_nmos[ids] @n.xdut.xres2.xindn.xm2.nsg13_lv_nmos[ids]
-save @n.xdut.xres1.xindp.xmh.nsg13_lv_pmos[ids] @n.xdut.xres1.xindn.xmh.nsg13_lv_pmos[ids] @n.xdut.xres2.xindp.xmh.nsg13_lv_pmos[ids] @n.xdut.xres2.xindn.xmh.nsg13_lv_pmos[ids]
-save @n.xdut.xres1.xindp.xmp.nsg13_lv_pmos[ids] @n.xdut.xres1.xindn.xmp.nsg13_lv_pmos[ids] @n.xdut.xres2.xindp.xmp.nsg13_lv_pmos[ids] @n.xdut.xres2.xindn.xmp.nsg13_lv_pmos[ids]
-save @n.xdut.xres1.xneg.xmpa.nsg13_lv_pmos[ids] @n.xdut.xres1.xneg.xmpb.nsg13_lv_pmos[ids] @n.xdut.xres1.xneg.xmpc.nsg13_lv_pmos[ids] @n.xdut.xres1.xneg.xmpd.nsg13_lv_pmos[ids]
-save @n.xdut.xres2.xneg.xmpa.nsg13_lv_pmos[ids] @n.xdut.xres2.xneg.xmpb.nsg13_lv_pmos[ids] @n.xdut.xres2.xneg.xmpc.nsg13_lv_pmos[ids] @n.xdut.xres2.xneg.xmpd.nsg13_lv_pmos[ids]
+* The sections' devices are left out, because the extracted section
+* renumbers them; their share is what the listed branches leave.
 save @n.xdut.xgmin.xmpa.nsg13_lv_pmos[ids] @n.xdut.xgmin.xmpb.nsg13_lv_pmos[ids] @n.xdut.xgmc.xmpa.nsg13_lv_pmos[ids] @n.xdut.xgmc.xmpb.nsg13_lv_pmos[ids]
 save @n.xdut.xbuf.xmfa.nsg13_lv_nmos[ids] @n.xdut.xbuf.xmfb.nsg13_lv_nmos[ids]
 

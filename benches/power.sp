@@ -11,7 +11,6 @@ Bolt-Pass enabled power
 .param t_enable = 20n
 
 * device under test
-.include spice/resonator.spice
 .include spice/boltpass.spice
 xdut vdd 0 inp inn outp outn iref en code0 code1 code2 code3 boltpass
 

@@ -1,8 +1,9 @@
 * ==============================================================================
 * probes.spice    Inner nodes and devices of boltpass
 * ==============================================================================
-* Every bench names inner nodes and devices through these variables, for
-* example v($x2p) or let id = $im2_res1.
+* Every bench names inner nodes through these variables, for example
+* v($x2p). Devices inside the section are left out, because its extracted
+* netlist renumbers them.
 
 .control
 set x1p      = "xdut.x1p"
@@ -14,6 +15,6 @@ set z2       = "xdut.xres2.xindp.z"
 set oneshot  = "xdut.os"
 set vbn      = "xdut.vbn"
 set vbp      = "xdut.vbp"
-set im2_res1 = "@n.xdut.xres1.xindp.xm2.nsg13_lv_nmos[ids]"
-set im2_res2 = "@n.xdut.xres2.xindp.xm2.nsg13_lv_nmos[ids]"
+set y1       = "xdut.xres1.yp"
+set y2       = "xdut.xres2.yp"
 .endc

@@ -11,9 +11,12 @@ Bolt-Pass first resonator section at every code
 .csparam every_code = {every_code}
 
 * device under test
-.include spice/resonator.spice
-.include spice/boltpass.spice
-xdut vdd 0 inp inn outp outn iref en code0 code1 code2 code3 boltpass
+* The bench reads device operating points inside the section, which the
+* extracted netlist renumbers, so it runs the schematic under its own names.
+.include build/spice/leaves_sch.spice
+.include build/spice/resonator_sch.spice
+.include build/spice/boltpass_sch.spice
+xdut vdd 0 inp inn outp outn iref en code0 code1 code2 code3 boltpass_sch
 
 * test currents
 * One pair a node of resonator 1, in antiphase on its two sides, each off

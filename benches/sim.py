@@ -23,7 +23,7 @@ TARGET_HZ   = 403.5e6
 PERIOD      = 1.0 / TARGET_HZ
 CODES       = range(16)
 NOMINAL     = 8
-INCLUDES    = ("benches/probes.spice", "spice/resonator.spice", "spice/boltpass.spice",
+INCLUDES    = ("benches/probes.spice", "spice/boltpass.spice",
                "benches/fixture.spice")
 DUT         = "xdut vdd 0 inp inn outp outn iref en code0 code1 code2 code3 boltpass"
 END_MARKER  = "bench deck complete"

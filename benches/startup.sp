@@ -13,7 +13,6 @@ Bolt-Pass bias start-up and hold from the enable edge
 .param t_reenable = 770n
 
 * device under test
-.include spice/resonator.spice
 .include spice/boltpass.spice
 xdut vdd 0 inp inn outp outn iref en code0 code1 code2 code3 boltpass
 

@@ -100,15 +100,15 @@ def ac_gains(setup, name, code, freqs):
 
 
 # ------------------------------------------------------------------------------
-# Noise and M2 currents at the best code
+# Noise and M2 bias at the best code
 # ------------------------------------------------------------------------------
 
-def noise_and_currents(setup, code, freq):
-    """Output noise density at freq by contributor, and M2's current per section."""
+def noise_and_bias(setup, code, freq):
+    """Output noise density at freq by contributor, and M2's gate-source voltage per section."""
     control = ["op",
-               "let im2_res1 = $im2_res1",
-               "let im2_res2 = $im2_res2",
-               f"print im2_res1 im2_res2 > {setup.path('trim_op.txt')}",
+               "let vgs2_res1 = v($y1) - v($x1p)",
+               "let vgs2_res2 = v($y2) - v($x2p)",
+               f"print vgs2_res1 vgs2_res2 > {setup.path('trim_op.txt')}",
                f"noise v(ifp,ifn) vsig lin 1 {freq:.9g} {freq:.9g} 1",
                "setplot noise1",
                f"print all > {setup.path('trim_noise.txt')}"]
@@ -120,14 +120,14 @@ def noise_and_currents(setup, code, freq):
     if "using klu" in log.lower():
         raise sim.BenchError("the noise run used KLU")
 
-    currents = sim.load_prints(setup.path("trim_op.txt"))
+    bias = sim.load_prints(setup.path("trim_op.txt"))
     noise = sim.load_prints(setup.path("trim_noise.txt"))
     for name in ("frequency", "onoise_spectrum"):
         if name not in noise:
             raise sim.BenchError(f"noise run has no {name}")
     if not math.isclose(noise["frequency"], freq, rel_tol=1e-6):
         raise sim.BenchError(f"noise taken at {noise['frequency']:.6g} Hz, not at {freq:.6g} Hz")
-    return noise, currents["im2_res1"], currents["im2_res2"]
+    return noise, bias["vgs2_res1"], bias["vgs2_res2"]
 
 
 def contributors(noise):
@@ -178,7 +178,7 @@ def bench():
 
     # Gain, rejection and noise at the best code
     (gain_centre, gain_emf), (gain_reject, _) = ac_gains(setup, "trim_ac", best, [centre, REJECTION_HZ])
-    noise, im2_res1, im2_res2 = noise_and_currents(setup, best, centre)
+    noise, vgs2_res1, vgs2_res2 = noise_and_bias(setup, best, centre)
     report_noise(noise, abs(gain_emf))
 
     gain_db = 20.0 * math.log10(abs(gain_centre))
@@ -197,8 +197,8 @@ def bench():
     sim.figure("q_loaded", float(search.q_values[best]))
     sim.figure("q_min", float(np.min(search.q_values)))
     sim.figure("q_max", float(np.max(search.q_values)))
-    sim.figure("im2_res1_ua", im2_res1 * 1e6)
-    sim.figure("im2_res2_ua", im2_res2 * 1e6)
+    sim.figure("m2_vgs_res1_mv", vgs2_res1 * 1e3)
+    sim.figure("m2_vgs_res2_mv", vgs2_res2 * 1e3)
 
 
 if __name__ == "__main__":

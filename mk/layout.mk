@@ -5,14 +5,35 @@
 BUILD ?= build
 SECTION_LEAVES = active_inductor neg_gm cm_loop
 
+SCHEMATIC_NAMES = resonator active_inductor neg_gm cm_loop boltpass
+RENAME = sed -E 's/\<($(subst $(space),|,$(SCHEMATIC_NAMES)))\>/\1_sch/g'
+space := $(subst ,, )
+
 .PHONY: section
 
-section: $(BUILD)/spice/resonator.spice
+section: $(BUILD)/spice/resonator.spice $(BUILD)/spice/leaves_sch.spice \
+	$(BUILD)/spice/resonator_sch.spice $(BUILD)/spice/boltpass_sch.spice
 
 # The section's schematic for LVS and for the filter: its level and its leaves.
 $(BUILD)/spice/resonator.spice: spice/resonator.spice $(SECTION_LEAVES:%=$(BUILD)/xschem/%.spice)
 	@mkdir -p $(@D)
 	cat $^ > $@
+
+# The section and cmloop benches read device operating points and break loops
+# inside the section, which the extracted netlist does not allow. They run
+# these copies of the schematic under names of their own (suffix _sch), which
+# the sign-off leaves in place whether the section is drawn or not.
+$(BUILD)/spice/leaves_sch.spice: $(SECTION_LEAVES:%=$(BUILD)/xschem/%.spice)
+	@mkdir -p $(@D)
+	cat $^ | $(RENAME) > $@
+
+$(BUILD)/spice/resonator_sch.spice: spice/resonator.spice
+	@mkdir -p $(@D)
+	$(RENAME) $< > $@
+
+$(BUILD)/spice/boltpass_sch.spice: spice/boltpass.spice
+	@mkdir -p $(@D)
+	$(RENAME) $< > $@
 
 # ------------------------------------------------------------------------------
 # Section layout

@@ -262,17 +262,17 @@ def kick_wave(tank=0.3, scale=2e-3):
     common = ring(kick_post.T_SUPPLY, 10.0)
     return {"time": t, "outp": 0.35 + differential / 2, "outn": 0.35 - differential / 2,
             "x1p": tank + common, "x1n": tank + common, "x2p": tank + common, "x2n": tank + common,
-            "im2_res1": np.full(len(t), 81e-6), "im2_res2": np.full(len(t), 79e-6)}
+            "y1": np.full(len(t), tank + 0.61), "y2": np.full(len(t), tank + 0.59)}
 
 
 def test_kick_judge_prints_both_ratios(capsys):
     assert kick_post.judge(3, kick_wave()) == []
     figures = [line for line in capsys.readouterr().out.splitlines() if "=" in line]
     assert [line.split(" = ")[0] for line in figures] == ["decay_ratio", "decay_ratio",
-                                                          "im2_res1_ua", "im2_res2_ua"]
+                                                          "m2_vgs_res1_mv", "m2_vgs_res2_mv"]
     assert float(figures[0].split(" = ")[1]) < 0.05
-    assert figures[2] == "im2_res1_ua = 81"
-    assert figures[3] == "im2_res2_ua = 79"
+    assert float(figures[2].split(" = ")[1]) == pytest.approx(610.0, abs=0.5)
+    assert float(figures[3].split(" = ")[1]) == pytest.approx(590.0, abs=0.5)
 
 
 @pytest.mark.parametrize("tank", [0.10, 0.65])
