@@ -2283,3 +2283,1524 @@ dB, and at typical trim the rejection and gain fall. Neither is kept.
 - benches/cmloop.sp holds its own copy of the resonator with the port lists
   of active_inductor and cm_loop, so any port change there must be made in
   that copy too.
+
+8. Z hold amplifier and the wake at every corner
+------------------------------------------------
+Every figure comes from the schematic. Figures marked "scratch" come from
+decks under build/diag that include the header and cells of a ``signoff sim``
+run folder (slow_cold) or a header written in the same form for the other
+corners, run with ngspice on one thread. They have no tone and stop at
+400 ns, and the errors are Z and the tank common mode over the 2.5 ns before
+the fall of os, against the enabled operating point at the same code.
+They are design exploration, not sign-off runs. Every other figure names
+its ``signoff sim`` command.
+
+1. Design
+~~~~~~~~~
+
+While os is high a five-transistor amplifier in each active inductor drives
+Z through a PMOS switch (MTP, 8u/0.13u in two fingers, well on the amplifier
+output zh, inner diffusion on Z) and senses Z through a second, small PMOS
+switch (MTS, 1u, well on zs) on the gate of its inverting input. The hold
+loop therefore puts Z on vz whatever MTP's resistance, and vz only sees the
+gate of MHR. There is no dummy (failure 7). The amplifier has an
+8-unit tail on vbn (MHT, about 80 uA, switched by MHE on os), a 16u/1u NMOS
+pair (MHS, MHR) and a 64u/0.5u PMOS mirror (MHA, MHB). MHO holds the mirror
+off once os falls. With en low vbn is at 0 V, so the amplifier draws no
+current, and RZ takes Z to vz, which is at 0 V.
+
+The hold one-shot of wake_hold ends about 100 ns after boost in place of
+40 ns (RO2 95 k in place of 38 k), because the Y loop of each section is
+still settling at the end of the old hold at slow_fast_rc (failure 6).
+
+No port list changed.
+
+2. Design failures met
+~~~~~~~~~~~~~~~~~~~~~~
+
+1. The old 1u CMOS pair did not hold Z at the slow corners. Its NMOS has
+   about 0.45 V of gate drive at 1.08 V and -20 C with Z near 0.6 V, and its
+   PMOS has 0.6 V with its well on vdd. Z follows r through Cc during the
+   hold (0.43 to 0.61 V at slow_cold while vz is 0.59 V) and is released
+   121 mV low (scratch, slow_cold, code 15).
+2. A wider switch from vz (NMOS 4u, PMOS 16u with its well on vz) halves
+   Z's error, but vz itself then sags 48 mV at release, because the line
+   charges Cc of four sections multiplied by X's gain (scratch, slow_cold).
+   With an ideal copy of vz behind the same switch Z was released 10 mV low
+   and X 40 mV low, so the line, not the switch alone, sets the error.
+3. A 20 uA follower driving Z through the switch could not charge that
+   load fast enough (Z 92 mV low, scratch, slow_cold). Sensing Z itself
+   and raising the tail to 80 uA brought Z to 7 to 8 mV low at slow_cold
+   and 13 mV low at slow_fast_rc (scratch).
+4. Sensing Z with the pair's gate on Z adds about 60 fF of gate to Z, so the
+   sense goes through its own small switch (MTS) and the gate sits on zs.
+5. With a 16u/0.5u mirror the amplifier held Z 9.5 mV below vz at
+   slow_fast_rc (scratch, hold 40 ns longer). The mirror's diode sat at
+   0.39 V against 0.61 V at the output, and the drain mismatch sets the
+   offset. A 64u/0.5u mirror runs near its threshold, puts da at 0.56 V and
+   cuts the offset to 3 mV (scratch).
+6. At slow_fast_rc X is still 20 mV high at release with Z within 4 mV
+   (scratch, hold 40 ns longer), because Y is 28 mV above its final and
+   falls by about 0.6 mV/ns: the Y loop of the section has not settled.
+   X then falls after release and takes Z with it through Cc. A hold that
+   ends 100 ns after boost (RO2 95 k) in place of 80 ns (76 k) brought X to
+   14.5 mV high (scratch) and the drift from 0.1011 to 0.0593 dB (table).
+7. A 12u drive switch (one finger pair, source on Z) with a 6u dummy on Z
+   lowered every centre at slow_cold by 2.2 to 2.6 % (code 0 from 244.6 to
+   238.2 MHz, code 15 from 423.7 to 415.0 MHz, from the search of the wake
+   bench), and code 0 then had no -3 dB point above the 200 MHz start of the
+   search, so the wake bench failed at slow_cold (build/sim-wake-c). The
+   dummy changed Z at release by under 0.5 mV (scratch, slow_cold, code 14:
+   -1.2 mV with it, -0.9 mV without). The switch is now 8u with its inner
+   diffusion on Z and no dummy.
+8. At release the tail of each amplifier turns off and the channel charge
+   of the four MHR gates lifts vz by about 7 mV for a few ns (scratch,
+   slow_cold). Z and X then lie 2 to 3 mV and 4 to 5 mV above their finals
+   40 ns after the release and are still coming down.
+9. The amplifier's offset changes sign over the corners. Z is released
+   9.3 mV high at typical and 20.2 mV high at fast_hot (X within 2.2 mV,
+   because the Y loop holds it), against 1 to 3.6 mV low at the slow
+   corners. The mirror's diode sits near vdd less a PMOS threshold, well
+   above zh at the fast corners, so the drain mismatch that failure 5 cut
+   at slow_fast_rc turns over. Z then settles through RZ over 600 to 700 ns
+   (z_settle_ns). The drift stays at 0.035 and 0.073 dB there. A mirror
+   whose diode follows zh (a cascode, or a diode level shifted to vz) is
+   the next step. It was not tried.
+
+3. Attempts and figures
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The wake bench, ``signoff sim signoff/boltpass.toml wake --corner CORNER``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Version
+     - Corner
+     - wake_ns
+     - wake_short_ns
+     - wake_drift_db
+     - Z1 / X1 at release (mV)
+     - Out
+   * - commit 0e3664e (whole sign-off run)
+     - slow_cold
+     - 809.5
+     - 192
+     - 2.68
+     - -120 / +318
+     - lead's run
+   * - commit 0e3664e (whole sign-off run)
+     - slow_fast_rc
+     - bench failed
+     - bench failed
+     - 3.63
+     - -126 / +301
+     - lead's run
+   * - first hold amplifier, 16u/0.5u pair and mirror, RO2 38 k (working tree before commit 10cbf17)
+     - slow_fast_rc
+     - 237.1
+     - 219.3
+     - 0.147
+     - -12.6 / +22.9
+     - build/sim-wake-a
+   * - 64u mirror, 16u/1u pair, RO2 76 k (commit 10cbf17)
+     - slow_fast_rc
+     - 242.0
+     - 234.1
+     - 0.1011
+     - -3.6 / +20.8
+     - build/sim-wake-b
+   * - RO2 95 k, 12u switch and 6u dummy (commit 55696fc)
+     - slow_fast_rc
+     - 249.4
+     - 239.1
+     - 0.0593
+     - -3.6 / +14.1
+     - build/sim-wake-c
+   * - RO2 95 k, 12u switch and 6u dummy (commit 55696fc)
+     - slow_cold
+     - bench failed (search, failure 7)
+     -  
+     -  
+     -  
+     - build/sim-wake-c
+   * - 8u switch, no dummy (commit 75d9da8)
+     - slow_cold
+     - 266.8
+     - 268.8
+     - 0.0469
+     - -1.1 / +0.4
+     - build/sim-d-sc
+   * - 8u switch, no dummy (commit 75d9da8)
+     - slow_fast_rc
+     - 249.4
+     - 241.6
+     - 0.0683
+     - -3.4 / +14.2
+     - build/sim-d-sf
+   * - 8u switch, no dummy (commit 75d9da8)
+     - typical
+     - 239.5
+     - 241.6
+     - 0.0727
+     - +9.3 / -1.2
+     - build/sim-d-ty
+   * - 8u switch, no dummy (commit 75d9da8)
+     - fast_hot
+     - 192.4
+     - 192.0
+     - 0.0351
+     - +20.2 / -2.2
+     - build/sim-d-fh
+
+
+The commands were, in order: ``taskset -c 2 signoff sim signoff/boltpass.toml
+wake --corner slow_cold -j 1 --out build/sim-wake-base`` (commit 92694e6, same
+figures as the lead's run), `taskset -c 2,3 signoff sim
+signoff/boltpass.toml wake --corner slow_cold,slow_fast_rc -j 2 --out
+build/sim-wake-a`` (stopped after slow_fast_rc), the same with ``--at
+temp=-20`` (build/sim-wake-b, stopped during the supply crossings), and from
+build/sim-wake-c on ``--at temp=-20 --at vdd=1.08`` (slow corners), ``--at
+temp=27 --at vdd=1.2`` (typical) or ``--at temp=85 --at vdd=1.32` (fast_hot),
+``--samples 0 -j 2``, so that each run holds the corner alone. The crossings of
+the wake rows (typical at -20 and 85 C, the supply ends) were not run.
+
+4. Trim and kick
+~~~~~~~~~~~~~~~~
+
+Trim with the hold of commit 75d9da8, ``signoff sim signoff/boltpass.toml
+trim --corner CORNER`` with the ``--at`` of section 3. The figures of commit
+0e3664e are those of the lead's whole sign-off run (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Best code
+     - Centre error (%)
+     - Untrimmed at code 8 (%)
+     - Gain (dB)
+     - Rejection (dB)
+     - Noise (nV/rtHz)
+     - Out
+   * - typical
+     - 7
+     - 1.77 (1.36)
+     - +1.95 (+2.37)
+     - 14.24 (14.29)
+     - 28.68 (28.7)
+     - 11.61 (11.6)
+     - build/sim-d-ty
+   * - slow_cold
+     - 14
+     - 1.196 (1.59)
+     - -18.6 (-18.3)
+     - 3.147 (3.14)
+     - 25.54 (25.5)
+     - 15.53 (15.5)
+     - build/sim-d-sc
+   * - fast_hot
+     - 2
+     - 0.378 (0.07)
+     - +23.41 (+23.9)
+     - 29.6 (29.93)
+     - 39.0 (39.3)
+     - 10.35 (10.4)
+     - build/sim-d-fh
+   * - slow_fast_rc
+     - 7
+     - 1.251 (0.83)
+     - +1.99 (+2.42)
+     - 5.637 (5.66)
+     - 22.53 (22.5)
+     - 13.96 (13.9)
+     - build/sim-d-sf
+
+
+Figures in parentheses are commit 0e3664e from the lead's whole sign-off
+run (README and signoff/pending). The hold devices on Z (MTP's inner
+diffusion and MTS) lower the centre by about 0.4 % at typical and
+slow_fast_rc against the 1u CMOS pair. Every centre row is still within
+2 %, but at typical the margin falls from 0.64 to 0.23 %. A CZ smaller by
+the added junction would give it back. CZ is not part of this change, and
+no run has sized that.
+
+Kick, ``signoff sim signoff/boltpass.toml kick --corner CORNER --samples 0 -j 2``
+on commit 75d9da8 (out build/sim-e-fast and build/sim-e-slow):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst decay ratio
+     - Result
+   * - typical
+     - 0.00199
+     - met
+   * - fast_hot
+     - 0.0516
+     - met
+   * - slow_cold
+     - none
+     - bench failed: "Transient op failed, timestep too small"
+   * - slow_fast_rc
+     - none
+     - bench failed: code 0 has x1p at 0.818 V before the kick, M2 at 0.012 uA
+
+
+The stability row is therefore missed at the slow corners with this hold,
+where it was met at commit 0e3664e. The likely cause, not yet checked by a
+run, is that zh and zs float while os is low: only leakage sets them, so the
+kick deck's operating point can put MTP's well (zh) low, forward the
+junction of Z into it and hold Z, and with it M1, off (X at 0.818 V is the
+off state of M2). An operating point of the same netlist at slow_fast_rc,
+code 0, from the scratch deck finds zh at 1.026 V, zs at 1.007 V and X at
+0.218 V, so the solution depends on the deck. The fix to try first is a
+PMOS on os from vdd to zh and one to zs (as MHO does for da), so that both
+sit at vdd whenever the hold is off.
+
+5. Code steps
+~~~~~~~~~~~~~
+
+``signoff sim signoff/boltpass.toml codestep kick --corner
+slow_cold,slow_fast_rc --samples 0 -j 2`` on commit 75d9da8 (out
+build/sim-e-slow): worst_ratio 0.3794 at slow_cold and 0.0032 at
+slow_fast_rc, against 0.965 and 0.749 at commit 0e3664e. The row is met at
+both slow corners. Code 0 rang after the wake because the wake left Z 120
+mV low and X 300 mV high, far from the operating point from which code 0
+decays (the kick bench starts there). With Z and X within a few mV at
+release the state at the 410 ns step is close to the operating point. The
+codestep bench was not run at typical or fast_hot.
+
+6. After the merge: floating wells and power-down
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every figure below comes from the schematic, on the merge of this chapter's
+hold with the loops of chapter 9 and the budgets of chapter 10.
+
+1. The kick bench stopped with "timestep too small" at slow_cold and had
+   x1p at 0.818 V with M2 nearly off at slow_fast_rc. Cause: zh and zs, the
+   wells of MTP and MTS, float once os falls, so the operating point could
+   pull MTP's well low and clamp Z. Fix: two 1u PMOS pull-ups on os (MHU,
+   MSU) take zh and zs to vdd after the hold. The kick then read 0.0013,
+   0.0023, 0.0020 and 0.2845 at slow_cold, slow_fast_rc, typical and
+   fast_hot (``signoff sim build/lead.toml kick --corner slow_cold,slow_fast_rc,typical,fast_hot --samples 0 -j 4``,
+   run sim-k1, where build/lead.toml is signoff/boltpass.toml without the
+   rows that carry ``at`` or ``samples``).
+2. Power-down current at fast_hot rose from 1.707 uA to 2.795 uA with the
+   hold amplifier (``signoff sim build/lead2.toml pd --corner fast_hot --samples 0``,
+   run sim-int3). With os high and en low the mirror's leak reached vz
+   through MTP, which is on, and Z. A PMOS (MHD) on a local enable (an
+   inverter on enb, MIP and MIN) holding the mirror's diode at vdd cut it to
+   2.461 uA (run sim-pd2), but then the diode's node leaked 162 nA per
+   active inductor through MHR and the tail, whose switch MHE is on while
+   os is high (scratch, device currents of resonator 1 over the last
+   200 ns). An NMOS (MHF) on the same local enable in series with the tail
+   brought the figure to 1.892 uA (run sim-pd3). The plan's 1.5 uA is still
+   missed (pending ``pd_budget``).
+3. On the fixed hold, ``signoff sim build/lead2.toml wake codestep --corner slow_fast_rc,slow_cold,typical,fast_hot --samples 0 -j 4``
+   (run sim-w2) read wake 254.4, 266.8, 239.5 and 187.5 ns, wake_short
+   239.1, 268.8, 244.1 and 187.1 ns, wake_drift 0.089, 0.051, 0.074 and
+   0.040 dB, and codestep 0.0017, 0.069, 0.0013 and 0.066 at slow_fast_rc,
+   slow_cold, typical and fast_hot: every one met. The startup bench's
+   settling grew with the longer hold, to 284.9 ns at slow_cold against
+   the 300 ns limit (``signoff sim build/lead2.toml startup --corner slow_cold,slow_fast_rc,fast_hot --samples 0``,
+   run sim-st1), 243.7 ns at typical (run sim-int1).
+
+
+9. Section terms and loop bandwidth
+-----------------------------------
+Every figure here comes from the schematic. Each names the ``signoff sim``
+command that made it and its output folder under build/ (the run). All runs
+were made under ``taskset`` on cores 4 and 5. The kept design is that of
+commit 081d539 (loops of run sim-cm6); runs sim-s6, sim-s6c, sim-k6, sim-t6a
+and sim-t6b were made on it.
+
+1. Section terms
+~~~~~~~~~~~~~~~~
+
+The section bench now prints, at each code, Rf, the capacitance of the
+ladder's nodes and C_X as notes. They come from five more AC sweeps per code
+in which the input source is off and a differential test current drives one
+node of resonator 1 (X, Y, Z, the ladder's first tap n0 and its Cc end r).
+The five responses at each frequency form the node impedance matrix, whose
+inverse is the node admittance matrix Y of those five nodes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Definition
+     - Frequency
+   * - Rf
+     - Re(-1/Y[x,n0]) + Re(-1/Y[n0,r]), R0 and the rest of the ladder in series
+     - 1 MHz (also printed at 403.5 MHz)
+   * - Ladder capacitance
+     - Im of the row sums of n0 and r, over omega: every capacitance of the ladder's nodes from n0 to r to ground or to the switch gates
+     - 1 MHz
+   * - C_X
+     - Im(Y[x,x] + Y[x,n0]) over omega: X to ground and to the held nodes (Cgs2 included), R0's series branch left out
+     - 403.5 MHz
+
+
+C_X is taken at 403.5 MHz because neg_gm's gate coupling (96 fF into
+100 kOhm) turns its transconductance into a large susceptance at 1 MHz.
+
+The table below is from
+``signoff sim signoff/boltpass.toml section --corner typical,slow_cold,fast_hot,slow_fast_rc --samples 0 -j 1``
+(run sim-s6), typical corner; the run was
+stopped after typical to free the core, and the other corners' terms are in
+section 1.1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Rf at 1 MHz (kOhm)
+     - Rf at 403.5 MHz (kOhm)
+     - Ladder (fF)
+     - C_X (fF)
+     - Section centre at X1 (MHz)
+   * - 0
+     - 9.877
+     - 8.382
+     - 189.8
+     - 496.9
+     - 284.005
+   * - 1
+     - 8.956
+     - 7.953
+     - 196.3
+     - 497.0
+     - 295.266
+   * - 2
+     - 8.113
+     - 7.420
+     - 202.8
+     - 497.3
+     - 307.023
+   * - 3
+     - 7.342
+     - 6.846
+     - 209.3
+     - 497.7
+     - 319.207
+   * - 4
+     - 6.639
+     - 6.270
+     - 215.8
+     - 498.3
+     - 331.780
+   * - 5
+     - 5.999
+     - 5.716
+     - 222.3
+     - 498.9
+     - 344.734
+   * - 6
+     - 5.418
+     - 5.195
+     - 228.9
+     - 499.5
+     - 358.081
+   * - 7
+     - 4.890
+     - 4.712
+     - 235.4
+     - 499.8
+     - 371.843
+   * - 8
+     - 4.412
+     - 4.268
+     - 241.9
+     - 499.6
+     - 386.074
+   * - 9
+     - 3.981
+     - 3.863
+     - 248.4
+     - 499.0
+     - 400.830
+   * - 10
+     - 3.593
+     - 3.496
+     - 254.9
+     - 498.3
+     - 416.187
+   * - 11
+     - 3.245
+     - 3.163
+     - 261.4
+     - 497.8
+     - 432.234
+   * - 12
+     - 2.933
+     - 2.865
+     - 267.9
+     - 497.4
+     - 449.073
+   * - 13
+     - 2.655
+     - 2.599
+     - 274.4
+     - 497.1
+     - 466.770
+   * - 14
+     - 2.409
+     - 2.365
+     - 280.9
+     - 496.9
+     - 485.312
+   * - 15
+     - 2.190
+     - 2.161
+     - 287.4
+     - 496.8
+     - 504.554
+
+
+Rf falls to 2.19 kOhm at code 15. Scaled from code 0 (9.88 kOhm over about
+35 um of rppd with every switch open), R0 and A14 give about 0.53 kOhm, so
+the fourteen closed switches (8u/0.13u each) add about 1.6 kOhm, and the top
+of the range is set by their on-resistance more than by the ladder. Each
+switch that closes adds about 6.5 fF to the ladder's nodes (190 to 287 fF
+from code 0 to 15), and the ladder's distributed capacitance lowers its
+resistance at 403.5 MHz by 15 % at code 0 and by 1 % at code 15. C_X stays
+within 497 to 500 fF over the codes.
+
+1.1 Other corners at code 0
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The table below is from
+``signoff sim build/fast.toml section --corner slow_cold,fast_hot,slow_fast_rc --at every_code=0 --samples 0 -j 1``
+(run sim-s6c, same design), code 0 only; the typical row is code 0 of run
+sim-s6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rf at 1 MHz (kOhm)
+     - Rf at 403.5 MHz (kOhm)
+     - Ladder (fF)
+     - C_X (fF)
+     - M2 against 2.4 MU1 (%)
+   * - typical
+     - 9.877
+     - 8.382
+     - 189.8
+     - 496.9
+     - +2.0
+   * - slow_cold
+     - 10.734
+     - 8.694
+     - 195.9
+     - 513.8
+     - +5.3
+   * - fast_hot
+     - 9.028
+     - 7.965
+     - 182.9
+     - 476.2
+     - -0.5
+   * - slow_fast_rc
+     - 8.995
+     - 7.794
+     - 195.5
+     - 477.5
+     - +7.8
+
+
+M2's design value is now 2.4 times MU1's current, because the copies shrank
+with MU1 (section 2). M2 carries 23.56, 64.88 and 32.07 uA at slow_cold,
+fast_hot and slow_fast_rc against 22.78, 64.34 and 31.17 uA on the base
+(``signoff sim signoff/boltpass.toml section cmloop --corner typical,slow_cold,fast_hot,slow_fast_rc --samples 0 -j 2``,
+run sim-base on commit 92694e6).
+
+2. Common-mode loop bandwidth
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The two loops' unity-gain frequencies must lie in 10 to 40 MHz at every
+corner, with a phase margin of at least 45 degrees and at most 50 uA in the
+loops of one section. The base (commit 92694e6) missed the M2 loop at
+slow_cold and the current at fast_hot (the pending list names the Y loop at
+8.1 MHz; this run reads 8.1 MHz for the M2 loop and 13.8 MHz for the Y
+loop), because the loops' bias units grow by
+3 to 1 from slow_cold to fast_hot. Since each loop's gain tracks its own
+current (weak inversion pairs), its unity-gain frequency spreads about
+2.4 to 1 over the corners, which fits in the 4 to 1 window once the centre
+of the spread is placed. The current was found by running the replica of
+Y and X at a quarter unit and the M2 loop's PMOS source at 7/8 of a unit,
+and the bandwidth by giving the Y loop's tail 7/16 of a unit and dropping C1,
+so that neg_gm's PMOS gates alone load vpx.
+
+Every row below comes from
+``signoff sim signoff/boltpass.toml cmloop --corner typical,slow_cold,fast_hot,slow_fast_rc --samples 0 -j 2``
+(sim-base also ran the section bench, sim-cm6 ran with ``-j 1``), figures
+typical / slow_cold / fast_hot / slow_fast_rc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Change from the base
+     - M2 loop (MHz)
+     - Y loop (MHz)
+     - Current (uA)
+     - Worst margin (deg)
+   * - sim-base
+     - none (the bench's tank still at 6.0 um)
+     - 14.04 / 8.13 / 21.30 / 12.97
+     - 24.26 / 13.83 / 34.59 / 19.69
+     - 45.74 / 25.42 / 76.76 / 33.98
+     - 101.4
+   * - sim-cm1
+     - C1 0.17 pF, Y loop tail and replica at a quarter unit (MR 1u, RX 112 um)
+     - 17.59 / 10.83 / 25.91 / 16.36
+     - 12.03 / 5.89 / 17.93 / 8.44
+     - 27.41 / 15.14 / 46.30 / 20.27
+     - 101.1
+   * - sim-cm2
+     - as sim-cm1, MU1 and the copies at 3/4 (6u, 3.75u), no C1, tail at half a unit
+     - 16.19 / 9.89 / 23.71 / 14.48
+     - 22.43 / 13.47 / 30.25 / 18.50
+     - 27.61 / 15.16 / 46.92 / 20.45
+     - 104.1
+   * - sim-cm3
+     - as sim-cm2, MU1 and the copies at 7/8 (7u, 4.375u), tail 7/16
+     - 19.33 / 12.09 / 27.92 / 17.46
+     - 20.52 / 12.02 / 28.06 / 16.61
+     - 28.61 / 15.73 / 48.54 / 21.18
+     - 103.8
+   * - sim-cm5
+     - as sim-cm3, copies 4.6u, MR 1.6u (operating point restored)
+     - 20.08 / 12.37 / 28.97 / 17.87
+     - 20.26 / 11.44 / 28.46 / 16.21
+     - 28.52 / 15.67 / 48.42 / 21.10
+     - 102.7
+   * - sim-cm6
+     - as sim-cm5, copies 4.5u (kept)
+     - 19.57 / 11.97 / 28.33 / 17.37
+     - 20.07 / 11.31 / 28.29 / 16.04
+     - 28.52 / 15.67 / 48.42 / 21.10
+     - 103.0
+
+
+sim-cm3 met every loop row but moved the operating point: the 1u replica
+diode (narrow-channel Vth) put Y 32 to 47 mV and X 25 to 37 mV above the
+base, and M2 carried 7 to 10 % more than before. The filter's Q rose at every
+corner and fast_hot oscillated (section 3, run sim-tk3). A 2u diode put X 10
+to 14 mV below the base; 1.6u with copies of 4.6u put X within 4 mV and M2
+within 3 % of the base at every corner
+(``signoff sim signoff/boltpass.toml section --corner typical,slow_cold,fast_hot,slow_fast_rc --at every_code=0 --samples 0 -j 2``,
+runs sim-op4 and sim-op5). On sim-cm5 the kick bench read 0.5167 at fast_hot,
+code 0 (run sim-tk5), against 0.081 on the base, most likely because the
+smaller copies load X less and M2 ran 2 % higher there; copies of 4.5u
+(sim-cm6) read
+0.3406 (``signoff sim signoff/boltpass.toml kick --corner fast_hot --samples 0 -j 1``,
+run sim-k6).
+
+3. Slow-corner Q
+~~~~~~~~~~~~~~~~
+
+The loaded Q at slow_cold and slow_fast_rc stays near 3.2 and 2.6 on the
+kept design, as on the base. Two levers were tried, each on top of the kept
+loops (sim-cm6): the tank level (seen in sim-cm3) and R_L's
+share of M1's current against MP, with the ladder's lengths scaled with
+R_L so that Rf G_Y, and with it the range, stays about the same. Neither is
+kept. Alone, each lifts the slow corners' Q but drives fast_hot towards oscillation,
+because G_Y and the tank loss fall at every corner, and fast_hot already
+sits closest to the edge (filter Q 9 to 77 over the codes there).
+
+Trim figures come from
+``signoff sim build/fast.toml trim --corner CORNERS --samples 0 -j 1``, where
+build/fast.toml is signoff/boltpass.toml without the rows that carry ``at`` or
+``samples`` (same benches, corners and limits); the R_L runs use copies
+(build/fast-rl*.toml) that point at netlists of the changed active_inductor
+(and, for sim-rl3, neg_gm) under build/, with the kept cm_loop. Figures are
+typical / slow_cold / fast_hot / slow_fast_rc; "-" marks a corner not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Change
+     - Loaded Q at best code
+     - Gain (dB)
+     - Rejection (dB)
+     - Noise (nV/rtHz)
+     - Widest step (%)
+     - Highest Q over the codes
+     - Kick, worst
+   * - base (sign-off run on 0e3664e)
+     - none
+     - 4.2 / 3.2 / 13 to 15 / 2.6
+     - 14.3 / 3.1 / 29.9 / 5.7
+     - 28.7 / 25.5 / 39.3 / 22.5
+     - 11.6 / 15.5 / 10.4 / 13.9
+     - 3.92 / 3.83 / 3.85 / 3.53
+     - -
+     - 0.081
+   * - sim-t6a, sim-t6b (kept)
+     - loops of sim-cm6
+     - 4.27 / 3.22 / 18.1 / 2.64
+     - 14.73 / 3.59 / 31.92 / 5.97
+     - 29.06 / 25.81 / 41.19 / 22.71
+     - 11.41 / 15.20 / 10.10 / 13.72
+     - 3.91 / 3.82 / 3.83 / 3.53
+     - 5.85 / 3.22 / 76.9 / 3.11
+     - 0.3406 at fast_hot, code 0 (sim-k6); 0.0023 and 0.0032 at slow_cold and slow_fast_rc (sim-t6b); 0.0028 at typical (sim-t6b)
+   * - sim-tk3
+     - loops of sim-cm3: X 25 to 37 mV and Y 32 to 47 mV above the base
+     - 5.71 / 3.95 / 340 / 3.34
+     - 18.68 / 7.73 / 58.56 / 10.52
+     - 32.47 / 29.15 / 67.34 / 26.12
+     - 10.47 / 12.99 / 9.43 / 11.55
+     - 3.85 / 3.73 / 3.78 / 3.41
+     - 9.52 / 4.19 / 340 / 3.89
+     - 0.963 at fast_hot, code 0
+   * - sim-rl1
+     - R_L 33 um (4.4 kOhm), R0 and A0 to A14 times 1.2
+     - - / 4.58 / 68.3 / -
+     - - / 8.62 / 44.12 / -
+     - - / 30.95 / 53.43 / -
+     - - / 13.69 / 10.07 / -
+     - - / 4.31 / 4.35 / -
+     - - / 4.58 / 1826 / -
+     - not run
+   * - sim-rl2
+     - R_L 27.5 um (3.6 kOhm), R0 and A0 to A14 times 1.1
+     - - / 3.89 / 49.4 / -
+     - - / 6.23 / 40.82 / -
+     - - / 28.51 / 49.94 / -
+     - - / 14.36 / 10.06 / -
+     - - / 4.08 / 4.11 / -
+     - - / 3.89 / 176 / -
+     - 0.937 at fast_hot, code 0 (codes 1 and 2 read 0.824 and 0.507; run sim-rl2k)
+   * - sim-rl3
+     - as sim-rl2, neg_gm pair 4.0u (from 4.3u)
+     - - / 3.67 / 13.9 / -
+     - - / 5.29 / 29.27 / -
+     - - / 27.61 / 38.50 / -
+     - - / 14.76 / 10.39 / -
+     - - / 4.10 / 4.11 / -
+     - - / 3.67 / 51.6 / -
+     - 0.1723 at fast_hot, code 0 (run sim-rl3k)
+   * - sim-rl4
+     - R_L 27.5 um, R0 and A0 to A14 times 1.05, neg_gm pair 4.0u
+     - 4.78 / 3.63 / 17.6 / 2.85
+     - 15.27 / 6.02 / 31.49 / 6.79
+     - 29.51 / 28.11 / 40.98 / 23.73
+     - 11.60 / 14.44 / 10.39 / 13.82
+     - 4.08 / 3.99 / 4.00 / 3.71
+     - 6.25 / 3.66 / 54.2 / 3.50
+     - 0.1843 at fast_hot, code 0, and 0.0029 at typical (run sim-rl4k); slow corners not run
+
+
+sim-tk3 ran ``signoff sim signoff/boltpass.toml trim kick --corner typical,slow_cold,fast_hot,slow_fast_rc --samples 0 -j 2``.
+The kept loops' kick figures come from
+``signoff sim build/fast.toml trim kick --corner slow_cold,slow_fast_rc,typical --samples 0 -j 1``
+(run sim-t6b) and the fast_hot figure from run sim-k6 (section 2).
+
+Per step of R_L, the slow_cold Q rose from 3.22 to 3.89 and 4.58 while the
+fast_hot Q at its worst code rose from 77 to 176 and 1826, so the fast_hot
+Q grows much faster than the slow corners' Q. With the neg_gm pair cut from
+4.3u to 4.0u as well (sim-rl3), the slow_cold Q stays at 3.67 (against
+3.22 on the kept design) while the fast_hot Q over the codes falls to 11 to
+52 (against 9 to 77), so R_L's share and the pair together trade better
+than either alone, and the kick bench reads 0.1723 at fast_hot, code 0,
+against 0.3406 on the kept design
+(``signoff sim build/fast-rl3.toml kick --corner fast_hot --samples 0 -j 1``,
+run sim-rl3k). It is not kept: the ladder scaled by 1.1 widened the
+steps to 4.1 % (trim_gap at most 4 %), typical and slow_fast_rc were not
+run, and slow_cold still reads 3.67 against the target of 5 (gain 5.29 dB
+against 6). The range does not scale with Rf alone, because the switches'
+on-resistance (section 1) does not scale with the ladder, so the next step
+is a ladder re-fitted from a run of this candidate.
+
+sim-rl4 takes that step with the ladder scaled by 1.05 and ran at all four
+corners (``signoff sim build/fast-rl4.toml trim --corner typical,slow_cold,fast_hot,slow_fast_rc --samples 0 -j 2``).
+It is the best candidate found: the centre rows hold (1.84, 1.79, 1.35 and
+1.27 %, best codes 8, 13, 2 and 7), the gain meets 6 dB at every corner
+(6.02 dB at slow_cold, 6.79 dB at slow_fast_rc), and rejection and the
+slow corners' noise improve at every corner against the kept design. It
+misses trim_gap by a hair at typical (4.08 %) and fast_hot (4.004 %). The
+kick bench reads 0.1843 at fast_hot, code 0, and 0.0029 at typical
+(``signoff sim build/fast-rl4.toml kick --corner fast_hot,typical --samples 0 -j 2``,
+run sim-rl4k); the slow corners' kick was not run. Also,
+the slow corners' Q (3.63 and 2.85) stays below 5. It was not taken into the
+schematics because the ladder still needs its re-fit for steps under 4 %,
+and the section, cmloop, wake and codestep benches were not run on it.
+Its ladder lengths in um (rppd, 1 um wide) are R0 0.926, A14 1.047, A13 1.177, A12 1.318, A11 1.468, A10 1.629, A9 1.802, A8 1.988, A7 2.187, A6 2.400, A5 2.630, A4 2.876, A3 3.140, A2 3.423, A1 3.726, A0 4.052.
+
+4. Failures met
+~~~~~~~~~~~~~~~
+
+1. The first sweep of the terms used ``ac lin 2 1meg 403.5meg``, which wrote
+   only the 1 MHz row. Fix: ``ac lin 3 1meg 806meg``, whose middle point is
+   403.5 MHz.
+2. Ten single-point sweeps per code (one per node and frequency) made the
+   section bench several times slower, because each sweep repeats the
+   operating point: after five minutes the four-corner run had not finished
+   its first two corners (it had taken two minutes a corner before). It was
+   stopped. Fix: one three-point sweep per node.
+3. benches/cmloop.sp still carried the tank halves at 6.0 um; they now follow
+   spice/resonator.spice (5.5 um). The loops are common-mode, so their
+   figures did not move.
+4. ``--samples 0`` leaves out the sampled rows but not those with ``at``, so the
+   trim runs sim-tk3 and sim-tk5 went on to the temperature and supply
+   crossings at every corner and held both cores long after their corner
+   figures were out, slowing the runs beside them. sim-tk3 ran to its end;
+   sim-tk5 was stopped. Later runs use build/fast.toml (section 3). The
+   crossing figures of sim-tk3 are not used here.
+
+
+10. Power, leakage and the crossings
+------------------------------------
+Every figure here comes from the schematic netlists. A figure marked
+"bench" comes from ``signoff sim signoff/boltpass.toml BENCH`` at the corner
+named. A figure marked "scratch" comes from the deck that such a run wrote,
+run again with ``ngspice -b`` on the same header, .spiceinit and cells, and
+changed only as stated. No scratch deck is committed.
+
+1. Power-down current at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pd bench gives idd_ua 1.737 and bias_idd_ua 0.3035 (bench, pd,
+``--corner fast_hot``, commit 92694e6). The specification's 3 uA is met, and
+the plan's 1.5 uA is not.
+
+1.1 Current of each leaf
+^^^^^^^^^^^^^^^^^^^^^^^^
+
+To split the supply by leaf, the scratch deck fed the vdd pin of every
+instance of boltpass, and of every instance inside the resonator, through
+its own 0 V source. The currents are means over 0.8 to 1.0 us of the 1 us
+transient with en low, so no operating point stands in for them. Their sum
+is 1.730 uA against 1.737 uA at the bench's supply.
+
+The table gives the current of each leaf.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Owner
+     - Current (nA)
+   * - resonator 2
+     - section
+     - 507.0
+   * - resonator 1
+     - section
+     - 499.9
+   * - rf_decoder
+     - logic
+     - 151.2
+   * - gm_input
+     - signal path
+     - 144.0
+   * - bias_lines
+     - bias
+     - 129.7
+   * - wake_hold
+     - bias
+     - 124.0
+   * - out_buffer
+     - signal path
+     - 88.0
+   * - bias_core
+     - bias
+     - 54.0
+   * - gm_couple
+     - signal path
+     - 31.7
+
+
+Inside each resonator, each active inductor takes 186 to 189 nA, cm_loop
+102 to 104 nA and neg_gm 26 nA (scratch).
+
+1.2 Largest branches
+^^^^^^^^^^^^^^^^^^^^
+
+With en low, os sits high (1.32 V) and osb low, so every hold switch
+conducts and every rhigh-biased gate sits on its line, and the lines sit
+within 10 uV of vss. vbp, vpc and vpcb sit within 1 mV of vdd. The tank
+nodes rest at 33 mV, and Y of every active inductor at 61 uV.
+
+The table gives the device currents from vdd, largest first, from the pd
+bench's own branch list and from a scratch deck that saved the drain
+current of every device of the bias and signal-path leaves with a terminal
+on vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Current (nA)
+     - Path
+   * - M2 of each active inductor (4 of them)
+     - 98 to 101
+     - gate on Y at 0 V, drain on vdd, into X
+   * - MH of each active inductor (4 of them)
+     - 68
+     - off PMOS header, gate at vdd
+   * - gm_input MPA, MPB (224 um, 0.5 um)
+     - 52.9 each
+     - off PMOS loads on vbp, into X1 and the section's sinks
+   * - out_buffer MFA, MFB (20 um, 0.13 um)
+     - 43.7 each
+     - follower, gate on vgb at 0 V, over the off sink
+   * - bias_lines MVU
+     - 24.8
+     - vbp pull-up, carries the vbp replica's NMOS leakage
+   * - bias_lines MPIB (106 um boost copy)
+     - 24.7
+     - off boost copy on vpcb into the vgi boost diode
+   * - gm_input MHB and MPRB (96 um)
+     - 23.7
+     - boost replica of vgl, MHB on because osb is low
+   * - bias_core MVBU
+     - 18.0
+     - vpcb pull-up, carries the vpcb side's NMOS leakage
+   * - bias_lines MPBB, MPZB, MPGB
+     - 15.6, 12.2, 12.0
+     - off boost copies on vpcb
+   * - gm_couple MPA, MPB (64 um, 0.5 um)
+     - 15.1 each
+     - off PMOS loads on vbp
+   * - other bias devices
+     - below 8 each
+     - line mirrors, replicas, MCU
+
+
+The bias and signal-path leaves own 0.448 uA. The plan's 1.5 uA needs
+0.237 uA less, more than half of that. The section (1.007 uA), the decoder
+(0.151 uA) and wake_hold (0.124 uA) hold the rest.
+
+1.3 Attempts
+^^^^^^^^^^^^
+
+Each attempt changed the scratch deck's cells only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - idd (uA)
+     - Change of the leaves
+   * - A
+     - one PMOS header (100 um, 0.13 um, gate on boostb) under the six boost copies on vpcb
+     - 1.710
+     - bias_lines 129.7 to 102.3 nA
+   * - B
+     - one PMOS header (200 um, 0.13 um, gate on enb) under MPA, MPB, MPR and MHB of gm_input
+     - 1.703
+     - gm_input 144.0 to 91.1 nA, resonator 1 +18.7 nA
+   * - C
+     - out_buffer followers MFA and MFB at 0.2 um instead of 0.13 um
+     - 1.878
+     - out_buffer 88.0 to 229.3 nA
+
+
+A header is off with Vgs = 0 at 0.13 um, and it must be wide to pass the
+boost copies' 0.7 mA (more at fast_hot) with little drop, so its own
+leakage takes back most of the stack's gain. Attempt B needs enb as a new
+port of gm_input, and with the loads off, X1 is pulled down further and the
+section's devices under it see more drain voltage. Attempt C shows that at
+this corner the minimum-length NMOS leaks less than a longer one, because
+the halo implant raises its threshold, so longer off devices do not help
+here. A and B together would give about 1.68 uA.
+
+None of the three was kept in the schematics. The row cannot reach 1.5 uA
+from the bias and signal-path leaves alone. The largest paths are M2 and MH
+of the four active inductors (0.67 uA together) and cm_loop (0.21 uA),
+which belong to the section.
+
+2. Enabled power at typical
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The power bench gives power_mw 5.319 and bias_ua 188.2 (bench, power,
+``--corner typical``, commit 92694e6), 4.436 mA from 1.2 V. The
+specification's 5.4 mW is met, and the plan's 4.8 mW, 4.0 mA, is not.
+
+2.1 Current of each leaf
+^^^^^^^^^^^^^^^^^^^^^^^^
+
+The scratch deck of the power bench fed every instance through its own 0 V
+source, as in section 1.1, and saved the drain current of every device of
+the bias and signal-path leaves with a terminal on vdd. The currents are
+means over 0.90 to 1.02 us, after the enable edge at 20 ns.
+
+The table gives the current of each leaf and its largest branches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Current (uA)
+     - Largest branches (uA)
+   * - resonator 2
+     - 1082.8
+     - each active inductor 412.3, neg_gm 212.4, cm_loop 45.7
+   * - resonator 1
+     - 1080.3
+     - each active inductor 412.7, neg_gm 209.3, cm_loop 45.7
+   * - gm_input
+     - 1164.6
+     - MPA, MPB 544.9 each, vgl replica MPR 74.8
+   * - out_buffer
+     - 608.6
+     - followers MFA, MFB 304.3 each
+   * - gm_couple
+     - 311.4
+     - MPA, MPB 155.7 each
+   * - bias_lines
+     - 163.9
+     - MPZ, MPG, MPI 31.4 each, MPN 20.0, MRP 19.5, MPB 18.8, MHR 10.1
+   * - bias_core
+     - 24.3
+     - MP1 9.4, MP2 9.9, MPCN 3.0, MNF 1.9
+   * - wake_hold
+     - 0.0
+     -  
+   * - rf_decoder
+     - 0.0
+     -  
+
+
+The section takes 2.163 mA, the signal path's other leaves 2.085 mA and
+the bias 0.188 mA. Reaching 4.0 mA without the section means taking
+0.436 mA, a fifth, out of the leaves that are not the section. The input
+pair's current sets the input-referred noise, which is 11.61 nV/rtHz at
+typical against 12, so the output buffer, whose current buys only its own
+1/gm, is where the cut can go.
+
+2.2 Attempts
+^^^^^^^^^^^^
+
+Every attempt halves the vgl replica of gm_input as well (MPR 16 um and MDR
+6 um at the same finger widths, RR 2 um wide instead of 4 um, so twice the
+resistance at half the current, 40 uA instead of 80 uA), which saves
+37 uA. The output buffer's sinks go from 15 units of 8 um (about 300 uA a
+side) to 5 units (about 100 uA a side), which saves about 400 uA. The
+follower's 1/gm then grows, so the series resistor before the mixer load
+must shrink to keep the output pole, and the follower's width sets how much
+gain the slow corners keep.
+
+Attempts 1 and 2 ran through ``signoff sim signoff/boltpass.toml trim
+--samples 0 -j 1`` at the corners named. Attempt 3 ran benches/trim.py
+directly (scratch) in a copy of that run's folder at each corner, with the
+corner's header.spice and its cells.spice, in which only out_buffer was
+replaced. Only the four corners' nominal figures were taken, not the
+crossings that the trim bench's own rows add.
+
+The table gives the trim figures at the best code against commit 0e3664e
+(the results table of the README).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Centre error (%)
+     - Gain (dB)
+     - Rejection (dB)
+     - Noise (nV/rtHz)
+   * - 0e3664e
+     - typical
+     - 1.36
+     - 14.29
+     - 28.72
+     - 11.61
+   * - 0e3664e
+     - slow_cold
+     - 1.59
+     - 3.14
+     - 25.52
+     - 15.54
+   * - 0e3664e
+     - fast_hot
+     - 0.07
+     - 29.93
+     - 39.31
+     - 10.35
+   * - 0e3664e
+     - slow_fast_rc
+     - 0.83
+     - 5.66
+     - 22.53
+     - 13.95
+   * - 1: followers 7.5 um, ROA 2.8 um
+     - typical
+     - 1.136
+     - 13.15
+     - 29.73
+     - 11.56
+   * - 2: followers 7.5 um, ROA 0.8 um
+     - typical
+     - 0.856
+     - 14.44
+     - 28.66
+     - 11.54
+   * - 2
+     - slow_cold
+     - 1.725
+     - 2.872
+     - 25.71
+     - 15.58
+   * - 2
+     - fast_hot
+     - 0.707
+     - 30.31
+     - 38.99
+     - 10.27
+   * - 2
+     - slow_fast_rc
+     - 0.681
+     - 5.533
+     - 22.72
+     - 13.94
+   * - 3a: followers 10 um, ROA 0.8 um
+     - typical
+     - 0.934
+     - 14.61
+     - 28.55
+     - 11.54
+   * - 3a
+     - slow_cold
+     - 1.738
+     - 3.129
+     - 25.59
+     - 15.53
+   * - 3b: followers 12.5 um, ROA 1.0 um
+     - typical
+     - 1.049
+     - 14.61
+     - 28.62
+     - 11.53
+   * - 3b
+     - slow_cold
+     - 1.676
+     - 3.175
+     - 25.61
+     - 15.51
+   * - 3c: followers 12.5 um, ROA 1.2 um
+     - typical
+     - 1.081
+     - 14.49
+     - 28.75
+     - 11.53
+   * - 3c
+     - slow_cold
+     - 1.619
+     - 3.031
+     - 25.71
+     - 15.53
+   * - 3d: followers 15 um, ROA 1.1 um
+     - typical
+     - 1.152
+     - 14.65
+     - 28.64
+     - 11.53
+   * - 3d
+     - slow_cold
+     - 1.627
+     - 3.242
+     - 25.60
+     - 15.49
+   * - 3e: followers 15 um, ROA 1.2 um
+     - typical
+     - 1.169
+     - 14.58
+     - 28.71
+     - 11.53
+   * - 3e
+     - slow_cold
+     - 1.598
+     - 3.170
+     - 25.66
+     - 15.50
+   * - 3e
+     - fast_hot
+     - 0.308
+     - 30.40
+     - 39.24
+     - 10.26
+   * - 3e
+     - slow_fast_rc
+     - 0.846
+     - 5.675
+     - 22.76
+     - 13.91
+
+
+Attempt 1 gave power_mw 4.787 (bench, power, ``--corner typical``), but the
+follower's larger 1/gm on top of the 800 ohm resistor lowered the output
+pole, which cost 1.14 dB of gain for 1.0 dB of rejection. Attempt 2 put the
+pole back with a shorter resistor, and lost 0.27 dB of gain at slow_cold
+and 0.13 dB at slow_fast_rc, where the follower at a third of its current
+runs at the smallest gm. Attempt 3 widened the follower for gm at the same
+current and set the resistor between gain at slow_cold and rejection at
+typical, which trade about 0.7 dB of gain for 0.65 dB of rejection per
+micrometre of resistor. 3e (15 um followers in 6 fingers, ROA and ROB
+1.2 um) holds every trim figure at every corner within 0.01 dB of
+0e3664e or better, except rejection at fast_hot (39.24 against 39.31 dB,
+against a limit of 30).
+
+2.3 Design as changed
+^^^^^^^^^^^^^^^^^^^^^
+
+3e is in the schematics. The power bench gives power_mw 4.793 at typical
+(bench, power, ``--corner typical,slow_cold,fast_hot,slow_fast_rc --samples
+0``), 1.92 at slow_cold and 9.074 at fast_hot, with bias_ua unchanged at
+188.2. The kick bench in the same run gives a worst decay ratio of 0.00226
+at typical, 0.00289 at slow_cold, 0.0885 at fast_hot and 0.00279 at
+slow_fast_rc. The sign-off run on 0e3664e gave 0.081 as the worst of the
+four corners, so fast_hot rose by about 0.008.
+
+A scratch run of the power deck at typical, which saved the node voltages,
+gave 3.997 mA. The follower's source now sits at 0.419 V, against about
+0.36 V before, because the wider follower runs at a lower current density.
+The mixer switch, whose gate is held at vdd, has 60 mV less overdrive. The
+trim figures above already include it. vgl sits at 0.692 V and X1 and X2 at
+0.322 V. The boost copy of the vgl replica (MPRB, MDRB, RRB) was left as it was,
+so during the hold it now weighs 6 to 1 against the main replica instead
+of 3 to 1. vgl's level during the hold was not measured again.
+
+Margin to the plan's 4.8 mW is 7 uW. The wake and codestep benches were
+not run on 3e. No port list changed. With 3e the pd bench gives idd_ua
+1.707 at fast_hot (bench, pd, ``--corner fast_hot``), against 1.737, because
+the buffer's devices are smaller.
+
+The table gives the sizes that changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Device
+     - Before
+     - Now
+   * - out_buffer
+     - MFA, MFB
+     - 20 um / 0.13 um, 8 fingers
+     - 15 um / 0.13 um, 6 fingers
+   * - out_buffer
+     - MSA, MSB
+     - 120 um / 1 um, 15 fingers
+     - 40 um / 1 um, 5 fingers
+   * - out_buffer
+     - ROA, ROB
+     - rppd 1 um x 2.8 um
+     - rppd 1 um x 1.2 um
+   * - gm_input
+     - MPR
+     - 32 um / 0.5 um, 4 fingers
+     - 16 um / 0.5 um, 2 fingers
+   * - gm_input
+     - MDR
+     - 12 um / 0.13 um, 4 fingers
+     - 6 um / 0.13 um, 2 fingers
+   * - gm_input
+     - RR
+     - rppd 4 um x 37 um
+     - rppd 2 um x 37 um
+
+
+3. Crossings
+~~~~~~~~~~~~
+
+Each bench without a crossing row of its own ran at the specification's
+crossings with ``signoff sim signoff/boltpass.toml startup pd power kick
+section cmloop logic`` and one of ``--corner typical --at temp=-20,85``,
+``--corner slow_cold --at vdd=1.32`` or ``--corner fast_hot --at vdd=1.08``,
+with ``-j 1``. The runs took their netlists from build/xschem, so the design
+differs between runs as follows.
+
+- typical at -20 and 85 C, startup, pd, power and kick: commit 92694e6
+  (the design of 0e3664e). The run was stopped during the kick bench's
+  mismatch samples, so kick_post.py was run by hand on the 85 C folder.
+- Every other run of this list: the schematics of attempt 1 (gm_input as
+  committed, out_buffer at 100 uA with 7.5 um followers and ROA 2.8 um).
+  The section and cmloop benches measure resonator 1 and its loops, ahead
+  of out_buffer, and logic and startup do not reach it. The slow_cold run
+  at 1.32 V ran the kick bench's mismatch samples too and was stopped
+  during the section bench's samples, so section, cmloop and logic ran
+  again there with ``--samples 0``.
+- pd, power and kick on the committed design (3e): section 3.2.
+
+3.1 Figures
+^^^^^^^^^^^
+
+The table gives each bench's figures at the crossings, with the row that
+the figure feeds and its limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - Row and limit
+     - typical, -20 C
+     - typical, 85 C
+     - slow_cold, 1.32 V
+     - fast_hot, 1.08 V
+   * - startup settle_ns
+     - startup, at most 300
+     - 155.7
+     - 167.6
+     - 168.1
+     - 157.4
+   * - startup hold_ns
+     -  
+     - 104.3
+     - 104.9
+     - 123.7
+     - 86.57
+   * - startup release_ns
+     -  
+     - 146.6
+     - 145.8
+     - 167.2
+     - 123.9
+   * - startup os_skew_ns
+     -  
+     - +0.041
+     - +0.040
+     - +0.032
+     - +0.045
+   * - pd idd_ua
+     - pd_current, at most 3
+     - 0.0090
+     - 0.417
+     - 0.0030
+     - 1.487
+   * - power power_mw
+     - power, at most 5.4
+     - 3.630
+     - 7.316
+     - 2.914
+     - 6.778
+   * - power bias_ua
+     -  
+     - 146.5
+     - 245.6
+     - 124.8
+     - 275.5
+   * - kick decay_ratio, worst of 32
+     - stability, at most 0.5
+     - 0.00386
+     - 0.00031
+     - 0.00433
+     - 0.00719
+   * - kick, 6 mismatch samples, worst
+     - stability_mismatch, at most 0.5
+     -  
+     -  
+     - 0.0352
+     -  
+   * - section q_min
+     - section_q_low (stretch), at least 5
+     - 1.324
+     - 1.218
+     - 1.561
+     - 1.019
+   * - section q_max
+     - section_q_high, at most 20
+     - 1.674
+     - 1.689
+     - 1.831
+     - 1.397
+   * - section f_max
+     - section_enhancement, at most 3
+     - 1.904
+     - 2.017
+     - 2.084
+     - 1.838
+   * - section m2_error_pct
+     - section_m2_current, within 10
+     - -4.815
+     - +5.755
+     - -9.487
+     - +9.056
+   * - cmloop pm_min_deg
+     - cmloop_phase_margin, at least 45
+     - 105.9
+     - 104.8
+     - 117.4
+     - 110.4
+   * - cmloop ugf_x_mhz, ugf_y_mhz
+     -  
+     - 9.03, 17.26
+     - 18.75, 29.33
+     - 2.90, 10.33
+     - 22.94, 31.61
+   * - cmloop loop_current_ua
+     -  
+     - 35.73
+     - 59.34
+     - 30.42
+     - 65.62
+   * - logic failures, unknown_outputs
+     - logic_bench, logic_reset, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+
+
+Every bench ran to its end and printed its figures at every crossing.
+
+3.2 Committed design at the crossings
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+pd, power and kick ran again on the committed design (3e) with ``signoff sim
+signoff/boltpass.toml pd power kick --samples 0 -j 1`` at the same three
+crossings. The table gives their figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical, -20 C
+     - typical, 85 C
+     - slow_cold, 1.32 V
+     - fast_hot, 1.08 V
+   * - pd idd_ua
+     - 0.0090
+     - 0.411
+     - 0.0030
+     - 1.513
+   * - power power_mw
+     - 3.209
+     - 6.604
+     - 2.919
+     - 6.785
+   * - kick decay_ratio, worst of 32
+     - 0.00360
+     - 0.00008
+     - 0.00434
+     - 0.00719
+
+
+3.3 PMOS mirror skew of 5 % at slow_cold
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The skew was applied in two scratch copies of the project, in which the
+widths of the five line mirrors of bias_lines (MPN, MPZ, MPG, MPI, MPB)
+and of their five boost copies (MPNB, MPZB, MPGB, MPIB, MPBB) were scaled
+by 1.05 in one and by 0.95 in the other, so every line carries 5 % more or
+less current than the core's diode MP2 sets. The core, the vbp replica
+loop and the signal path's own PMOS loads on vbp were not touched. The
+startup deck of the slow_cold run at 1.32 V was run again at 1.08 V, and
+benches/trim.py was run as in section 2.2, both on the cells of attempt 1
+(out_buffer at 100 uA, ROA 2.8 um) with only bias_lines replaced. The
+comparison is therefore between the three columns, not against the
+committed design.
+
+The table gives the figures at slow_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - no skew
+     - mirrors +5 %
+     - mirrors -5 %
+   * - i_vbn_ua
+     - 12.52
+     - 13.12
+     - 11.91
+   * - i_vbp_ua
+     - 11.16
+     - 11.65
+     - 10.66
+   * - i_vz_ua
+     - 17.94
+     - 18.83
+     - 17.04
+   * - i_vgn_ua
+     - 19.26
+     - 20.17
+     - 18.34
+   * - i_vgi_ua
+     - 19.12
+     - 19.99
+     - 18.25
+   * - i_vgb_ua
+     - 11.53
+     - 12.00
+     - 11.04
+   * - settle_ns
+     - 198.1
+     - 201.4
+     - 195.1
+   * - release_ns
+     - 181.1
+     - 181.3
+     - 181.1
+   * - trim centre_error_pct
+     - 1.258
+     - 0.611
+     - bench fails
+   * - trim best_code
+     - 14
+     - 13
+     -  
+   * - trim gain_db
+     - 1.436
+     - 3.375
+     -  
+   * - trim rejection_db
+     - 26.49
+     - 27.51
+     -  
+   * - trim noise_nv
+     - 15.72
+     - 14.63
+     -  
+
+
+With the mirrors 5 % weak the trim bench stops at code 0 ("no -3 dB
+crossing below the centre"), so the centre, gain, rejection and noise rows
+would fail there. The lines' start-up holds either way. Gain at slow_cold
+moves by about 2 dB for 5 % of line current, which shows how closely the
+slow corners' Q hangs on M1's current.
+
+3.4 Rows that fail at the crossings
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The power and power-down rows hold only at the corner that the
+specification names, so their figures at the crossings are reported and
+judged nothing. Were they judged there, power would fail at typical and
+85 C (7.316 mW, 6.604 mW with 3e) and at fast_hot and 1.08 V (6.778 mW,
+6.785 mW with 3e), because every bias current follows the constant-gm
+core, whose rppd runs hot. The power-down
+current stays below 3 uA at every crossing.
+
+section_q_low, a stretch row, misses at every crossing as it does at the
+nominal corners (resonator 1's Q at X1, loaded by the input stage).
+section_m2_current holds, but with 0.5 % to spare at slow_cold and 1.32 V
+(-9.487 %) and 0.9 % at fast_hot and 1.08 V (+9.056 %). cmloop's X loop
+reaches only 2.9 MHz at slow_cold and 1.32 V, the low end of the spread
+listed as cmloop_bandwidth.
+
+Every other row holds at every crossing.
+
+4. Rows still missed
+~~~~~~~~~~~~~~~~~~~~
+
+The plan's power-down budget of 1.5 uA at fast_hot is not met. The best
+figure is 1.707 uA with the committed design (bench, pd, ``--corner
+fast_hot``). The three attempts of section 1.3 reach 1.68 uA at best, and
+no change to the bias and signal-path leaves alone can take out the
+0.21 uA still needed, because they hold 0.42 uA in all while the section
+holds 1.0 uA. Stacked off devices under M2 and MH of the active inductor
+and in cm_loop are the next step, in the section.
+
+The plan's power budget of 4.8 mW at typical is met with 7 uW to spare
+(4.793 mW). Every trim figure at the four corners is as good as on
+0e3664e or within 0.01 dB of it, except rejection at fast_hot, 0.07 dB
+lower and still 9 dB above its limit, and the kick bench is met at all
+four corners.
+
