@@ -165,6 +165,7 @@ set res_y        18.0
 
 proc bus_y {k} { return [expr {$::bus_y0 + $k * $::bus_pitch}] }
 proc chain_u {i} { return [expr {$::ladder_u0 + $i * $::ladder_pitch}] }
+set bus_u [expr {[chain_u 15] + 1.0}]
 
 set lengths [concat [lindex $size(R0) 1] [lreverse $ladder_l]]
 set top_y [expr {$res_y + [tcl::mathfunc::max {*}$lengths] + 1.25}]
@@ -207,27 +208,383 @@ proc ladder {} {
     vias $u [bus_y $k] metal3 metal4 0.32
   }
 
-  # substrate tie under the switches
-  set u1 [expr {[chain_u 0] - 0.5}]
-  set u2 [expr {[chain_u 15] + 0.8}]
-  urect psubdiff $u1 [expr {$::tie_y - 0.2}] $u2 [expr {$::tie_y + 0.2}]
-  urect psubdiffcont [expr {$u1 + 0.1}] [expr {$::tie_y - 0.1}] [expr {$u2 - 0.1}] [expr {$::tie_y + 0.1}]
-  hwire metal1 $u1 $u2 $::tie_y 0.4
+  # ends: x from R0 and r from A0 up to the first channel
+  set u [chain_u 0]
+  set yh [expr {$res_y + 0.185}]
+  hwire metal2 [expr {$u - $half}] $u $yh 0.37
+  vias [expr {$u - $half}] $yh metal2 metal3 0.32
+  set yt [reach C1 [net x.] [X [expr {$u - $half}]]]
+  vwire metal3 [expr {$u - $half}] $yh $yt
+  vias [expr {$u - $half}] $yt metal3 metal4 0.32
+  set u [chain_u 15]
+  hwire metal2 $u [expr {$u + $half}] $yh 0.37
+  vias [expr {$u + $half}] $yh metal2 metal3 0.32
+  set yt [reach C1 [net r.] [X [expr {$u + $half}]]]
+  vwire metal3 [expr {$u + $half}] $yh $yt
+  vias [expr {$u + $half}] $yt metal3 metal4 0.32
 }
+
+
+# ------------------------------------------------------------------------------
+# Channels and nets
+# ------------------------------------------------------------------------------
+# A channel holds metal4 tracks between two rows. A net written with "." is a
+# side's own net (y. is yp on side p, yn on side n) and its two tracks share a
+# height; "~" names the other side's net. Nets met in more than one channel are
+# joined by a metal5 spine beyond the rows, the supplies by metal2 lines.
+# Sources come down from the row above onto the highest tracks, so that no
+# drain or gate rising from below meets their metal3 landing.
+
+set track_pitch 0.7
+
+proc net {name} {
+  set other [dict get {p n n p} $::suffix]
+  if {[string match *. $name]} {
+    set r [string range $name 0 end-1]$::suffix
+    set ::netside($r) $::side
+    return $r
+  }
+  if {[string match *~ $name]} {
+    set r [string range $name 0 end-1]$other
+    set ::netside($r) [expr {-$::side}]
+    return $r
+  }
+  return $name
+}
+
+proc channel {name y0 nets} {
+  set y $y0
+  foreach n $nets {
+    foreach {::side ::suffix} {-1 p 1 n} { set ::track($name,[net $n]) $y }
+    set y [expr {$y + $::track_pitch}]
+  }
+  return $y
+}
+
+# a drop at absolute x reaching net's track in channel
+proc reach {chan net x} {
+  if {![info exists ::track($chan,$net)]} { error "no track for $net in $chan" }
+  lappend ::span($chan,$net) $x
+  return $::track($chan,$net)
+}
+
+# ------------------------------------------------------------------------------
+# Rows of MOS
+# ------------------------------------------------------------------------------
+# Drains leave upward on metal3 from the bar's end nearer the axis, gates
+# upward from the centre, sources downward on metal2 from the far end. A source
+# on the row's own supply goes straight down to the tie strip.
+
+set device_gap 1.8
+
+proc halfwidth {l nf} { return [expr {($nf * ($l + 0.38) + 0.3) / 2}] }
+
+proc device {type name u y w l nf nets below above rail} {
+  lassign $nets d g s
+  set d [net $d]; set g [net $g]; set s [net $s]
+  set name $name$::suffix
+  mos $type $name $u $y $w $l $nf
+  lassign [dict get $::dev($name) col_y] c1 c2
+  set hw [halfwidth $l $nf]
+  set ud [expr {$u - $hw - 0.4}]
+  set us [expr {$u + $hw + 0.4}]
+
+  # drain
+  set yd [expr {$c2 - 0.16}]
+  strap $name D $yd [list $ud]
+  set yt [reach $above $d [X $ud]]
+  vias $ud $yd metal2 metal3 0.32
+  vwire metal3 $ud $yd $yt
+  vias $ud $yt metal3 metal4 0.32
+
+  # gate
+  set yg [gate $name $u metal3]
+  set yt [reach $above $g [X $u]]
+  vwire metal3 $u $yg $yt
+  vias $u $yt metal3 metal4 0.32
+
+  # source
+  set ys [expr {$c1 + 0.16}]
+  strap $name S $ys [list $us]
+  if {$s eq $rail} {
+    vwire metal2 $us $::rail_y $ys
+    vias $us $::rail_y metal1 metal2 0.32
+  } else {
+    set yt [reach $below $s [X $us]]
+    vwire metal2 $us $yt $ys
+    vias $us $yt metal2 metal4
+  }
+  return [expr {$u + $hw}]
+}
+
+# widest device of a row
+proc row_w {specs} {
+  set w 0
+  foreach spec $specs { set w [expr {max($w, [lindex $spec 1])}] }
+  return $w
+}
+
+# matched devices by pattern (A on side p, B on side n), then each side's own
+# devices outward from u0; extra devices of side n follow its own
+proc row {type y below above rail matched u0 own extra} {
+  lassign $matched pitch pattern spec
+  set k 0
+  set count [llength $pattern]
+  foreach owner $pattern {
+    set x [expr {($k - ($count - 1) / 2.0) * $pitch}]
+    set ::side [expr {$x < 0 ? -1 : 1}]
+    set ::suffix [dict get {A p B n} $owner]
+    # nets follow the owner, the position follows x
+    lassign $spec name w l nf nets
+    set resolved {}
+    foreach n $nets { lappend resolved [net $n] }
+    device $type $name$k [expr {abs($x)}] $y $w $l $nf $resolved $below $above $rail
+    incr k
+  }
+  set far 0
+  foreach {::side ::suffix} {-1 p 1 n} {
+    set u $u0
+    set specs $own
+    if {$::side > 0} { set specs [concat $own $extra] }
+    foreach spec $specs {
+      lassign $spec name w l nf nets shift
+      if {$shift eq ""} { set shift 0 }
+      set u [expr {$u + $shift + [halfwidth $l $nf]}]
+      set u [expr {[device $type $name $u $y $w $l $nf $nets $below $above $rail] + $::device_gap}]
+    }
+    set far [expr {max($far, $u)}]
+  }
+  set ::far [expr {max($::far, $far)}]
+}
+
+# tie strip across the section, drawn once the width is known
+proc tie {kind y} { lappend ::ties [list $kind $y] }
 
 # ------------------------------------------------------------------------------
 # Section
 # ------------------------------------------------------------------------------
 
 load resonator -silent
+set far 0
+set ties {}
+set wells {}
+tie ptap $tie_y
 
-foreach {side suffix} {-1 p 1 n} {
-  ladder
+# row origin above a tie strip, for the row's widest device
+proc row_y {tie specs} { return [expr {$tie + 1.1 + [row_w $specs] / 2}] }
+proc row_top {y specs} { return [expr {$y + [row_w $specs] / 2 + 1.0}] }
+
+#            name     w      l     nf  D     G     S     shift
+set m1     {xm1_     3.25   0.13  2  {y.   z.    vss}}
+set m2     {xm2_     4.0    0.5   2  {vdd  y.    x.}}
+set pair   {xmn_     4.3    0.13  4  {x.   g.    vss}}
+lset pair 1 [expr {[lindex $pair 1] / 4}]
+set pair [lreplace $pair 3 3 2]
+
+set n1_own {
+  {xms      8.0    1.0   4  {x.   vbn   vss}}
+  {xmyd     1.0    0.13  1  {y.   enb   vss}}
+  {xmht     8.0    1.0   8  {tn.  vbn   vss}}
+  {xmhe     8.0    0.13  1  {tn.  os    tail.}}
+  {xmhs     4.0    1.0   4  {zh.  zs.   tail.}}
+  {xmhr     4.0    1.0   4  {da.  vz    tail.}}
 }
+set n2_own {
+  {xmc      4.5    0.5   1  {vpx  y.    x.}}
+  {xmtn     1.0    0.13  1  {g.   os    vgn}}
+}
+set n2_extra {
+  {xmt2     3.5    1.0   1  {t2   vbn   vss}}
+  {xmin     1.0    0.13  1  {ena  enb   vss}}
+}
+set n3_own {
+  {xm2ab    4.0    1.0   1  {db   y.    t2}}
+}
+set n3_extra {
+  {xm2r     4.0    1.0   2  {vpy  yr    t2}    0.6}
+  {xmr      1.6    0.5   1  {yr   yr    xr}}
+}
+set p1_own {
+  {xmp      8.0    0.5  10  {y.   vpy   vdd}}
+  {xmh      5.0    0.13  4  {hdr. enb   vdd}}
+  {xmpab    8.0    0.5   6  {x.   vpx   vdd}}
+  {xmpcd    4.0    0.5   1  {x.   vpx   vdd}}
+  {xmtp     1.0    0.13  1  {vgn  osb   g.}}
+}
+set p1_extra {
+  {xmu1     7.0    0.5   1  {vpx  vbp   vdd}}
+  {xmoff1   1.0    0.13  1  {vpx  ena   vdd}}
+  {xmoff2   1.0    0.13  1  {vpy  ena   vdd}}
+  {xmip     2.0    0.13  1  {ena  enb   vdd}}
+  {xmrp     2.0    0.5   1  {yr   vbp   vdd}}
+}
+set p2_own {
+  {xmhb     8.0    0.5   8  {zh.  da.   vdd}}
+  {xmha     8.0    0.5   8  {da.  da.   vdd}}
+  {xmho     2.0    0.13  1  {da.  os    vdd}}
+  {xmhu     1.0    0.13  1  {zh.  os    vdd}}
+  {xmsu     1.0    0.13  1  {zs.  os    vdd}}
+}
+set p2_extra {
+  {xm2d     4.0    0.5   1  {db   db    vdd}}
+  {xm2m     4.0    0.5   1  {vpy  db    vdd}}
+}
+
+# ladder and its channel
+set y [channel C1 [expr {$top_y + 0.9}] {tail. x. r.}]
+foreach {side suffix} {-1 p 1 n} { ladder }
+
+# row N1: M1 of both sides, ABBAABBA, then each side's sinks
+set rail_y [expr {$y + 0.6}]
+tie ptap $rail_y
+set specs [concat [list $m1] $n1_own]
+set y1 [row_y $rail_y $specs]
+set y [channel C2 [expr {[row_top $y1 $specs] + 0.4}] \
+  {yp yn zp zn vbn enb tn. os zh. zs. da. vz xp xn vgn}]
+row nmos $y1 C1 C2 vss [list 3.0 {A B B A A B B A} $m1] [expr {10.5 + 0.66 + $device_gap}] $n1_own {}
+
+# row N2: M2 of both sides, ABBA
+set rail_y [expr {$y + 0.6}]
+tie ptap $rail_y
+set specs [concat [list $m2] $n2_own $n2_extra]
+set y2 [row_y $rail_y $specs]
+set y [channel C3 [expr {[row_top $y2 $specs] + 0.4}] \
+  {vdd yp yn vpx g. os vbn ena enb t2 xr}]
+row nmos $y2 C2 C3 vss [list 3.6 {A B B A} $m2] [expr {5.4 + 1.03 + $device_gap}] $n2_own $n2_extra
+
+# row N3: the negative-conductance pair, common centroid
+set rail_y [expr {$y + 0.6}]
+tie ptap $rail_y
+set specs [concat [list $pair] $n3_own $n3_extra]
+set y3 [row_y $rail_y $specs]
+set y [channel C4 [expr {[row_top $y3 $specs] + 0.4}] \
+  {xp xn db yp yn vpy yr gp gn}]
+row nmos $y3 C3 C4 vss [list 3.0 {A B B A} $pair] [expr {4.5 + 0.66 + $device_gap}] $n3_own $n3_extra
+
+# rows P1 and P2 in one well
+set well_y1 [expr {$y - 0.1}]
+set rail_y [expr {$y + 0.8}]
+tie ntap $rail_y
+set specs [concat $p1_own $p1_extra]
+set y4 [row_y $rail_y $specs]
+set y [channel C5 [expr {[row_top $y4 $specs] + 0.4}] \
+  {y. vpy hdr. enb x. vpx vgn osb vbp ena yr}]
+row pmos $y4 C4 C5 vdd {0 {} {}} 1.0 $p1_own $p1_extra
+
+set rail_y [expr {$y + 0.6}]
+tie ntap $rail_y
+set specs [concat $p2_own $p2_extra]
+set y5 [row_y $rail_y $specs]
+set well_y2 [expr {$y5 + [row_w $specs] / 2 + 0.3}]
+set y [channel C6 [expr {[row_top $y5 $specs] + 0.4}] \
+  {da. os zs. db vpy zh. z.}]
+row pmos $y5 C5 C6 vdd {0 {} {}} 1.0 $p2_own $p2_extra
+lappend wells [list $well_y1 $well_y2]
+
+puts "resonator: rows at $y1 $y2 $y3 $y4 $y5, far $far"
+
+# ------------------------------------------------------------------------------
+# Spines, supplies, tracks and ties
+# ------------------------------------------------------------------------------
+
+set spine_u [expr {max($far, $bus_u) + 1.5}]
+set spine_pitch 0.9
+
+# channels of every net
+foreach key [array names span] {
+  lassign [split $key ,] chan name
+  lappend chans($name) $chan
+}
+
+# one spine per net met in more than one channel, on its own side
+set count(-1) 0
+set count(1) 0
+foreach name [lsort [array names chans]] {
+  if {$name in {vdd vss} || [llength $chans($name)] < 2} continue
+  set s [expr {[info exists netside($name)] ? $netside($name) : -1}]
+  set spine($name) [expr {$s * ($spine_u + $count($s) * $spine_pitch)}]
+  incr count($s)
+}
+set edge [expr {$spine_u + max($count(-1), $count(1)) * $spine_pitch + 1.0}]
+set supply_x(vss) $edge
+set supply_x(vdd) [expr {$edge + 2.0}]
+set top_y $y
+
+foreach name [array names spine] {
+  set x $spine($name)
+  set ys {}
+  foreach chan $chans($name) {
+    lappend span($chan,$name) $x
+    lappend ys $track($chan,$name)
+    set side 1
+    vias $x $track($chan,$name) metal4 metal5
+  }
+  set side 1
+  vwire metal5 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+}
+
+# supplies on both edges, full height
 set side 1
+foreach name {vss vdd} {
+  foreach s {-1 1} {
+    vwire metal2 [expr {$s * $supply_x($name)}] -4.0 $top_y 1.0
+  }
+}
+foreach key [array names span] {
+  lassign [split $key ,] chan name
+  if {$name ni {vdd vss}} continue
+  foreach s {-1 1} {
+    set x [expr {$s * $supply_x($name)}]
+    lappend span($key) $x
+    vias $x $track($chan,$name) metal2 metal4
+  }
+}
+
+# tracks
+foreach key [array names span] {
+  lassign [split $key ,] chan name
+  set xs $span($key)
+  hwire metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $track($chan,$name)
+}
+
+# tie strips reach their supply on both edges
+foreach t $ties {
+  lassign $t kind y
+  set name [dict get {ptap vss ntap vdd} $kind]
+  set x2 [expr {$supply_x($name) + 0.3}]
+  set x1 [expr {$supply_x(vss) - 1.0}]
+  set diff [dict get {ptap psubdiff ntap nsubdiff} $kind]
+  # an N+ tie narrower than 1 um draws a buried layer too narrow for NBL.a
+  set h [dict get {ptap 0.2 ntap 0.5} $kind]
+  rect $diff [expr {-$x1}] [expr {$y - $h}] $x1 [expr {$y + $h}]
+  rect ${diff}cont [expr {-$x1 + 0.1}] [expr {$y - 0.1}] [expr {$x1 - 0.1}] [expr {$y + 0.1}]
+  hwire metal1 [expr {-$x2}] $x2 $y 0.4
+  foreach s {-1 1} { vias [expr {$s * $supply_x($name)}] $y metal1 metal2 }
+}
+foreach w $wells {
+  lassign $w y1 y2
+  set x1 [expr {$supply_x(vss) - 0.5}]
+  rect nwell [expr {-$x1}] $y1 $x1 $y2
+}
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+
+foreach name {vss vdd} {
+  set x $supply_x($name)
+  pin metal2 [expr {-$x - 0.5}] [expr {$top_y - 1.0}] [expr {-$x + 0.5}] $top_y $name
+}
+foreach name {xp xn vz vgn vbp vbn enb os osb} {
+  foreach key [lsort [array names span *,$name]] {
+    set y $track($key)
+    set x [tcl::mathfunc::min {*}$span($key)]
+    pin metal4 $x [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}] $name
+    break
+  }
+}
 
 # code bus across both ladders
-set bus_u [expr {[chain_u 15] + 1.0}]
 for {set k 0} {$k <= 14} {incr k} {
   hwire metal4 [expr {-$bus_u}] $bus_u [bus_y $k]
   pin metal4 [expr {-$bus_u}] [expr {[bus_y $k] - 0.15}] [expr {-$bus_u + 0.3}] [expr {[bus_y $k] + 0.15}] t$k
