@@ -409,7 +409,7 @@ set p1_own {
   {xmh      5.0    0.13  4  {hdr. enb   vdd}}
   {xmpab    8.0    0.5   6  {x.   vpx   vdd}}
   {xmpcd    4.0    0.5   1  {x.   vpx   vdd}}
-  {xmtp     1.0    0.13  1  {vgn  osb   g.}}
+  {xmtg     1.0    0.13  1  {vgn  osb   g.}}
 }
 set p1_extra {
   {xmu1     7.0    0.5   1  {vpx  vbp   vdd}}
@@ -483,6 +483,143 @@ lappend wells [list $well_y1 $well_y2]
 
 puts "resonator: rows at $y1 $y2 $y3 $y4 $y5, far $far"
 
+# row P3: the hold switches, each in a well of its own on its body net
+#              name   w     l     nf  D     G     S     body  u
+set islands {
+  {xmts   1.0   0.13  1  {zs.  osb   z.}  D     3.0}
+  {xmtp   4.0   0.13  2  {z.   osb   zh.} S     9.0}
+}
+set rail_y [expr {$y + 1.2}]
+set y6 [expr {$rail_y + 1.6 + [row_w $islands] / 2}]
+set y [channel C7 [expr {[row_top $y6 $islands] + 0.4}] \
+  {zs. osb z. hdr. vz vgn}]
+foreach {side suffix} {-1 p 1 n} {
+  foreach spec $islands {
+    lassign $spec name w l nf nets body u
+    device pmos $name $u $y6 $w $l $nf $nets C6 C7 none
+    set hw [halfwidth $l $nf]
+    urect nwell [expr {$u - $hw - 1.0}] [expr {$rail_y - 0.9}] \
+      [expr {$u + $hw + 1.0}] [expr {$y6 + $w / 2 + 0.4}]
+    urect nsubdiff [expr {$u - $hw - 0.6}] [expr {$rail_y - 0.5}] \
+      [expr {$u + $hw + 0.6}] [expr {$rail_y + 0.5}]
+    urect nsubdiffcont [expr {$u - $hw - 0.5}] [expr {$rail_y - 0.1}] \
+      [expr {$u + $hw + 0.5}] [expr {$rail_y + 0.1}]
+    hwire metal1 [expr {$u - $hw - 0.6}] [expr {$u + $hw + 0.6}] $rail_y 0.4
+    if {$body eq "D"} {
+      set ud [expr {$u - $hw - 0.4}]
+      vias $ud $rail_y metal1 metal3
+      vwire metal3 $ud $rail_y [expr {[lindex [dict get $dev($name$suffix) col_y] 1] - 0.16}]
+    } else {
+      vias [expr {$u + $hw + 0.4}] $rail_y metal1 metal2 0.32
+    }
+  }
+}
+
+# ------------------------------------------------------------------------------
+# Resistors
+# ------------------------------------------------------------------------------
+# Standing in one row, lower heads down to channel C7, upper heads up to C8.
+
+#              name   type   w     l      bottom  top   u
+set resistors {
+  {xrl    rppd   2.0   22.0   hdr.    y.    2.5}
+  {xrz    rhigh  0.5   37.0   vz      z.    6.0}
+  {xrg    rhigh  0.5   37.0   vgn     g.    9.0}
+}
+set res_bottom [expr {$y + 0.8}]
+set res_top 0
+foreach spec $resistors {
+  set res_top [expr {max($res_top, $res_bottom + [lindex $spec 3] + 0.85)}]
+}
+set y [channel C8 [expr {$res_top + 1.2}] {y. z. g. r. vss xp xn}]
+foreach {side suffix} {-1 p 1 n} {
+  foreach spec $resistors {
+    lassign $spec name type w l bottom top u
+    set yc [expr {$res_bottom + $l / 2 + 0.425}]
+    place $type $name$suffix $u $yc [list w $w l $l bar 0 guard 0]
+    set yb [expr {$res_bottom + 0.185}]
+    set yt [reach C7 [net $bottom] [X $u]]
+    vwire metal2 $u $yt $yb
+    vias $u $yt metal2 metal4
+    set yh [expr {$res_bottom + $l + 0.665}]
+    set yt [reach C8 [net $top] [X $u]]
+    urect metal2 [expr {$u - 0.25}] [expr {$yh - 0.25}] [expr {$u + 0.25}] [expr {$yh + 0.25}]
+    vias $u $yh metal2 metal3 0.32
+    vwire metal3 $u $yh $yt
+    vias $u $yt metal3 metal4 0.32
+  }
+}
+
+# ------------------------------------------------------------------------------
+# Capacitors
+# ------------------------------------------------------------------------------
+# Top plates leave on TopMetal1 and drop through TopVia1 to metal5, bottom
+# plates on metal5; both land on channel C8 through via4. The second half of
+# Cc stands above the first, plate on plate.
+
+#              name   w       top   bottom
+set caps {
+  {xct    5.5     x.    x~}
+  {xca    8.0     x~    g.}
+  {xcc    25.81   r.    z.}
+  {xcz    8.94    z.    vss}
+  {xcy    2.0     y.    vss}
+}
+set cap_bottom [expr {$y + 2.4}]
+set cap_gap 2.0
+
+proc cap_drop {u y_plate net} {
+  set yt [reach C8 [net $net] [X $u]]
+  vwire metal5 $u $yt $y_plate 0.6
+  vias $u $yt metal4 metal5
+}
+
+foreach {side suffix} {-1 p 1 n} {
+  set u 1.0
+  foreach spec $caps {
+    lassign $spec name w top bottom
+    set half [expr {$w / 2 + 0.6}]
+    set u [expr {$u + $half}]
+    set yc [expr {$cap_bottom + $half}]
+    place cap_cmim $name$suffix $u $yc [list w $w l $w]
+    cap_drop [expr {$u + $half - 0.3}] [expr {$cap_bottom + 0.3}] $bottom
+    set yp [expr {$cap_bottom - 1.5}]
+    vwire metal6 $u $yp $yc 2.0
+    urect metal6 [expr {$u - 1.0}] [expr {$yp - 1.0}] [expr {$u + 1.0}] [expr {$yp + 1.0}]
+    urect metal5 [expr {$u - 0.6}] [expr {$yp - 0.6}] [expr {$u + 0.6}] [expr {$yp + 0.6}]
+    urect via5 [expr {$u - 0.5}] [expr {$yp - 0.5}] [expr {$u + 0.5}] [expr {$yp + 0.5}]
+    cap_drop $u $yp $top
+    if {$name eq "xcc"} {
+      set yc2 [expr {$yc + 2 * $half + $cap_gap}]
+      place cap_cmim xcc2$suffix $u $yc2 [list w $w l $w]
+      vwire metal6 $u $yc $yc2 2.0
+      vwire metal5 [expr {$u + $half - 1.0}] [expr {$yc + $half - 0.1}] [expr {$yc2 - $half + 0.1}] 2.0
+      set cap_top [expr {$yc2 + $half}]
+    }
+    set u [expr {$u + $half + $cap_gap}]
+  }
+  set far [expr {max($far, $u)}]
+}
+set y $cap_top
+
+# ------------------------------------------------------------------------------
+# XRX, the Y loop's replica resistor, along the foot of the section
+# ------------------------------------------------------------------------------
+
+set xrx_l 112.0
+set xrx_y -2.5
+box 0 0 0 0
+set p [sg13g2::rppd_defaults]
+foreach {k v} [list w 0.5 l $xrx_l bar 0 guard 0] { dict set p $k $v }
+magic::gencell sg13g2::rppd xrx {*}$p
+select cell xrx
+set def [instance list celldef]
+delete
+getcell $def 90 child 0 0 parent 0 [um $xrx_y]
+identify xrx
+set xrx_head [expr {$xrx_l / 2 + 0.24}]
+lappend pins(xr) $xrx_y
+
 # ------------------------------------------------------------------------------
 # Spines, supplies, tracks and ties
 # ------------------------------------------------------------------------------
@@ -500,7 +637,7 @@ foreach key [array names span] {
 set count(-1) 0
 set count(1) 0
 foreach name [lsort [array names chans]] {
-  if {$name in {vdd vss} || [llength $chans($name)] < 2} continue
+  if {$name in {vdd vss} || ([llength $chans($name)] < 2 && ![info exists pins($name)])} continue
   set s [expr {[info exists netside($name)] ? $netside($name) : -1}]
   set spine($name) [expr {$s * ($spine_u + $count($s) * $spine_pitch)}]
   incr count($s)
@@ -513,6 +650,13 @@ set top_y $y
 foreach name [array names spine] {
   set x $spine($name)
   set ys {}
+  if {[info exists pins($name)]} {
+    foreach yp $pins($name) {
+      lappend ys $yp
+      set side 1
+      vias $x $yp metal2 metal5
+    }
+  }
   foreach chan $chans($name) {
     lappend span($chan,$name) $x
     lappend ys $track($chan,$name)
@@ -539,6 +683,10 @@ foreach key [array names span] {
     vias $x $track($chan,$name) metal2 metal4
   }
 }
+
+# XRX from the xr spine to vss
+hwire metal2 $spine(xr) [expr {-$xrx_head}] $xrx_y
+hwire metal2 $xrx_head $supply_x(vss) $xrx_y
 
 # tracks
 foreach key [array names span] {

@@ -19,8 +19,4 @@ xloop vdd vss xp xn yp yn vbp vbn enb vpx vpy cm_loop
 xcta xp xn cap_cmim w=5.5e-6 l=5.5e-6 m=1
 xctb xn xp cap_cmim w=5.5e-6 l=5.5e-6 m=1
 
-* estimated wire loads
-xwirep xp vss cparasitic c=5f
-xwiren xn vss cparasitic c=5f
-
 .ends resonator
