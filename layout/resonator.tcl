@@ -14,15 +14,97 @@ snap internal
 # ------------------------------------------------------------------------------
 # Device sizes (um), from the leaf schematics
 # ------------------------------------------------------------------------------
+# MOS rows give the schematic's whole w and its fingers (ng). A matched pair is
+# split into two-finger devices, shared out by the row's pattern.
 
+#            name     w      l     nf  D     G     S     shift
+set m1     {xm1_     26     0.13  8  {y.   z.    vss}}
+set m2     {xm2_     16     0.5   4  {vdd  y.    x.}}
+set pair   {xmn_     4.3    0.13  4  {x.   g.    vss}}
+
+set n1_own {
+  {xms      32     1.0   4  {x.   vbn   vss}}
+  {xmyd     1      0.13  1  {y.   enb   vss}}
+  {xmht     64     1.0   8  {tn.  vbn   vss}}
+  {xmhe     8      0.13  1  {tn.  os    tail.}}
+  {xmhs     16     1.0   4  {zh.  zs.   tail.}}
+  {xmhr     16     1.0   4  {da.  vz    tail.}}
+}
+set n2_own {
+  {xmc      4.5    0.5   1  {vpx  y.    x.}}
+  {xmtn     1      0.13  1  {g.   os    vgn}}
+}
+set n2_extra {
+  {xmt2     3.5    1.0   1  {t2   vbn   vss}}
+  {xmin     1      0.13  1  {ena  enb   vss}}
+}
+set n3_own {
+  {xm2ab    4      1.0   1  {db   y.    t2}}
+}
+set n3_extra {
+  {xm2r     8      1.0   2  {vpy  yr    t2}    0.6}
+  {xmr      1.6    0.5   1  {yr   yr    xr}}
+}
+set p1_own {
+  {xmp      80     0.5  10  {y.   vpy   vdd}}
+  {xmh      20     0.13  4  {hdr. enb   vdd}}
+  {xmpab    48     0.5   6  {x.   vpx   vdd}}
+  {xmpcd    4      0.5   1  {x.   vpx   vdd}}
+  {xmtg     1      0.13  1  {vgn  osb   g.}}
+}
+set p1_extra {
+  {xmu1     7      0.5   1  {vpx  vbp   vdd}}
+  {xmoff1   1      0.13  1  {vpx  ena   vdd}}
+  {xmoff2   1      0.13  1  {vpy  ena   vdd}}
+  {xmip     2      0.13  1  {ena  enb   vdd}}
+  {xmrp     2      0.5   1  {yr   vbp   vdd}}
+}
+set p2_own {
+  {xmhb     64     0.5   8  {zh.  da.   vdd}}
+  {xmha     64     0.5   8  {da.  da.   vdd}}
+  {xmho     2      0.13  1  {da.  os    vdd}}
+  {xmhu     1      0.13  1  {zh.  os    vdd}}
+  {xmsu     1      0.13  1  {zs.  os    vdd}}
+}
+set p2_extra {
+  {xm2d     4      0.5   1  {db   db    vdd}}
+  {xm2m     4      0.5   1  {vpy  db    vdd}}
+}
+
+# ladder: switches, R0, then segments A0..A14 (w 1 um)
 #                 w       l       nf
-set size(RL)    { 2.0     22.0    1  }
-set size(S)     { 4.0     0.13    2  }
-set size(R0)    { 1.0     0.882   1  }
-
-# ladder segments A0..A14 (w 1 um), lengths in um
+set switch      { 8.0     0.13    2  }
+set r0_l        0.882
 set ladder_l {3.859 3.549 3.260 2.990 2.739 2.505 2.286 2.083 1.893 1.716
               1.551 1.398 1.255 1.121 0.997}
+
+# hold switches, each in a well on its body net
+#              name   w     l     nf  D     G     S     body  u
+set islands {
+  {xmts   1     0.13  1  {zs.  osb   z.}  D     3.0}
+  {xmtp   8     0.13  2  {z.   osb   zh.} S     9.0}
+}
+
+# resistors, standing
+#              name   type   w     l      bottom  top   u
+set resistors {
+  {xrl    rppd   2.0   22.0   hdr.    y.    2.5}
+  {xrz    rhigh  0.5   37.0   vz      z.    6.0}
+  {xrg    rhigh  0.5   37.0   vgn     g.    9.0}
+}
+
+# capacitors (square), the second half of Cc stands above the first
+#              name   w       top   bottom
+set caps {
+  {xcy    2.0     y.    vss}
+  {xct    5.5     x.    x~}
+  {xca    8.0     x~    g.}
+  {xcc    25.81   r.    z.}
+  {xcz    8.94    z.    vss}
+}
+
+# Y loop's replica resistor along the foot, w 0.5
+set xrx_l       112.0
 
 # ------------------------------------------------------------------------------
 # Grid and drawing
@@ -167,13 +249,14 @@ proc bus_y {k} { return [expr {$::bus_y0 + $k * $::bus_pitch}] }
 proc chain_u {i} { return [expr {$::ladder_u0 + $i * $::ladder_pitch}] }
 set bus_u [expr {[chain_u 15] + 1.0}]
 
-set lengths [concat [lindex $size(R0) 1] [lreverse $ladder_l]]
+set lengths [concat $r0_l [lreverse $ladder_l]]
 set top_y [expr {$res_y + [tcl::mathfunc::max {*}$lengths] + 1.25}]
 
 proc ladder {} {
-  global size lengths top_y res_y drain_y source_y switch_y ladder_pitch
+  global switch lengths top_y res_y drain_y source_y switch_y ladder_pitch
   set half [expr {$ladder_pitch / 2}]
-  lassign $size(S) sw sl snf
+  lassign $switch sw sl snf
+  set sw [expr {$sw / $snf}]
 
   for {set i 0} {$i <= 15} {incr i} {
     set u [chain_u $i]
@@ -235,7 +318,7 @@ proc ladder {} {
 # Sources come down from the row above onto the highest tracks, so that no
 # drain or gate rising from below meets their metal3 landing.
 
-set track_pitch 0.7
+set track_pitch 1.0
 
 proc net {name} {
   set other [dict get {p n n p} $::suffix]
@@ -320,7 +403,7 @@ proc device {type name u y w l nf nets below above rail} {
 # widest device of a row
 proc row_w {specs} {
   set w 0
-  foreach spec $specs { set w [expr {max($w, [lindex $spec 1])}] }
+  foreach spec $specs { set w [expr {max($w, double([lindex $spec 1]) / [lindex $spec 3])}] }
   return $w
 }
 
@@ -335,7 +418,9 @@ proc row {type y below above rail matched u0 own extra} {
     set ::side [expr {$x < 0 ? -1 : 1}]
     set ::suffix [dict get {A p B n} $owner]
     # nets follow the owner, the position follows x
-    lassign $spec name w l nf nets
+    lassign $spec name w l ng nets
+    set nf [expr {$ng * 2 / $count}]
+    set w [expr {double($w) / $ng}]
     set resolved {}
     foreach n $nets { lappend resolved [net $n] }
     device $type $name$k [expr {abs($x)}] $y $w $l $nf $resolved $below $above $rail
@@ -349,6 +434,7 @@ proc row {type y below above rail matched u0 own extra} {
     foreach spec $specs {
       lassign $spec name w l nf nets shift
       if {$shift eq ""} { set shift 0 }
+      set w [expr {double($w) / $nf}]
       set u [expr {$u + $shift + [halfwidth $l $nf]}]
       set u [expr {[device $type $name $u $y $w $l $nf $nets $below $above $rail] + $::device_gap}]
     }
@@ -368,67 +454,12 @@ load resonator -silent
 set far 0
 set ties {}
 set wells {}
+set cap_x {}
 tie ptap $tie_y
 
 # row origin above a tie strip, for the row's widest device
 proc row_y {tie specs} { return [expr {$tie + 1.1 + [row_w $specs] / 2}] }
 proc row_top {y specs} { return [expr {$y + [row_w $specs] / 2 + 1.0}] }
-
-#            name     w      l     nf  D     G     S     shift
-set m1     {xm1_     3.25   0.13  2  {y.   z.    vss}}
-set m2     {xm2_     4.0    0.5   2  {vdd  y.    x.}}
-set pair   {xmn_     4.3    0.13  4  {x.   g.    vss}}
-lset pair 1 [expr {[lindex $pair 1] / 4}]
-set pair [lreplace $pair 3 3 2]
-
-set n1_own {
-  {xms      8.0    1.0   4  {x.   vbn   vss}}
-  {xmyd     1.0    0.13  1  {y.   enb   vss}}
-  {xmht     8.0    1.0   8  {tn.  vbn   vss}}
-  {xmhe     8.0    0.13  1  {tn.  os    tail.}}
-  {xmhs     4.0    1.0   4  {zh.  zs.   tail.}}
-  {xmhr     4.0    1.0   4  {da.  vz    tail.}}
-}
-set n2_own {
-  {xmc      4.5    0.5   1  {vpx  y.    x.}}
-  {xmtn     1.0    0.13  1  {g.   os    vgn}}
-}
-set n2_extra {
-  {xmt2     3.5    1.0   1  {t2   vbn   vss}}
-  {xmin     1.0    0.13  1  {ena  enb   vss}}
-}
-set n3_own {
-  {xm2ab    4.0    1.0   1  {db   y.    t2}}
-}
-set n3_extra {
-  {xm2r     4.0    1.0   2  {vpy  yr    t2}    0.6}
-  {xmr      1.6    0.5   1  {yr   yr    xr}}
-}
-set p1_own {
-  {xmp      8.0    0.5  10  {y.   vpy   vdd}}
-  {xmh      5.0    0.13  4  {hdr. enb   vdd}}
-  {xmpab    8.0    0.5   6  {x.   vpx   vdd}}
-  {xmpcd    4.0    0.5   1  {x.   vpx   vdd}}
-  {xmtg     1.0    0.13  1  {vgn  osb   g.}}
-}
-set p1_extra {
-  {xmu1     7.0    0.5   1  {vpx  vbp   vdd}}
-  {xmoff1   1.0    0.13  1  {vpx  ena   vdd}}
-  {xmoff2   1.0    0.13  1  {vpy  ena   vdd}}
-  {xmip     2.0    0.13  1  {ena  enb   vdd}}
-  {xmrp     2.0    0.5   1  {yr   vbp   vdd}}
-}
-set p2_own {
-  {xmhb     8.0    0.5   8  {zh.  da.   vdd}}
-  {xmha     8.0    0.5   8  {da.  da.   vdd}}
-  {xmho     2.0    0.13  1  {da.  os    vdd}}
-  {xmhu     1.0    0.13  1  {zh.  os    vdd}}
-  {xmsu     1.0    0.13  1  {zs.  os    vdd}}
-}
-set p2_extra {
-  {xm2d     4.0    0.5   1  {db   db    vdd}}
-  {xm2m     4.0    0.5   1  {vpy  db    vdd}}
-}
 
 # ladder and its channel
 set y [channel C1 [expr {$top_y + 0.9}] {tail. x. r.}]
@@ -440,7 +471,7 @@ tie ptap $rail_y
 set specs [concat [list $m1] $n1_own]
 set y1 [row_y $rail_y $specs]
 set y [channel C2 [expr {[row_top $y1 $specs] + 0.4}] \
-  {yp yn zp zn vbn enb tn. os zh. zs. da. vz xp xn vgn}]
+  {yp yn enb zp zn vbn tn. os zh. zs. da. vz xp xn vgn}]
 row nmos $y1 C1 C2 vss [list 3.0 {A B B A A B B A} $m1] [expr {10.5 + 0.66 + $device_gap}] $n1_own {}
 
 # row N2: M2 of both sides, ABBA
@@ -484,11 +515,6 @@ lappend wells [list $well_y1 $well_y2]
 puts "resonator: rows at $y1 $y2 $y3 $y4 $y5, far $far"
 
 # row P3: the hold switches, each in a well of its own on its body net
-#              name   w     l     nf  D     G     S     body  u
-set islands {
-  {xmts   1.0   0.13  1  {zs.  osb   z.}  D     3.0}
-  {xmtp   4.0   0.13  2  {z.   osb   zh.} S     9.0}
-}
 set rail_y [expr {$y + 1.2}]
 set y6 [expr {$rail_y + 1.6 + [row_w $islands] / 2}]
 set y [channel C7 [expr {[row_top $y6 $islands] + 0.4}] \
@@ -496,6 +522,7 @@ set y [channel C7 [expr {[row_top $y6 $islands] + 0.4}] \
 foreach {side suffix} {-1 p 1 n} {
   foreach spec $islands {
     lassign $spec name w l nf nets body u
+    set w [expr {double($w) / $nf}]
     device pmos $name $u $y6 $w $l $nf $nets C6 C7 none
     set hw [halfwidth $l $nf]
     urect nwell [expr {$u - $hw - 1.0}] [expr {$rail_y - 0.9}] \
@@ -520,18 +547,12 @@ foreach {side suffix} {-1 p 1 n} {
 # ------------------------------------------------------------------------------
 # Standing in one row, lower heads down to channel C7, upper heads up to C8.
 
-#              name   type   w     l      bottom  top   u
-set resistors {
-  {xrl    rppd   2.0   22.0   hdr.    y.    2.5}
-  {xrz    rhigh  0.5   37.0   vz      z.    6.0}
-  {xrg    rhigh  0.5   37.0   vgn     g.    9.0}
-}
 set res_bottom [expr {$y + 0.8}]
 set res_top 0
 foreach spec $resistors {
   set res_top [expr {max($res_top, $res_bottom + [lindex $spec 3] + 0.85)}]
 }
-set y [channel C8 [expr {$res_top + 1.2}] {y. z. g. r. vss xp xn}]
+set y [channel C8 [expr {$res_top + 1.2}] {y. vss z. g. r. xp xn}]
 foreach {side suffix} {-1 p 1 n} {
   foreach spec $resistors {
     lassign $spec name type w l bottom top u
@@ -557,18 +578,11 @@ foreach {side suffix} {-1 p 1 n} {
 # plates on metal5; both land on channel C8 through via4. The second half of
 # Cc stands above the first, plate on plate.
 
-#              name   w       top   bottom
-set caps {
-  {xct    5.5     x.    x~}
-  {xca    8.0     x~    g.}
-  {xcc    25.81   r.    z.}
-  {xcz    8.94    z.    vss}
-  {xcy    2.0     y.    vss}
-}
 set cap_bottom [expr {$y + 2.4}]
 set cap_gap 2.0
 
 proc cap_drop {u y_plate net} {
+  lappend ::cap_x [X $u]
   set yt [reach C8 [net $net] [X $u]]
   vwire metal5 $u $yt $y_plate 0.6
   vias $u $yt metal4 metal5
@@ -606,7 +620,6 @@ set y $cap_top
 # XRX, the Y loop's replica resistor, along the foot of the section
 # ------------------------------------------------------------------------------
 
-set xrx_l 112.0
 set xrx_y -2.5
 box 0 0 0 0
 set p [sg13g2::rppd_defaults]
@@ -624,8 +637,7 @@ lappend pins(xr) $xrx_y
 # Spines, supplies, tracks and ties
 # ------------------------------------------------------------------------------
 
-set spine_u [expr {max($far, $bus_u) + 1.5}]
-set spine_pitch 0.9
+set spine_pitch 2.0
 
 # channels of every net
 foreach key [array names span] {
@@ -633,16 +645,40 @@ foreach key [array names span] {
   lappend chans($name) $chan
 }
 
-# one spine per net met in more than one channel, on its own side
-set count(-1) 0
-set count(1) 0
-foreach name [lsort [array names chans]] {
-  if {$name in {vdd vss} || ([llength $chans($name)] < 2 && ![info exists pins($name)])} continue
-  set s [expr {[info exists netside($name)] ? $netside($name) : -1}]
-  set spine($name) [expr {$s * ($spine_u + $count($s) * $spine_pitch)}]
-  incr count($s)
+# One spine per net met in more than one channel, standing at the median of
+# its drops so that its tracks stay short; a spine keeps clear of its
+# neighbours and of the capacitors' metal5 drops.
+proc median {values} {
+  set v [lsort -real $values]
+  return [lindex $v [expr {[llength $v] / 2}]]
 }
-set edge [expr {$spine_u + max($count(-1), $count(1)) * $spine_pitch + 1.0}]
+proc free {x} {
+  foreach taken [concat [array get ::spine] $::cap_x] {
+    if {[string is double -strict $taken] && abs($taken - $x) < $::spine_pitch} { return 0 }
+  }
+  return 1
+}
+set wanted {}
+foreach name [array names chans] {
+  if {$name in {vdd vss} || ([llength $chans($name)] < 2 && ![info exists pins($name)])} continue
+  set xs {}
+  foreach chan $chans($name) { set xs [concat $xs $span($chan,$name)] }
+  lappend wanted [list $name [median $xs]]
+}
+foreach item [lsort -real -index 1 $wanted] {
+  lassign $item name x
+  for {set k 0} {1} {incr k} {
+    set dx [expr {($k + 1) / 2 * $spine_pitch * ($k % 2 ? 1 : -1)}]
+    set try [expr {round(($x + $dx) / 0.05) * 0.05}]
+    # a side's own net keeps to its half, where its tracks share heights
+    if {[info exists netside($name)] && $try * $netside($name) < 1.0} continue
+    if {[free $try]} break
+  }
+  set spine($name) $try
+}
+set spine_u [expr {max($far, $bus_u) + 1.5}]
+foreach {name x} [array get spine] { set spine_u [expr {max($spine_u, abs($x) + 1.0)}] }
+set edge [expr {$spine_u + 1.0}]
 set supply_x(vss) $edge
 set supply_x(vdd) [expr {$edge + 2.0}]
 set top_y $y
@@ -685,8 +721,9 @@ foreach key [array names span] {
 }
 
 # XRX from the xr spine to vss
-hwire metal2 $spine(xr) [expr {-$xrx_head}] $xrx_y
-hwire metal2 $xrx_head $supply_x(vss) $xrx_y
+set s [expr {$spine(xr) < 0 ? -1 : 1}]
+hwire metal2 $spine(xr) [expr {$s * $xrx_head}] $xrx_y
+hwire metal2 [expr {-$s * $xrx_head}] [expr {-$s * $supply_x(vss)}] $xrx_y
 
 # tracks
 foreach key [array names span] {
