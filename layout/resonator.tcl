@@ -3,8 +3,17 @@
 # ==============================================================================
 #
 # Floorplan, y upward, axis x = 0 (side p left, side n right, mirror images)
-#   y   0 .. 11   ladder code bus t0..t14 on metal4, shared by both ladders
-#   y  11 .. 26   ladders: switch row, resistor row above, R0 at the axis side
+#   foot        XRX lying along the section, then the code bus t0..t14
+#   ladders     switch row, resistor row above it, R0 next to the axis
+#   N1          M1 of both sides ABBAABBA at the axis, MS and the hold's NMOS
+#   N2          M2 of both sides ABBA at the axis, cm_loop pairs, switches
+#   N3          neg_gm pair ABBA at the axis, cm_loop's Y loop NMOS
+#   P1, P2      one well: MP, MH and neg_gm's sources, then the hold mirror
+#   P3          MTS and MTP, each in a well on its body net
+#   top         RL, RZ and RG beside the axis, then the capacitors outward
+# cm_loop's single devices stand at the outer end of side n. Metal4 channels
+# run between the rows, metal5 spines join them, vss and vdd run up both edges
+# on metal2.
 #
 # Every half is drawn in u, the distance from the axis: x = -u on side p with
 # devices as generated, x = +u on side n with devices flipped left to right.
@@ -46,10 +55,10 @@ set n3_extra {
   {xmr      1.6    0.5   1  {yr   yr    xr}}
 }
 set p1_own {
-  {xmp      80     0.5  10  {y.   vpy   vdd}}
-  {xmh      20     0.13  4  {hdr. enb   vdd}}
   {xmpab    48     0.5   6  {x.   vpx   vdd}}
   {xmpcd    4      0.5   1  {x.   vpx   vdd}}
+  {xmp      80     0.5  10  {y.   vpy   vdd}}
+  {xmh      20     0.13  4  {hdr. enb   vdd}}
   {xmtg     1      0.13  1  {vgn  osb   g.}}
 }
 set p1_extra {
@@ -88,9 +97,9 @@ set islands {
 # resistors, standing
 #              name   type   w     l      bottom  top   u
 set resistors {
-  {xrl    rppd   2.0   22.0   hdr.    y.    2.5}
-  {xrz    rhigh  0.5   37.0   vz      z.    6.0}
-  {xrg    rhigh  0.5   37.0   vgn     g.    9.0}
+  {xrl    rppd   2.0   22.0   y.      hdr.  2.5}
+  {xrz    rhigh  0.5   37.0   z.      vz    6.0}
+  {xrg    rhigh  0.5   37.0   g.      vgn   9.0}
 }
 
 # capacitors (square), the second half of Cc stands above the first
@@ -132,7 +141,6 @@ set vialayers {metal1 via1 metal2 via2 metal3 via3 metal4 via4 metal5}
 proc vias {u y from to {size 0.4}} {
   set first [lsearch $::vialayers $from]
   set last [lsearch $::vialayers $to]
-  if {$last - $first == 2} { set size [expr {max($size, 0.32)}] }
   set h [expr {$size / 2}]
   for {set i [expr {$first + 1}]} {$i < $last} {incr i 2} {
     urect [lindex $::vialayers $i] [expr {$u - $h}] [expr {$y - $h}] [expr {$u + $h}] [expr {$y + $h}]
@@ -194,7 +202,6 @@ proc mos {type name u y w l nf {flip ""}} {
   dict set ::dev($name) col_y [lsort -real [list [expr {$y + $sy * (-$w / 2 - 0.025)}] \
     [expr {$y + $sy * ($w / 2 - 0.165)}]]]
   dict set ::dev($name) gate_y [expr {$y + $sy * ($w / 2 + 0.125)}]
-  dict set ::dev($name) gate_u [list [lindex $cols 0] [lindex $cols end]]
 }
 
 # u of a MOS terminal's columns: D on even columns, S on odd
@@ -208,7 +215,7 @@ proc columns {name kind} {
   return $out
 }
 
-# metal2 bar across a terminal's columns at height y, reaching u1 and u2
+# metal2 bar across a terminal's columns at height y, out to every u in reach
 proc strap {name kind y {reach {}}} {
   set us [columns $name $kind]
   foreach u $us { vias $u $y metal1 metal2 0.32 }
@@ -307,14 +314,13 @@ proc ladder {} {
   vias [expr {$u + $half}] $yt metal3 metal4 0.32
 }
 
-
 # ------------------------------------------------------------------------------
 # Channels and nets
 # ------------------------------------------------------------------------------
 # A channel holds metal4 tracks between two rows. A net written with "." is a
 # side's own net (y. is yp on side p, yn on side n) and its two tracks share a
 # height; "~" names the other side's net. Nets met in more than one channel are
-# joined by a metal5 spine beyond the rows, the supplies by metal2 lines.
+# joined by a metal5 spine, the supplies by metal2 lines on both edges.
 # Sources come down from the row above onto the highest tracks, so that no
 # drain or gate rising from below meets their metal3 landing.
 
@@ -517,8 +523,7 @@ puts "resonator: rows at $y1 $y2 $y3 $y4 $y5, far $far"
 # row P3: the hold switches, each in a well of its own on its body net
 set rail_y [expr {$y + 1.2}]
 set y6 [expr {$rail_y + 1.6 + [row_w $islands] / 2}]
-set y [channel C7 [expr {[row_top $y6 $islands] + 0.4}] \
-  {zs. osb z. hdr. vz vgn}]
+set y [channel C7 [expr {[row_top $y6 $islands] + 0.4}] {zs. osb z.}]
 foreach {side suffix} {-1 p 1 n} {
   foreach spec $islands {
     lassign $spec name w l nf nets body u
@@ -545,29 +550,30 @@ foreach {side suffix} {-1 p 1 n} {
 # ------------------------------------------------------------------------------
 # Resistors
 # ------------------------------------------------------------------------------
-# Standing in one row, lower heads down to channel C7, upper heads up to C8.
+# They stand beside the capacitors, nearer the axis, and both heads land on
+# channel C8: the lower head carries the node that must stay small (Y, Z or
+# the pair's gate), the upper one comes down on metal3 beside the body.
 
-set res_bottom [expr {$y + 0.8}]
-set res_top 0
-foreach spec $resistors {
-  set res_top [expr {max($res_top, $res_bottom + [lindex $spec 3] + 0.85)}]
-}
-set y [channel C8 [expr {$res_top + 1.2}] {y. vss z. g. r. xp xn}]
+set y [channel C8 [expr {$y + 0.6}] {y. vss z. g. r. xp xn hdr. vz vgn}]
+set res_bottom [expr {$y + 2.4}]
+set res_u 0
 foreach {side suffix} {-1 p 1 n} {
   foreach spec $resistors {
     lassign $spec name type w l bottom top u
     set yc [expr {$res_bottom + $l / 2 + 0.425}]
     place $type $name$suffix $u $yc [list w $w l $l bar 0 guard 0]
     set yb [expr {$res_bottom + 0.185}]
-    set yt [reach C7 [net $bottom] [X $u]]
+    set yt [reach C8 [net $bottom] [X $u]]
     vwire metal2 $u $yt $yb
     vias $u $yt metal2 metal4
     set yh [expr {$res_bottom + $l + 0.665}]
-    set yt [reach C8 [net $top] [X $u]]
-    urect metal2 [expr {$u - 0.25}] [expr {$yh - 0.25}] [expr {$u + 0.25}] [expr {$yh + 0.25}]
-    vias $u $yh metal2 metal3 0.32
-    vwire metal3 $u $yh $yt
-    vias $u $yt metal3 metal4 0.32
+    set ud [expr {$u + $w / 2 + 0.5}]
+    set yt [reach C8 [net $top] [X $ud]]
+    hwire metal2 $u $ud $yh 0.37
+    vias $ud $yh metal2 metal3 0.32
+    vwire metal3 $ud $yh $yt
+    vias $ud $yt metal3 metal4 0.32
+    set res_u [expr {max($res_u, $ud + 0.3)}]
   }
 }
 
@@ -589,7 +595,7 @@ proc cap_drop {u y_plate net} {
 }
 
 foreach {side suffix} {-1 p 1 n} {
-  set u 1.0
+  set u [expr {$res_u + 1.5}]
   foreach spec $caps {
     lassign $spec name w top bottom
     set half [expr {$w / 2 + 0.6}]
@@ -729,7 +735,7 @@ hwire metal2 [expr {-$s * $xrx_head}] [expr {-$s * $supply_x(vss)}] $xrx_y
 foreach key [array names span] {
   lassign [split $key ,] chan name
   set xs $span($key)
-  hwire metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $track($chan,$name)
+  hwire metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $track($chan,$name) 0.4
 }
 
 # tie strips reach their supply on both edges

@@ -1,0 +1,127 @@
+# notes-layout.md    Drawn resonator section, checks and figures
+
+## 1. Design
+
+layout/resonator.tcl draws one resonator section in Magic. Every device comes
+from the kit's generator (magic::gencell sg13g2::...), placed one at a time,
+and every wire is a rectangle drawn by the script. The two active inductors
+are mirror images about the vertical axis (x = 0): side p is drawn as
+generated at x = -u, side n flipped left to right at x = +u.
+
+The rows, from the foot upward, are listed in the table below.
+
+| Row | Content |
+|---|---|
+| foot | XRX (0.5 x 112 um rppd) lying along the section, then the code bus t0..t14 on metal4 |
+| ladders | 15 segments and R0 as a snake of standing rppd, R0 next to the axis, a switch below each segment |
+| N1 | M1 of both sides as eight two-finger devices ABBAABBA on the axis, then MS and the hold's NMOS |
+| N2 | M2 of both sides as four two-finger devices ABBA on the axis, then MCP/MCN and the gate switches |
+| N3 | the neg_gm pair (XMNA, XMNB) as four two-finger devices ABBA on the axis, M2A/M2B beside it |
+| P1, P2 | one well: the neg_gm sources (XMPA/XMPB, XMPC/XMPD) at the axis above the pair, MP and MH, then the hold amplifier's mirror and pull-ups |
+| P3 | MTS and MTP, each in a well of its own tied to its body net (zs, zh) |
+| top | RL, RZ and RG beside the axis, then the capacitors outward; XCC2 stands on XCC |
+
+The cm_loop's single devices sit at the outer end of side n in rows N2, N3
+and P1. The tank capacitor is drawn as its two anti-parallel halves, one on
+each side of the axis. Every NMOS row has a ptap strip below it, every PMOS
+row an ntap strip 1 um high in its well, and the supplies run up both edges
+on metal2.
+
+Drains and gates leave each device upward on metal3 and sources downward on
+metal2, to metal4 tracks in the channel between two rows. Nets met in more
+than one channel are joined by metal5 spines, each placed at the median of its
+net's drops. Every device size is in one table at the top of the script, and
+every position is computed from it.
+
+The section is 173.3 um x 212.4 um (36,814 um^2 as lvs reports it). The
+extraction adds 1,131 fF of wiring capacitance (pex figure resonator.wiring_fF).
+
+## 2. Checks
+
+All checks below were run on the GDS of `make layout` after the rhigh step of
+section 4 (EXTBlock and nSD over each rhigh) was applied by a scratch copy of
+layout/extblock.py, build/scratch/extblock_rhigh.py, which is not committed.
+
+| Check | Command | Result |
+|---|---|---|
+| drc, lvs, pex | `signoff run signoff/resonator.toml --only drc,lvs,pex -j 2` | pass, pass, pass (140 devices and 26 ports match) |
+| own rules | `build/venv/bin/python layout/rules.py build/gds/resonator.gds resonator` | lu_b_uncovered_um2 = 0.0000, wide_space_violations = 0 |
+
+With the committed layout/extblock.py, drc and pex pass and lvs fails: the
+four rhigh (RZ of both sides, RA and RB) have no EXTBlock and no nSD, so they
+are no devices.
+
+The sizes that the ladder helper proposes (RL 27.5 um, every ladder segment
+and R0 5 % longer, the neg_gm pair 4.0u) were put into a scratch copy of the
+script. It ran, and drc and the own rules read clean on its GDS (lvs was not
+run, because the schematic still holds the old sizes).
+
+## 3. Resonance, extracted layout and schematic
+
+The figures below come from
+`signoff sim signoff/resonator.toml resonance --corner typical,slow_cold,fast_hot,slow_fast_rc -j 2`
+on the extracted section (run build/sim-res-layout) and from the same command
+with `--schematic` (run build/sim-res-sch), both without the estimated wire
+loads. The bias leaves are the schematic's in both runs.
+
+| Corner | Centre, schematic (MHz) | Centre, extracted (MHz) | Q, schematic | Q, extracted |
+|---|---|---|---|---|
+| typical | 447.5 | 352.9 | 62.06 | 5.94 |
+| slow_cold | 362.2 | 286.3 | 6.90 | 3.90 |
+| fast_hot | 539.2 | 423.4 | 6.79 | 17.43 |
+| slow_fast_rc | 456.8 | 356.9 | 8.46 | 3.85 |
+
+The extracted section misses the section_alone_q row (at least 5) at slow_cold
+and slow_fast_rc. The centre falls by about 21 % at every corner. The
+extracted netlist puts 44 to 63 fF on each of X, Y and Z and 22 to 27 fF on r,
+where the schematic carried 5 fF on X only. Nearly all of it is the fringe
+of the wires to the substrate (about 0.06 fF/um on any metal) and of the
+finger columns, so the length of wire on these nets is what counts.
+
+## 4. Failures met
+
+1. Wide vias at wire ends failed M2.c1, M3.c1, V2.c1 and V3.c1 (endcap
+   enclosure). Cause: 0.26 um via boxes leave 0.035 um of metal around the
+   cut. Fix: single vias are drawn 0.32 um and stacks 0.4 um.
+2. M2.b notches beside the switch drain bars. Cause: a 0.3 um riser between
+   two via boxes 0.2 um away. Fix: the riser from a switch's drain bar to its
+   resistor is as wide as the bar's vias.
+3. Thick-oxide and Gat.a3 errors over every MOS of the first rows. Cause: the
+   table of row heights read the gate length as the width, so rows overlapped
+   the tie strips. Fix: the row height is taken from w per finger.
+4. NBL.a on the ntap strips. Cause: an N+ tie under 1 um high draws a buried
+   layer too narrow. Fix: ntap strips are 1 um high.
+5. Metal3 and metal4 spacing between a source's landing and a drain rising
+   from the row below at the same x. Fix: in every channel the nets that
+   arrive from the row above hold the highest tracks, so no riser from below
+   passes a landing; one remaining case (XM2R against XMT2) is shifted
+   0.6 um.
+6. A Tcl procedure named port hid Magic's own port command. Fix: renamed pin.
+7. LVS found MTPA/MTPB missing. Cause: the gate switches and the hold switch
+   MTP shared the instance name xmtp. Fix: the gate switches are xmtg.
+8. xp and xn shorted once the spines were spread 2 um apart. Cause: a side's
+   own nets share track heights with the other side's, and xp's spine landed
+   on side n. Fix: a side's own spine stays in its half.
+9. First full extraction: centre 294.6 MHz and Q 2.55 at typical (run
+   build/sim-res-layout, the first of its runs), with about 105 fF on X, Y
+   and Z. Cause: every spine stood beyond the rows, so every track crossed
+   half the section, and adjacent tracks coupled Y to Z (16 fF) and r to X
+   (16 fF). Fix: spines stand at their nets' drops, the track pitch is 1 um
+   and the spines 2 um apart, which halved the load (centre 354.7 MHz, Q 5.97
+   at typical). Moving the resistors out of their own row into the capacitor
+   band cut 5,000 um^2 but left the load as it was.
+10. M4.b notches where a spine's via and a drop's via sat side by side on one
+   track. Cause: both via boxes stood out of the 0.3 um track. Fix: tracks
+   are 0.4 um wide, as wide as the largest via box on them.
+
+## 5. Open items
+
+- layout/extblock.py must also give every rhigh cell EXTBlock (111/0) and
+  nSD (7/0) over its pSD, as the kit's rhigh carries them. Until it does, lvs
+  of the section fails on the four rhigh. The scratch copy that was used adds
+  "rhigh" to RESISTOR_PREFIXES and inserts the same region on 7/0 for rhigh.
+- The wiring of X, Y and Z moves the centre about 21 % low and takes the Q
+  under 5 at the slow corners. A shorter floorplan (the capacitors next to
+  the core, the ladder beside the M1/M2 rows) is the next step, or the
+  section must be re-fitted on the extracted netlist.
+- The PMOS rows have ntap strips below them, not a full ring.
