@@ -8,7 +8,7 @@
 #   N1          M1 of both sides ABBAABBA at the axis, MS and the hold's NMOS
 #   N2          M2 of both sides ABBA at the axis, cm_loop pairs, switches
 #   N3          neg_gm pair ABBA at the axis, cm_loop's Y loop NMOS
-#   P1, P2      one well: MP, MH and neg_gm's sources, then the hold mirror
+#   P1, P2      one well: neg_gm's sources above the pair, MP, MH, the hold mirror
 #   P3          MTS and MTP, each in a well on its body net
 #   top         RL, RZ and RG beside the axis, then the capacitors outward
 # cm_loop's single devices stand at the outer end of side n. Metal4 channels
@@ -512,8 +512,11 @@ set rail_y [expr {$y + 0.6}]
 tie ntap $rail_y
 set specs [concat $p2_own $p2_extra]
 set y5 [row_y $rail_y $specs]
-set well_y2 [expr {$y5 + [row_w $specs] / 2 + 0.3}]
-set y [channel C6 [expr {[row_top $y5 $specs] + 0.4}] \
+# a second tie strip closes the well above P2's gates
+set well_tie [expr {$y5 + [row_w $specs] / 2 + 1.6}]
+tie ntap $well_tie
+set well_y2 [expr {$well_tie + 0.9}]
+set y [channel C6 [expr {$well_tie + 1.2}] \
   {da. os zs. db vpy zh. z.}]
 row pmos $y5 C5 C6 vdd {0 {} {}} 1.0 $p2_own $p2_extra
 lappend wells [list $well_y1 $well_y2]

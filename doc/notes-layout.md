@@ -25,7 +25,8 @@ The cm_loop's single devices sit at the outer end of side n in rows N2, N3
 and P1. The tank capacitor is drawn as its two anti-parallel halves, one on
 each side of the axis. Every NMOS row has a ptap strip below it, every PMOS
 row an ntap strip 1 um high in its well, and the supplies run up both edges
-on metal2.
+on metal2. The PMOS well holds a further ntap strip above P2's gates, so it is
+tied along its foot, between P1 and P2 and along its head.
 
 Drains and gates leave each device upward on metal3 and sources downward on
 metal2, to metal4 tracks in the channel between two rows. Nets met in more
@@ -33,8 +34,8 @@ than one channel are joined by metal5 spines, each placed at the median of its
 net's drops. Every device size is in one table at the top of the script, and
 every position is computed from it.
 
-The section is 173.3 um x 212.4 um (36,814 um^2 as lvs reports it). The
-extraction adds 1,131 fF of wiring capacitance (pex figure resonator.wiring_fF).
+The section is 173.3 um x 213.8 um (37,057 um^2 as lvs reports it). The
+extraction adds 1,140 fF of wiring capacitance (pex figure resonator.wiring_fF).
 
 ## 2. Checks
 
@@ -66,10 +67,10 @@ loads. The bias leaves are the schematic's in both runs.
 
 | Corner | Centre, schematic (MHz) | Centre, extracted (MHz) | Q, schematic | Q, extracted |
 |---|---|---|---|---|
-| typical | 447.5 | 352.9 | 62.06 | 5.94 |
-| slow_cold | 362.2 | 286.3 | 6.90 | 3.90 |
-| fast_hot | 539.2 | 423.4 | 6.79 | 17.43 |
-| slow_fast_rc | 456.8 | 356.9 | 8.46 | 3.85 |
+| typical | 447.5 | 352.7 | 62.06 | 5.92 |
+| slow_cold | 362.2 | 286.2 | 6.90 | 3.89 |
+| fast_hot | 539.2 | 423.2 | 6.79 | 17.19 |
+| slow_fast_rc | 456.8 | 356.7 | 8.46 | 3.84 |
 
 The extracted section misses the section_alone_q row (at least 5) at slow_cold
 and slow_fast_rc. The centre falls by about 21 % at every corner. The
@@ -124,4 +125,5 @@ finger columns, so the length of wire on these nets is what counts.
   under 5 at the slow corners. A shorter floorplan (the capacitors next to
   the core, the ladder beside the M1/M2 rows) is the next step, or the
   section must be re-fitted on the extracted netlist.
-- The PMOS rows have ntap strips below them, not a full ring.
+- The PMOS well is tied by three full-width ntap strips, not by a ring up its
+  sides.
