@@ -654,9 +654,9 @@ foreach key [array names span] {
   lappend chans($name) $chan
 }
 
-# One spine per net met in more than one channel, standing at the median of
-# its drops so that its tracks stay short; a spine keeps clear of its
-# neighbours and of the capacitors' metal5 drops.
+# One spine per net met in more than one channel, standing as near as it can
+# to the median of its drops so that its tracks stay short; a spine keeps
+# clear of its neighbours and of the capacitors' metal5 drops.
 proc median {values} {
   set v [lsort -real $values]
   return [lindex $v [expr {[llength $v] / 2}]]
@@ -674,7 +674,17 @@ foreach name [array names chans] {
   foreach chan $chans($name) { set xs [concat $xs $span($chan,$name)] }
   lappend wanted [list $name [median $xs]]
 }
+# the tank, Y, Z and r nodes choose first: their load sets the centre and Q
+set first {xp xn yp yn zp zn rp rn}
+set order {}
+foreach name $first {
+  set k [lsearch -index 0 $wanted $name]
+  if {$k >= 0} { lappend order [lindex $wanted $k] }
+}
 foreach item [lsort -real -index 1 $wanted] {
+  if {[lindex $item 0] ni $first} { lappend order $item }
+}
+foreach item $order {
   lassign $item name x
   for {set k 0} {1} {incr k} {
     set dx [expr {($k + 1) / 2 * $spine_pitch * ($k % 2 ? 1 : -1)}]

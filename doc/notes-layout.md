@@ -31,11 +31,12 @@ tied along its foot, between P1 and P2 and along its head.
 Drains and gates leave each device upward on metal3 and sources downward on
 metal2, to metal4 tracks in the channel between two rows. Nets met in more
 than one channel are joined by metal5 spines, each placed at the median of its
-net's drops. Every device size is in one table at the top of the script, and
+net's drops, and the spines of X, Y, Z and r are placed before all others.
+Every device size is in one table at the top of the script, and
 every position is computed from it.
 
-The section is 173.3 um x 213.8 um (37,057 um^2 as lvs reports it). The
-extraction adds 1,140 fF of wiring capacitance (pex figure resonator.wiring_fF).
+The section is 166.4 um x 213.8 um (35,581 um^2 as lvs reports it). The
+extraction adds 1,115 fF of wiring capacitance (pex figure resonator.wiring_fF).
 
 ## 2. Checks
 
@@ -67,17 +68,19 @@ loads. The bias leaves are the schematic's in both runs.
 
 | Corner | Centre, schematic (MHz) | Centre, extracted (MHz) | Q, schematic | Q, extracted |
 |---|---|---|---|---|
-| typical | 447.5 | 352.7 | 62.06 | 5.92 |
-| slow_cold | 362.2 | 286.2 | 6.90 | 3.89 |
-| fast_hot | 539.2 | 423.2 | 6.79 | 17.19 |
-| slow_fast_rc | 456.8 | 356.7 | 8.46 | 3.84 |
+| typical | 447.5 | 357.0 | 62.06 | 5.86 |
+| slow_cold | 362.2 | 289.6 | 6.90 | 3.84 |
+| fast_hot | 539.2 | 428.4 | 6.79 | 17.34 |
+| slow_fast_rc | 456.8 | 361.3 | 8.46 | 3.80 |
 
 The extracted section misses the section_alone_q row (at least 5) at slow_cold
-and slow_fast_rc. The centre falls by about 21 % at every corner. The
-extracted netlist puts 44 to 63 fF on each of X, Y and Z and 22 to 27 fF on r,
+and slow_fast_rc. The centre falls by about 20 % at every corner. The
+extracted netlist puts 43 to 55 fF on each of X, Y and Z and about 22 fF on r,
 where the schematic carried 5 fF on X only. Nearly all of it is the fringe
 of the wires to the substrate (about 0.06 fF/um on any metal) and of the
-finger columns, so the length of wire on these nets is what counts.
+finger columns, so the length of wire on these nets is what counts. On xp
+the longest part is its metal5 spine (about 160 um, from the ladder's channel
+to the capacitors'), then about 90 um of metal4 and 80 um of finger columns.
 
 ## 4. Failures met
 
@@ -114,6 +117,11 @@ finger columns, so the length of wire on these nets is what counts.
 10. M4.b notches where a spine's via and a drop's via sat side by side on one
    track. Cause: both via boxes stood out of the 0.3 um track. Fix: tracks
    are 0.4 um wide, as wide as the largest via box on them.
+11. xp carried 63 fF against 48 fF on xn, and yp 53 fF against 44 fF.
+   Cause: the spines were placed in the order of their medians, so the
+   bias nets took the places near the axis and xp's spine stood 45.7 um out.
+   Fix: the spines of X, Y, Z and r choose first (xp 46 fF, yp 43 fF,
+   centre 357.0 MHz at typical).
 
 ## 5. Open items
 
