@@ -25,8 +25,6 @@ xneg vdd vss xp xn vgn vpx_load os osb neg_gm_sch
 xloop vdd vss xp xn yp_sense yn_sense vbp vbn enb vpx vpy cm_loop_sch
 xcta xp xn cap_cmim w=5.5e-6 l=5.5e-6 m=1
 xctb xn xp cap_cmim w=5.5e-6 l=5.5e-6 m=1
-xwirep xp vss cparasitic c=5f
-xwiren xn vss cparasitic c=5f
 
 * loop breaks
 Lx      vpx       vpx_load  1g
