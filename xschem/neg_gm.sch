@@ -48,11 +48,11 @@ N 700 -640 700 -530 {lab=xn}
 N 820 -640 880 -640 {lab=xn}
 
 T {Cross-coupled pair, four fingers of the vgn replica, ~85 uA a side,
-4.3u: slow-corner Q; fast_hot Q at code 0 about 30} 320 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 -500 0 0 {name=MNA l=0.13u w=4.3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+4.0u: 4.1u lifts the slow corners but puts fast_hot Q near 1200} 320 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 -500 0 0 {name=MNA l=0.13u w=4.0u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 300 -470 0 0 {name=l9 sig_type=std_logic lab=vss}
 N 300 -500 300 -470 {lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 -500 0 0 {name=MNB l=0.13u w=4.3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 -500 0 0 {name=MNB l=0.13u w=4.0u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 -470 0 0 {name=l10 sig_type=std_logic lab=vss}
 N 700 -500 700 -470 {lab=vss}
 
