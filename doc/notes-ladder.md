@@ -112,3 +112,46 @@ at slow_cold reaches 6 dB only at a centre of about 395.5 MHz, 2.0 % below
 (5.931 dB at 396.5 MHz, centre error 1.734 %), but code 14 was within
 0.03 % of taking over there. The levers left are the slow corners' Q (R_L
 or the pair), and both raise the fast_hot Q much faster (section 3).
+
+## 5. Other benches on the final design
+
+Kick and code step ran as
+`signoff sim build/fast.toml kick codestep --corner typical,slow_cold,fast_hot,slow_fast_rc --samples 0 -j 2 --out build/sim-v1`
+on the design of section 1. Both rows are met at every corner.
+
+| Figure | typical | slow_cold | fast_hot | slow_fast_rc | Limit |
+|---|---|---|---|---|---|
+| Kick decay ratio, worst over the codes | 0.002184 | 0.001981 | 0.1494 (code 0) | 0.002581 | at most 0.5 |
+| Code step worst_ratio | 0.001538 | 0.07116 | 0.02576 | 0.001898 | at most 0.5 |
+
+The fast_hot kick at code 0 reads 0.1494 against 0.1843 for the candidate
+in run sim-rl4k of the section2 notes, and code 1 reads 0.0057.
+
+Section, common-mode loops and centre ran as
+`signoff sim build/fast.toml section cmloop centre --corner typical,slow_cold,fast_hot,slow_fast_rc --samples 0 -j 2 --out build/sim-v2`.
+The table gives every figure.
+
+| Figure | typical | slow_cold | fast_hot | slow_fast_rc | Limit |
+|---|---|---|---|---|---|
+| section q_min | 1.409 | 1.454 | 1.451 | 1.364 | at least 5 (design target) |
+| section q_max | 1.898 | 1.829 | 2.036 | 1.759 | at most 20 (design target) |
+| section f_max | 1.927 | 1.805 | 2.092 | 1.732 | at most 3 |
+| section m2_error_pct | 1.342 | 4.543 | -1.111 | 7.132 | within 10 |
+| cmloop ugf_x_mhz | 18.56 | 10.96 | 27.23 | 16.26 | 10 to 40 |
+| cmloop ugf_y_mhz | 21.68 | 13.52 | 29.2 | 18.16 | 10 to 40 |
+| cmloop pm_min_deg | 107.1 | 109 | 106.3 | 105.5 | at least 45 |
+| cmloop loop_current_ua | 28.5 | 15.66 | 48.39 | 21.08 | at most 50 |
+| centre centre_mhz (code 8) | 420.92 | 337.03 | 508.53 | 420.32 | reported |
+| centre tempco_ppm | 300.1 | -4.546 | 256.6 | -1171 | within 400, typical only |
+
+The centre_tempco row holds at typical, the only corner it is judged at
+(300.1 ppm/K). The run's own summary lists it as missed at slow_fast_rc
+(-1171 ppm/K), only because the command named every corner. The section's Q
+rows at X1 stay missed as on main (0.85 to 2.0 in the design notes,
+chapter 4). The main design's section, cmloop and centre figures were not
+run again on this main, so no row is compared against main here.
+
+The wake bench was started as
+`signoff sim build/fast.toml wake --corner typical,slow_cold,fast_hot,slow_fast_rc --samples 0 -j 2 --out build/sim-v3`
+and had not finished by the hand-back, so the wake rows (wake, wake_short,
+wake_drift, wake_linear) were not measured on this design.
