@@ -151,7 +151,21 @@ rows at X1 stay missed as on main (0.85 to 2.0 in the design notes,
 chapter 4). The main design's section, cmloop and centre figures were not
 run again on this main, so no row is compared against main here.
 
-The wake bench was started as
+The wake bench ran as
 `signoff sim build/fast.toml wake --corner typical,slow_cold,fast_hot,slow_fast_rc --samples 0 -j 2 --out build/sim-v3`
-and had not finished by the hand-back, so the wake rows (wake, wake_short,
-wake_drift, wake_linear) were not measured on this design.
+and was stopped at the hand-back after typical and slow_cold, so fast_hot
+and slow_fast_rc were not measured. The figures of the two corners are given
+below.
+
+| Figure | typical | slow_cold | Limit |
+|---|---|---|---|
+| wake_ns | 234.6 | 294.1 | at most 400 |
+| wake_short_ns | 236.6 | 291.1 | at most 400 |
+| wake_drift_db | 0.008234 | 0.0559 | at most 0.1 |
+| gain_delta_db | -1.538 | -1.163 | within 1 |
+| gain_db | 14.08 | 4.478 | at least 6 |
+
+wake, wake_short and wake_drift are met at both corners. wake_linear
+(gain_delta_db) is missed at both, as on main (2.888 dB at typical in the
+design notes, chapter 2), and the wake bench's gain at slow_cold
+(4.478 dB) misses the function row with the trim gain (section 4).
