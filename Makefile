@@ -7,12 +7,13 @@ PYTHON3 ?= /usr/bin/python3
 BUILD   ?= build
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG   = signoff/boltpass.toml
+SECTION_CONFIG = signoff/resonator.toml
 LEAVES   = bias_core bias_lines wake_hold gm_input gm_couple active_inductor neg_gm cm_loop out_buffer
 NETLISTS = $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all venv netlists filter test signoff check sim-% clean
 
-all: netlists rtl section
+all: netlists rtl section layout
 
 include mk/logic.mk
 include mk/layout.mk
@@ -57,12 +58,15 @@ test: all venv
 	$(PYTHON) -m pytest -q tests
 
 signoff: all venv
+	signoff run $(SECTION_CONFIG)
 	signoff run $(CONFIG)
 
-# The command that CI runs: unit tests, then the whole sign-off.
+# The command that CI runs: unit tests, then the whole sign-off of the drawn
+# section and of the filter.
 check: test
 	@echo "signoff/pending lists every open item:"
 	@cat signoff/pending
+	signoff run $(SECTION_CONFIG)
 	signoff run $(CONFIG)
 
 clean:
