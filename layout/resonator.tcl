@@ -34,10 +34,12 @@ set pair   {xmn_     4.3    0.13  4  {x.   g.    vss}}
 set n1_own {
   {xms      32     1.0   4  {x.   vbn   vss}}
   {xmyd     1      0.13  1  {y.   enb   vss}}
-  {xmht     64     1.0   8  {tn.  vbn   vss}}
+  {xmht     64     1.0   8  {tm.  vbn   vss}}
+  {xmhf     8      0.13  1  {tn.  ea.   tm.}}
   {xmhe     8      0.13  1  {tn.  os    tail.}}
   {xmhs     16     1.0   4  {zh.  zs.   tail.}}
   {xmhr     16     1.0   4  {da.  vz    tail.}}
+  {xmein    0.5    0.13  1  {ea.  enb   vss}}
 }
 set n2_own {
   {xmc      4.5    0.5   1  {vpx  y.    x.}}
@@ -60,6 +62,7 @@ set p1_own {
   {xmp      80     0.5  10  {y.   vpy   vdd}}
   {xmh      20     0.13  4  {hdr. enb   vdd}}
   {xmtg     1      0.13  1  {vgn  osb   g.}}
+  {xmeip    1      0.13  1  {ea.  enb   vdd}}
 }
 set p1_extra {
   {xmu1     7      0.5   1  {vpx  vbp   vdd}}
@@ -74,6 +77,7 @@ set p2_own {
   {xmho     2      0.13  1  {da.  os    vdd}}
   {xmhu     1      0.13  1  {zh.  os    vdd}}
   {xmsu     1      0.13  1  {zs.  os    vdd}}
+  {xmhd     1      0.13  1  {da.  ea.   vdd}}
 }
 set p2_extra {
   {xm2d     4      0.5   1  {db   db    vdd}}
@@ -392,8 +396,12 @@ proc device {type name u y w l nf nets below above rail} {
   vwire metal3 $u $yg $yt
   vias $u $yt metal3 metal4 0.32
 
-  # source
+  # source, below the diffusion where the device is too short for two bars
   set ys [expr {$c1 + 0.16}]
+  if {$w < 0.8} {
+    set ys [expr {$c1 - 0.36}]
+    foreach uc [columns $name S] { vwire metal1 $uc $ys $c1 0.26 }
+  }
   strap $name S $ys [list $us]
   if {$s eq $rail} {
     vwire metal2 $us $::rail_y $ys
@@ -468,7 +476,7 @@ proc row_y {tie specs} { return [expr {$tie + 1.1 + [row_w $specs] / 2}] }
 proc row_top {y specs} { return [expr {$y + [row_w $specs] / 2 + 1.0}] }
 
 # ladder and its channel
-set y [channel C1 [expr {$top_y + 0.9}] {tail. x. r.}]
+set y [channel C1 [expr {$top_y + 0.9}] {tail. x. r. tm.}]
 foreach {side suffix} {-1 p 1 n} { ladder }
 
 # row N1: M1 of both sides, ABBAABBA, then each side's sinks
@@ -477,7 +485,7 @@ tie ptap $rail_y
 set specs [concat [list $m1] $n1_own]
 set y1 [row_y $rail_y $specs]
 set y [channel C2 [expr {[row_top $y1 $specs] + 0.4}] \
-  {yp yn enb zp zn vbn tn. os zh. zs. da. vz xp xn vgn}]
+  {yp yn enb zp zn vbn tn. tm. ea. os zh. zs. da. vz xp xn vgn}]
 row nmos $y1 C1 C2 vss [list 3.0 {A B B A A B B A} $m1] [expr {10.5 + 0.66 + $device_gap}] $n1_own {}
 
 # row N2: M2 of both sides, ABBA
@@ -505,7 +513,7 @@ tie ntap $rail_y
 set specs [concat $p1_own $p1_extra]
 set y4 [row_y $rail_y $specs]
 set y [channel C5 [expr {[row_top $y4 $specs] + 0.4}] \
-  {y. vpy hdr. enb x. vpx vgn osb vbp ena yr}]
+  {y. vpy hdr. enb x. vpx vgn osb vbp ena yr ea.}]
 row pmos $y4 C4 C5 vdd {0 {} {}} 1.0 $p1_own $p1_extra
 
 set rail_y [expr {$y + 0.6}]
@@ -517,7 +525,7 @@ set well_tie [expr {$y5 + [row_w $specs] / 2 + 1.6}]
 tie ntap $well_tie
 set well_y2 [expr {$well_tie + 0.9}]
 set y [channel C6 [expr {$well_tie + 1.2}] \
-  {da. os zs. db vpy zh. z.}]
+  {da. os zs. db vpy ea. zh. z.}]
 row pmos $y5 C5 C6 vdd {0 {} {}} 1.0 $p2_own $p2_extra
 lappend wells [list $well_y1 $well_y2]
 
