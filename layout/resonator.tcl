@@ -564,8 +564,11 @@ foreach {side suffix} {-1 p 1 n} {
 # They stand beside the capacitors, nearer the axis, and both heads land on
 # channel C8: the lower head carries the node that must stay small (Y, Z or
 # the pair's gate), the upper one comes down on metal3 beside the body.
+# The tank halves cross X over the axis, so xp and xn run side by side here.
+# r and vz run between their tracks, because coupling from xp to xn loads the
+# differential mode twice.
 
-set y [channel C8 [expr {$y + 0.6}] {y. vss z. g. r. xp xn hdr. vz vgn}]
+set y [channel C8 [expr {$y + 0.6}] {y. vss z. g. xp r. vz xn hdr. vgn}]
 set res_bottom [expr {$y + 2.4}]
 set res_u 0
 foreach {side suffix} {-1 p 1 n} {

@@ -135,3 +135,93 @@ to the capacitors'), then about 90 um of metal4 and 80 um of finger columns.
   section must be re-fitted on the extracted netlist.
 - The PMOS well is tied by three full-width ntap strips, not by a ring up its
   sides.
+
+## 6. Hold amplifier's enable devices and X, Y, Z loads
+
+The active inductor's schematic gained four devices, which are now drawn on
+both sides. MHF (NMOS 8u/0.13u) and the enable inverter's NMOS MIN (0.5u)
+stand at the outer end of row N1, after the hold amplifier's NMOS. MIP
+(PMOS 1u) stands at the end of row P1 and MHD (PMOS 1u) at the end of row P2.
+MHT's drain is now tm, and ea and tm have tracks of their own in the
+channels. MIN is shorter than the two bars of a device's drain and source, so
+its source columns are drawn down on metal1 below the diffusion and its
+source bar stands there.
+
+The section is now 180.2 um x 218.8 um (39,433 um^2, pex figure
+resonator.area_um2), 14 um wider than before because row N1 is longer. The
+extraction adds 1,181 fF of wiring (pex figure resonator.wiring_fF).
+
+### 6.1 Checks
+
+The checks below were run on the committed script after `make layout`.
+
+| Check | Command | Result |
+|---|---|---|
+| drc, lvs, pex | `signoff run signoff/resonator.toml --only drc,lvs,pex -j 2` | pass, pass, pass |
+| own rules | `build/venv/bin/python layout/rules.py build/gds/resonator.gds resonator` | lu_b_uncovered_um2 = 0.0000, wide_space_violations = 0 |
+
+### 6.2 Wiring load of the tank and gyrator nodes
+
+Each load below is the sum of the Cw elements on the net in the extracted
+netlist build/signoff/resonator/netlists/resonator.spice, to every other net
+(supplies and signals). The first column is the layout with the four devices
+added and the channels as before, the second the committed layout, in which
+xp and xn no longer have adjacent tracks in channel C8. The coupling from xp
+to xn is part of both totals.
+
+| Net | With the new devices (fF) | Committed (fF) |
+|---|---|---|
+| xp | 46.6 | 46.1 |
+| xn | 48.3 | 47.3 |
+| coupling xp to xn | 9.9 | 6.8 |
+| yp | 43.4 | 43.4 |
+| yn | 44.9 | 44.9 |
+| z, side p | 54.9 | 54.9 |
+| z, side n | 55.2 | 55.2 |
+| r, side p | 22.8 | 22.7 |
+| r, side n | 23.2 | 23.2 |
+
+The aim of 15 fF on each node is not met. Two limits were found. Cc's bottom
+plate is z (the schematic's XCC and XCC2 put r on the top plate), and its two
+metal5 plates of about 27 um a side carry about 16 fF to the substrate at the
+extraction's 7.1 aF/um^2 and 27.5 aF/um, so z cannot reach 15 fF while Cc's
+plates stay as they are. The rest of each node is its finger columns, a
+metal5 spine of 105 um (Z, Y) to 127 um (X, r) from the lowest channel to the
+capacitors' channel C8 at about 0.06 fF/um, and its tracks. Only a floorplan
+that brings the capacitors and the ladders' ends next to rows N1 to P1
+shortens the spines, and that was not drawn.
+
+### 6.3 Resonance, extracted layout and schematic
+
+The figures below come from
+`signoff sim signoff/resonator.toml resonance --corner typical,slow_cold,fast_hot,slow_fast_rc -j 2`
+on the extracted section, with the four devices added (run
+build/sim-res-step1) and for the committed layout (run build/sim-res-try2),
+and from the same command with `--schematic` (run build/sim-res-sch).
+
+| Corner | Centre, schematic (MHz) | Centre, extracted, new devices (MHz) | Centre, extracted, committed (MHz) | Q, schematic | Q, extracted, new devices | Q, extracted, committed |
+|---|---|---|---|---|---|---|
+| typical | 447.5 | 356.2 | 357.5 | 62.06 | 5.85 | 5.79 |
+| slow_cold | 362.2 | 288.9 | 289.9 | 6.90 | 3.84 | 3.82 |
+| fast_hot | 539.2 | 427.4 | 429.0 | 6.79 | 17.10 | 16.51 |
+| slow_fast_rc | 456.8 | 360.5 | 361.8 | 8.46 | 3.80 | 3.77 |
+
+The extracted section still misses the section_alone_q row (at least 5) at
+slow_cold and slow_fast_rc, and its centre stays about 20 % under the
+schematic's.
+
+### 6.4 Failures met and attempts
+
+1. LVS found one NMOS and one PMOS short per side, with ea on vss. Cause: at
+   w = 0.5 um the drain and source bars of MIN overlapped. Fix: MIN's
+   source bar stands below the diffusion (then 0.18 um from the drain bar,
+   M2.b, so it was moved 0.06 um further down).
+2. Attempt: separating xp from xn and yp from yn in channels C2, C3, C4 and
+   C8. One order (xp, vgn, xn in C2) shorted xn to vgn, because MS's drain
+   rises to the x track through the vgn landing. Without C2, the loads fell
+   by less than 1 fF per node, the centre rose to 358.3 MHz and the Q fell to
+   5.26 at typical (scratch run build/sim-res-try). Only the change to C8 is
+   kept.
+3. Attempt: Cz and Cc next to the axis in the capacitor row. Z stayed at
+   55.1 fF, and xp rose to 57.6 fF because the tank halves moved outward.
+   Not kept.
