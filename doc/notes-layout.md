@@ -225,3 +225,7 @@ schematic's.
 3. Attempt: Cz and Cc next to the axis in the capacitor row. Z stayed at
    55.1 fF, and xp rose to 57.6 fF because the tank halves moved outward.
    Not kept.
+4. Attempt: spines 3 um apart instead of 2 um, to cut the coupling from Y to
+   Z between their parallel spines. The coupling from yp to z fell from 4.6
+   to 4.0 fF, but z of side n rose to 63.0 fF and the wiring to 1,334 fF,
+   because spines pushed outward lengthen every track. Not kept.
