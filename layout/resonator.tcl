@@ -29,7 +29,7 @@ snap internal
 #            name     w      l     nf  D     G     S     shift
 set m1     {xm1_     26     0.13  8  {y.   z.    vss}}
 set m2     {xm2_     16     0.5   4  {vdd  y.    x.}}
-set pair   {xmn_     4.3    0.13  4  {x.   g.    vss}}
+set pair   {xmn_     4.0    0.13  4  {x.   g.    vss}}
 
 set n1_own {
   {xms      32     1.0   4  {x.   vbn   vss}}
@@ -87,9 +87,9 @@ set p2_extra {
 # ladder: switches, R0, then segments A0..A14 (w 1 um)
 #                 w       l       nf
 set switch      { 8.0     0.13    2  }
-set r0_l        0.882
-set ladder_l {3.859 3.549 3.260 2.990 2.739 2.505 2.286 2.083 1.893 1.716
-              1.551 1.398 1.255 1.121 0.997}
+set r0_l        1.235
+set ladder_l {3.205 3.095 2.870 2.660 2.470 2.290 2.120 1.960 1.815 1.675
+              1.515 1.370 1.200 0.800 0.835}
 
 # hold switches, each in a well on its body net
 #              name   w     l     nf  D     G     S     body  u
@@ -101,7 +101,7 @@ set islands {
 # resistors, standing
 #              name   type   w     l      bottom  top   u
 set resistors {
-  {xrl    rppd   2.0   22.0   y.      hdr.  2.5}
+  {xrl    rppd   2.0   27.5   y.      hdr.  2.5}
   {xrz    rhigh  0.5   37.0   z.      vz    6.0}
   {xrg    rhigh  0.5   37.0   g.      vgn   9.0}
 }
