@@ -112,12 +112,33 @@ def check(path, cell_name=None):
     return uncovered, wide
 
 
+def netlist_holds(path, cell_name):
+    """The netlist that the layout is signed off against must define the cell."""
+    try:
+        text = open(path).read().lower()
+    except OSError as error:
+        raise RuleError(f"cannot read the netlist {path}: {error}") from error
+    if f".subckt {cell_name.lower()} " not in text:
+        raise RuleError(f"the netlist {path} defines no cell {cell_name}")
+
+
 def main(argv):
-    if len(argv) not in (2, 3):
-        print("usage: rules.py LAYOUT.gds [CELL]", file=sys.stderr)
+    args = list(argv[1:])
+    netlist = None
+    if "--netlist" in args:
+        index = args.index("--netlist")
+        if index + 1 >= len(args):
+            print("rules: --netlist needs a path", file=sys.stderr)
+            return 2
+        netlist = args[index + 1]
+        del args[index:index + 2]
+    if len(args) not in (1, 2):
+        print("usage: rules.py LAYOUT.gds [CELL] [--netlist NETLIST]", file=sys.stderr)
         return 2
     try:
-        uncovered, wide = check(argv[1], argv[2] if len(argv) == 3 else None)
+        if netlist is not None:
+            netlist_holds(netlist, args[1] if len(args) == 2 else "")
+        uncovered, wide = check(args[0], args[1] if len(args) == 2 else None)
     except RuleError as error:
         print(f"rules: {error}", file=sys.stderr)
         return 1

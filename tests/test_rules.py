@@ -125,3 +125,15 @@ def test_main_prints_both_figures(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "lu_b_uncovered_um2 = " in out
     assert "wide_space_violations = 0" in out
+
+
+def test_netlist_must_define_the_cell(tmp_path, capsys):
+    layout, cell = _layout(_tie(0, 0))
+    gds = tmp_path / "case.gds"
+    layout.write(str(gds))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other a b\n.ends\n")
+    assert rules.main(["rules.py", str(gds), "top", "--netlist", str(netlist)]) == 1
+    netlist.write_text(".subckt top a b\n.ends\n")
+    assert rules.main(["rules.py", str(gds), "top", "--netlist", str(netlist)]) == 0
+    assert rules.main(["rules.py", str(gds), "top", "--netlist", str(tmp_path / "none.spice")]) == 1
