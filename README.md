@@ -22,61 +22,76 @@ depend on the code.
 
 ## 1. Results
 
-The table below gives the figures of the whole filter on transistors, from
-the schematic, as printed by the sign-off run named under it. No block is
-drawn yet, so the extracted column that the section's layout will add is
-empty. Limits are the specification's, and rows marked "own" are the
-project's. A figure that misses its limit is listed in signoff/pending with
-its reason.
+The table below gives the figures of the whole filter on transistors, as
+printed by the sign-off run named under it. Limits are the specification's,
+and rows marked "own" are the project's. A figure that misses its limit is
+listed in signoff/pending with its reason.
 
 The figures come from `signoff run signoff/boltpass.toml`, run whole in the
-work tree on commit 0e3664e (2026-12-24), on the schematic netlists at four
-corners. Typical is tt, 1.2 V, 27 C. slow_cold is ss, 1.08 V, -20 C with
-slow passives, and fast_hot is ff, 1.32 V, 85 C with fast passives.
-slow_fast_rc is ss, 1.08 V, -20 C with fast passives, the headroom corner.
+work tree on commit 8b2c529 (2026-12-24), at four corners. Typical is tt,
+1.2 V, 27 C. slow_cold is ss, 1.08 V, -20 C with slow passives, and fast_hot
+is ff, 1.32 V, 85 C with fast passives. slow_fast_rc is ss, 1.08 V, -20 C
+with fast passives, the headroom corner. Every figure is from the schematic:
+the resonator section is drawn (section 1.1), but the filter's rows do not
+run on its extracted netlist yet.
 
 | Row | Limit | typical | slow_cold | fast_hot | slow_fast_rc |
 |---|---|---|---|---|---|
-| Centre error at the best code (%) | at most 2 | 1.36 | 1.59 | 0.07 | 0.83 |
-| Untrimmed centre error at code 8 (%) | reported | +2.37 | -18.3 | +23.9 | +2.42 |
-| Codes from the best code to the nearer end | at least 1 (own) | 7 | 1 | 2 | 7 |
-| Widest step between codes (%) | at most 4 (own) | 3.92 | 3.83 | 3.85 | 3.53 |
-| Gain at centre into the mixer load (dB) | at least 6 | 14.29 | 3.14, missed | 29.93 | 5.66, missed |
-| Rejection at 915 MHz (dB) | at least 30 | 28.72, missed | 25.52, missed | 39.31 | 22.53, missed |
-| Input-referred noise (nV/rtHz) | at most 12 | 11.61 | 15.54, missed | 10.35 | 13.95, missed |
-| Wake-up (ns) | at most 400 | 185 | 809.5, missed | 150.3 | bench fails, missed |
-| Wake-up after 150 ns off (ns) | at most 400 (own) | 192 | 192 | 149.9 | bench fails, missed |
-| Envelope drift over the last 500 ns (dB) | at most 0.1 (own) | 0.123, missed | 2.68, missed | 0.045 | 3.63, missed |
-| Transient gain of the wake tone (dB) | at least 6 | 13.06 | 1.73, missed | 21.58 | bench fails, missed |
-| Transient gain less AC gain (dB) | within 1 (own) | -1.18, missed | -1.37, missed | -8.35, missed | bench fails, missed |
-| Bias lines settled after enable (ns) | at most 300 | 158.0 | 198.9 | 134.4 | 208.8 |
-| Kick decay ratio, worst of 16 codes | at most 0.5 | met, worst 0.081 of all four corners | | | |
-| Code steps and kicks, worst ratio | at most 0.5 (own) | 0.0034 | 0.965, missed | 0.0078 | 0.749, missed |
-| Enhancement factor F, worst code | at most 3 (own) | 1.98 | 1.84 | 2.15 | 1.77 |
-| Mean M2 current against design (%) | within 10 (own) | +0.6 | +2.3 | -0.9 | +5.2 |
-| Common-mode loops' phase margin (deg) | at least 45 (own) | 103.6 | 103.2 | 104.0 | 101.4 |
-| Enabled power (mW) | at most 5.4 | 5.32 | | | |
-| Power-down current (uA) | at most 3 | | | 1.74 | |
-| Centre temperature coefficient, code 8 (ppm/K) | within 400 (own) | +331 | | | |
+| Centre error at the best code (%) | at most 2 | 1.23 | 0.02 | 0.63 | 1.47 |
+| Untrimmed centre error at code 8 (%) | reported | 4.81 | 16.1 | 26.6 | 4.56 |
+| Codes from the best code to the nearer end | at least 1 (own) | 7 | 2 | 1 | 7 |
+| Widest step between codes (%) | at most 4 (own) | 3.65 | 3.63 | 3.45 | 3.15 |
+| Gain at centre into the mixer load (dB) | at least 6 | 15.66 | 5.67, missed | 34.98 | 6.58 |
+| Rejection at 915 MHz (dB) | at least 30 | 29.55, missed | 27.67, missed | 43.84 | 23.45, missed |
+| Input-referred noise (nV/rtHz) | at most 12 | 11.47 | 14.48, missed | 10.28 | 13.74, missed |
+| Wake-up (ns) | at most 400 | 234.6 | 291.6 | 190.0 | 256.9 |
+| Wake-up after 150 ns off (ns) | at most 400 (own) | 236.6 | 288.7 | 189.5 | 241.6 |
+| Envelope drift over the last 500 ns (dB) | at most 0.1 (own) | 0.003 | 0.053 | 0.009 | 0.036 |
+| Transient gain of the wake tone (dB) | at least 6 | 14.12 | 4.57, missed | 22.34 | 5.95, missed |
+| Transient gain less AC gain (dB) | within 1 (own) | -1.48, missed | -1.11, missed | -12.22, missed | -0.60 |
+| Bias lines settled after enable (ns) | at most 300 | 242.7 | 284.0 | 208.0 | 222.8 |
+| Kick decay ratio, worst of 16 codes | at most 0.5 | met at every corner | | | |
+| Code steps and kicks, worst ratio | at most 0.5 (own) | 0.0016 | 0.071 | 0.025 | 0.0019 |
+| Enhancement factor F, worst code | at most 3 (own) | 1.93 | 1.81 | 2.09 | 1.73 |
+| Mean M2 current against design (%) | within 10 (own) | +1.3 | +4.5 | -1.1 | +7.1 |
+| Common-mode loops' phase margin (deg) | at least 45 (own) | 107.1 | 109.0 | 106.3 | 105.5 |
+| Loop unity-gain frequency, M2 / Y loop (MHz) | 10 to 40 (own) | 18.6 / 21.7 | 11.0 / 13.5 | 27.2 / 29.2 | 16.3 / 18.2 |
+| Loop current per section (uA) | at most 50 (own) | 28.5 | 15.7 | 48.4 | 21.1 |
+| Enabled power (mW) | at most 5.4 | 4.779 | | | |
+| Power-down current (uA) | at most 3 | | | 1.892 | |
+| Centre temperature coefficient, code 8 (ppm/K) | within 400 (own) | +301.5 | | | |
 
 Over 30 mismatch samples at typical, each trimmed to its own best code, the
-centre error is at most 1.64 % and the gain at least 9.6 dB, both met, while
-the rejection falls to 24.5 dB and misses on 25 of 30 samples. The kick
-decay ratio over 8 samples is at most 0.0089 (the first cut read 0.74), the
-mean of M2's currents stays within -7.6 % to +5.8 % of its design value, and
-the untrimmed centre's sigma/mean is 2.4 % (stretch goal 1 %). At the
-crossings the centre and gain rows are met, while rejection (26.8 dB at
-typical and -20 C, 29.8 dB at slow_cold and 1.32 V, 24.4 dB at fast_hot and
-1.08 V), noise (12.22 nV/rtHz at typical and -20 C, 13.04 at fast_hot and
-1.08 V) and wake (564 ns at typical and -20 C) are missed.
+centre and gain rows are met, while the rejection falls to 24.47 dB and
+misses on 15 of 30 samples. The untrimmed centre's sigma/mean is 2.2 %, and
+M2's mean current lies within -5.8 % to +10.9 % of its design value (one
+sample over 10 %). At the crossings (typical at -20 and 85 C, slow_cold at
+1.32 V, fast_hot at 1.08 V) the wake and gain rows are met; the centre misses
+at slow_cold and 1.32 V (2.16 %), rejection at typical and -20 C (28.19 dB)
+and at fast_hot and 1.08 V (24.34 dB), and noise at fast_hot and 1.08 V
+(13.19 nV/rtHz). The decoder's bench and reset test report 0 failures.
 
-The decoder's bench and reset test report 0 failures and 0 unknown outputs
-on the RTL and the mapped netlist. The centre now holds at every corner, and
-the first cut's temperature term, M2's current and the mismatch stability
-are fixed. The slow corners' Q and gain, the rejection, and the wake at the
-slow corners are not met yet. The model, the decoder's flow, the layout and
-the planted faults are not built yet. signoff/pending lists each of these
-with its best figure.
+### 1.1 The drawn section
+
+One resonator section is drawn by layout/resonator.tcl (picture in
+doc/resonator_layout.png) and signed off in signoff/resonator.toml, which
+`signoff run signoff/resonator.toml` ran in the work tree on commit 3c545d4: drc, lvs and pex pass, the area is 39315 um^2, and the own rules
+(latch-up reach and wide-metal spacing) read 0. The extracted section
+resonates about 20 % below its schematic, because the wiring puts 43 to
+55 fF on X, Y and Z. The table gives the section alone at code 8 from the
+resonance bench (`signoff sim signoff/resonator.toml resonance`, extracted
+and with `--schematic`), on the layout before the ladder re-fit.
+
+| Corner | Centre, schematic (MHz) | Centre, extracted (MHz) | Q, schematic | Q, extracted |
+|---|---|---|---|---|
+| typical | 447.5 | 357.5 | 62.1 | 5.8 |
+| slow_cold | 362.2 | 289.9 | 6.9 | 3.8 |
+| fast_hot | 539.2 | 429.0 | 6.8 | 16.5 |
+| slow_fast_rc | 456.8 | 361.8 | 8.5 | 3.8 |
+
+The model, the decoder's flow and the planted faults are not built yet.
+signoff/pending lists each of these, and every row still missed, with its
+best figure.
 
 ## 2. Using it
 
@@ -91,13 +106,14 @@ make check
 ```
 
 `make check` runs the unit tests, prints signoff/pending and then runs
-`signoff run signoff/boltpass.toml` whole. `.ci/run` installs what it uses
+`signoff run signoff/resonator.toml` (the drawn section) and
+`signoff run signoff/boltpass.toml` (the filter) whole. `.ci/run` installs what it uses
 and calls `make check`.
 
 ## 3. Tools
 
 The project needs the sign-off command `signoff` on the PATH, with ngspice,
-xschem, Yosys, Icarus Verilog and the IHP SG13G2 kit under `PDK_ROOT`. Only a
+xschem, Magic, Yosys, Icarus Verilog and the IHP SG13G2 kit under `PDK_ROOT`. Only a
 run whose last line reads SIGNOFF PASS is signed off. A run whose failures
 all stand in signoff/pending ends in SIGNOFF OPEN and is not signed off
 either. The Python packages are pinned in requirements.txt and installed into
@@ -111,6 +127,7 @@ The files are laid out as follows.
 |---|---|
 | xschem/ | leaf cells, each drawn by hand with wires: bias_core, bias_lines, wake_hold, gm_input, active_inductor, neg_gm, cm_loop, gm_couple and out_buffer |
 | spice/ | hand-written levels above the leaves: resonator and boltpass |
+| layout/ | the section's Magic script, its EXTBlock step, the own drawing rules and the picture's script |
 | rtl/ | rf_decoder in SystemVerilog, its Yosys script and the converter to the kit's standard-cell SPICE |
 | benches/ | ngspice decks and command benches with their measurement scripts |
 | model/ | measurement code |
