@@ -202,13 +202,13 @@ row that is still missed stands in signoff/pending with its attempts.
      - The wake took 820 to 850 ns at both extreme corners, because Z and
        X re-settled through rhigh after the hold.
      - blocker
-     - Hold switches on the gate side of every coupling capacitor are CMOS
-       pairs with half-size dummies. The common-mode loops run through the
-       hold, because held on vbp their outputs sat 10 to 55 mV off their
-       final levels and the wake grew longer. Two attempts at holding the
-       ladder end of Cc on a buffered tank level made the wake rows worse
-       and were not kept: Z's own hold switch barely conducts at slow_cold,
-       so Z is not held there (see the design notes and the pending list).
+     - During the hold a small amplifier in each active inductor drives Z
+       onto vz through a PMOS switch and senses Z itself, so Z is released
+       within 1 to 19 mV of its final level at every corner, and the
+       common-mode loops run through the hold, so they hold X's plate of Cc
+       within 0.4 to 16 mV. Two attempts at a separate hold of the ladder
+       end of Cc made the wake worse and were not kept. The wake now takes
+       190 to 292 ns at the four corners (design notes, chapter 8).
      - ``wake`` and own row ``wake_short`` at every corner, printing Z's
        and X's error at the fall of the hold.
    * - FC-5
@@ -218,7 +218,8 @@ row that is still missed stands in signoff/pending with its attempts.
        prints the envelope's spread over its last 500 ns. The drift came
        from vz sagging by about 14 mV during the hold, with X unheld, so Z
        settled through rhigh with Cc multiplied by X's gain (about 1.35 us
-       at typical).
+       at typical). With Z held by its amplifier the drift is 0.003 to
+       0.053 dB at the four corners.
      - Own row ``wake_drift`` at every corner.
    * - FC-6
      - A code step from 8 to 0 while enabled started a 307 MHz oscillation
@@ -251,8 +252,9 @@ row that is still missed stands in signoff/pending with its attempts.
      - minor
      - The pd bench names the largest leaking branches. M2 and its sink in
        each active inductor leaked because Y rested near vdd while
-       disabled, so Y is now pulled to vss with enb. The current is
-       1.74 uA, above the plan's 1.5 uA budget (see the pending list).
+       disabled, so Y is now pulled to vss with enb. The Z hold amplifiers
+       are held off while disabled by a local enable. The current is
+       1.892 uA, above the plan's 1.5 uA budget (see the pending list).
      - ``pd`` at fast_hot.
 
 4. Findings on revision 2 of the plan
@@ -286,8 +288,8 @@ gives each finding with the change and its cover.
      - major
      - The switches are kept, and the ladder was redrawn with the whole
        filter in place, so their capacitance is part of every step.
-     - ``centre_tempco``, ``trim_gap``. The section bench does not print
-       the ladder's capacitance per code yet (see the pending list).
+     - ``centre_tempco``, ``trim_gap``. The section bench prints Rf, the
+       ladder's node capacitance and C_X per code from node admittances.
    * - RV-3
      - With the fourth corner the untrimmed span is about -19% to +27%.
      - major
