@@ -5,15 +5,16 @@
 # Floorplan, y upward, axis x = 0 (side p left, side n right, mirror images)
 #   foot        XRX lying along the section, then the code bus t0..t14
 #   ladders     switch row, resistor row above it, R0 next to the axis
-#   N1          M1 of both sides ABBAABBA at the axis, MS and the hold's NMOS
 #   N2          M2 of both sides ABBA at the axis, cm_loop pairs, switches
 #   N3          neg_gm pair ABBA at the axis, cm_loop's Y loop NMOS
 #   P1, P2      one well: neg_gm's sources above the pair, MP, MH, the hold mirror
+#   N1          M1 of both sides ABBAABBA at the axis, MS and the hold's NMOS
 #   P3          MTS and MTP, each in a well on its body net
 #   top         RL, RZ and RG beside the axis, then the capacitors outward
-# cm_loop's single devices stand at the outer end of side n. Metal4 channels
-# run between the rows, metal5 spines join them, vss and vdd run up both edges
-# on metal2.
+# N1 stands just below the hold switches and the capacitors, so that Z is
+# short. cm_loop's single devices stand at the outer end of side n. Metal4
+# channels run between the rows, metal5 spines join them, vss and vdd run up
+# both edges on metal2.
 #
 # Every half is drawn in u, the distance from the axis: x = -u on side p with
 # devices as generated, x = +u on side n with devices flipped left to right.
@@ -476,17 +477,8 @@ proc row_y {tie specs} { return [expr {$tie + 1.1 + [row_w $specs] / 2}] }
 proc row_top {y specs} { return [expr {$y + [row_w $specs] / 2 + 1.0}] }
 
 # ladder and its channel
-set y [channel C1 [expr {$top_y + 0.9}] {tail. x. r. tm.}]
+set y [channel C1 [expr {$top_y + 0.9}] {r. xp vgn xn}]
 foreach {side suffix} {-1 p 1 n} { ladder }
-
-# row N1: M1 of both sides, ABBAABBA, then each side's sinks
-set rail_y [expr {$y + 0.6}]
-tie ptap $rail_y
-set specs [concat [list $m1] $n1_own]
-set y1 [row_y $rail_y $specs]
-set y [channel C2 [expr {[row_top $y1 $specs] + 0.4}] \
-  {yp yn enb zp zn vbn tn. tm. ea. os zh. zs. da. vz xp xn vgn}]
-row nmos $y1 C1 C2 vss [list 3.0 {A B B A A B B A} $m1] [expr {10.5 + 0.66 + $device_gap}] $n1_own {}
 
 # row N2: M2 of both sides, ABBA
 set rail_y [expr {$y + 0.6}]
@@ -495,7 +487,7 @@ set specs [concat [list $m2] $n2_own $n2_extra]
 set y2 [row_y $rail_y $specs]
 set y [channel C3 [expr {[row_top $y2 $specs] + 0.4}] \
   {vdd yp yn vpx g. os vbn ena enb t2 xr}]
-row nmos $y2 C2 C3 vss [list 3.6 {A B B A} $m2] [expr {5.4 + 1.03 + $device_gap}] $n2_own $n2_extra
+row nmos $y2 C1 C3 vss [list 3.6 {A B B A} $m2] [expr {5.4 + 1.03 + $device_gap}] $n2_own $n2_extra
 
 # row N3: the negative-conductance pair, common centroid
 set rail_y [expr {$y + 0.6}]
@@ -525,9 +517,19 @@ set well_tie [expr {$y5 + [row_w $specs] / 2 + 1.6}]
 tie ntap $well_tie
 set well_y2 [expr {$well_tie + 0.9}]
 set y [channel C6 [expr {$well_tie + 1.2}] \
-  {da. os zs. db vpy ea. zh. z.}]
+  {da. os zs. db vpy ea. zh. tail. tm.}]
 row pmos $y5 C5 C6 vdd {0 {} {}} 1.0 $p2_own $p2_extra
 lappend wells [list $well_y1 $well_y2]
+
+# row N1: M1 of both sides, ABBAABBA, then each side's sinks, right below
+# the hold switches and the capacitors, so that Z stays short
+set rail_y [expr {$y + 0.6}]
+tie ptap $rail_y
+set specs [concat [list $m1] $n1_own]
+set y1 [row_y $rail_y $specs]
+set y [channel C2 [expr {[row_top $y1 $specs] + 0.4}] \
+  {yp yn enb vbn tn. tm. ea. os zs. da. vz x. zp zn zh.}]
+row nmos $y1 C6 C2 vss [list 3.0 {A B B A A B B A} $m1] [expr {10.5 + 0.66 + $device_gap}] $n1_own {}
 
 puts "resonator: rows at $y1 $y2 $y3 $y4 $y5, far $far"
 
@@ -539,7 +541,7 @@ foreach {side suffix} {-1 p 1 n} {
   foreach spec $islands {
     lassign $spec name w l nf nets body u
     set w [expr {double($w) / $nf}]
-    device pmos $name $u $y6 $w $l $nf $nets C6 C7 none
+    device pmos $name $u $y6 $w $l $nf $nets C2 C7 none
     set hw [halfwidth $l $nf]
     urect nwell [expr {$u - $hw - 1.0}] [expr {$rail_y - 0.9}] \
       [expr {$u + $hw + 1.0}] [expr {$y6 + $w / 2 + 0.4}]

@@ -1,0 +1,53 @@
+# notes-layout4.md    Floorplan steps of the drawn resonator section
+
+## 1. Measure
+
+Each load is the sum of the Cw elements on the net in
+build/signoff/resonator/netlists/resonator.spice after
+`signoff run signoff/resonator.toml --only drc,lvs,pex -j 2` (extracted
+layout). z and r are the nets xindp_z, xindn_z, xindp_r and xindn_r. The
+coupling from xp to xn is part of both tank totals.
+
+The resonance figures come from
+`signoff sim signoff/resonator.toml resonance --corner typical,slow_cold,fast_hot,slow_fast_rc -j 2`
+on the extracted section (run folder named in each table) and, once, from the
+same command with `--schematic` (run build/sim-res-sch4).
+
+## 2. Wiring load per step
+
+The table below gives the loads in fF, one column per committed step.
+
+| Net          | Start | Step 1 |
+|--------------|-------|--------|
+| xp           | 46.1  | 46.5   |
+| xn           | 47.3  | 46.8   |
+| yp           | 43.4  | 43.1   |
+| yn           | 44.9  | 44.4   |
+| z, side p    | 54.9  | 50.5   |
+| z, side n    | 55.2  | 49.8   |
+| r, side p    | 22.7  | 22.8   |
+| r, side n    | 23.2  | 22.6   |
+| sum, side p  | 167.0 | 162.9  |
+| sum, side n  | 170.7 | 163.6  |
+| xp to xn     | 6.8   | 5.9    |
+
+Step 1 moves row N1 (M1, MS and the hold amplifier's NMOS) from the foot to
+just above the PMOS well, below the hold switches and the capacitors. The Z
+spine shrinks from 106 um to 17 um, yet Z falls by only 5 fF: the rest is
+Cc's metal5 plates (about 16 fF to the substrate), the 65 um Z track in
+channel C8 between the vss and g tracks, and the finger columns.
+
+## 3. Resonance
+
+The table below gives the section's centre (MHz) and Q.
+
+| Corner       | Schematic, centre | Schematic, Q | Step 1, centre | Step 1, Q |
+|--------------|-------------------|--------------|----------------|-----------|
+| typical      | 458.3             | 893.8        | 369.0          | 8.735     |
+| slow_cold    | 371.2             | 9.331        | 299.2          | 5.307     |
+| fast_hot     | 551.6             | 7.02         | 443.3          | 53.19     |
+| slow_fast_rc | 466.9             | 11.79        | 372.7          | 5.242     |
+
+Step 1 is run build/sim-res-step1 (extracted layout). The schematic run reads
+a Q of 893.8 at typical, so the schematic section at typical stands at the
+edge of oscillation and misses the section_alone_q row (at most 80) there.
