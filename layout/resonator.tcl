@@ -10,7 +10,7 @@
 #   P1, P2      one well: neg_gm's sources above the pair, MP, MH, the hold mirror
 #   N1          M1 of both sides ABBAABBA at the axis, MS and the hold's NMOS
 #   P3          MTS and MTP, each in a well on its body net
-#   top         RL, RZ and RG beside the axis, then the capacitors outward
+#   top         tank halves and XCA at the axis, RL, RZ, RG, then CY, Cc, CZ
 # N1 stands just below the hold switches and the capacitors, so that Z is
 # short. cm_loop's single devices stand at the outer end of side n. Metal4
 # channels run between the rows, metal5 spines join them, vss and vdd run up
@@ -110,9 +110,9 @@ set resistors {
 # capacitors (square), the second half of Cc stands above the first
 #              name   w       top   bottom
 set caps {
-  {xcy    2.0     y.    vss}
   {xct    5.5     x.    x~}
   {xca    8.0     x~    g.}
+  {xcy    2.0     y.    vss}
   {xcc    25.81   r.    z.}
   {xcz    8.94    z.    vss}
 }
@@ -563,7 +563,7 @@ foreach {side suffix} {-1 p 1 n} {
 # ------------------------------------------------------------------------------
 # Resistors
 # ------------------------------------------------------------------------------
-# They stand beside the capacitors, nearer the axis, and both heads land on
+# They stand between the tank capacitors and the others, and both heads land on
 # channel C8: the lower head carries the node that must stay small (Y, Z or
 # the pair's gate), the upper one comes down on metal3 beside the body.
 # The tank halves cross X over the axis, so xp and xn run side by side here.
@@ -572,12 +572,15 @@ foreach {side suffix} {-1 p 1 n} {
 
 set y [channel C8 [expr {$y + 0.6}] {y. vss z. g. xp r. vz xn hdr. vgn}]
 set res_bottom [expr {$y + 2.4}]
-set res_u 0
-foreach {side suffix} {-1 p 1 n} {
+# a group of resistors from u0 outward; returns the group's outer end
+proc resistor_row {u0} {
+  global resistors res_bottom
+  set end $u0
   foreach spec $resistors {
     lassign $spec name type w l bottom top u
+    set u [expr {$u0 + $u}]
     set yc [expr {$res_bottom + $l / 2 + 0.425}]
-    place $type $name$suffix $u $yc [list w $w l $l bar 0 guard 0]
+    place $type $name$::suffix $u $yc [list w $w l $l bar 0 guard 0]
     set yb [expr {$res_bottom + 0.185}]
     set yt [reach C8 [net $bottom] [X $u]]
     vwire metal2 $u $yt $yb
@@ -589,8 +592,9 @@ foreach {side suffix} {-1 p 1 n} {
     vias $ud $yh metal2 metal3 0.32
     vwire metal3 $ud $yh $yt
     vias $ud $yt metal3 metal4 0.32
-    set res_u [expr {max($res_u, $ud + 0.3)}]
+    set end [expr {max($end, $ud + 0.3)}]
   }
+  return $end
 }
 
 # ------------------------------------------------------------------------------
@@ -610,14 +614,16 @@ proc cap_drop {u y_plate net} {
   vias $u $yt metal4 metal5
 }
 
-foreach {side suffix} {-1 p 1 n} {
-  set u [expr {$res_u + 1.5}]
+# a group of capacitors from u outward; returns the group's outer end
+proc cap_row {names u} {
+  global caps cap_bottom cap_gap cap_top
   foreach spec $caps {
     lassign $spec name w top bottom
+    if {$name ni $names} continue
     set half [expr {$w / 2 + 0.6}]
     set u [expr {$u + $half}]
     set yc [expr {$cap_bottom + $half}]
-    place cap_cmim $name$suffix $u $yc [list w $w l $w]
+    place cap_cmim $name$::suffix $u $yc [list w $w l $w]
     cap_drop [expr {$u + $half - 0.3}] [expr {$cap_bottom + 0.3}] $bottom
     set yp [expr {$cap_bottom - 1.5}]
     vwire metal6 $u $yp $yc 2.0
@@ -627,13 +633,24 @@ foreach {side suffix} {-1 p 1 n} {
     cap_drop $u $yp $top
     if {$name eq "xcc"} {
       set yc2 [expr {$yc + 2 * $half + $cap_gap}]
-      place cap_cmim xcc2$suffix $u $yc2 [list w $w l $w]
+      place cap_cmim xcc2$::suffix $u $yc2 [list w $w l $w]
       vwire metal6 $u $yc $yc2 2.0
       vwire metal5 [expr {$u + $half - 1.0}] [expr {$yc + $half - 0.1}] [expr {$yc2 - $half + 0.1}] 2.0
       set cap_top [expr {$yc2 + $half}]
     }
     set u [expr {$u + $half + $cap_gap}]
   }
+  return $u
+}
+
+# The tank halves and XCA/XCB stand at the axis, because each of them
+# carries the other side's X across it.
+set inner_caps {xct xca}
+set outer_caps {xcy xcc xcz}
+foreach {side suffix} {-1 p 1 n} {
+  set u [cap_row $inner_caps 1.0]
+  set u [resistor_row [expr {$u - 1.0}]]
+  set u [cap_row $outer_caps [expr {$u + 1.5}]]
   set far [expr {max($far, $u)}]
 }
 set y $cap_top

@@ -17,19 +17,19 @@ same command with `--schematic` (run build/sim-res-sch4).
 
 The table below gives the loads in fF, one column per committed step.
 
-| Net          | Start | Step 1 |
-|--------------|-------|--------|
-| xp           | 46.1  | 46.5   |
-| xn           | 47.3  | 46.8   |
-| yp           | 43.4  | 43.1   |
-| yn           | 44.9  | 44.4   |
-| z, side p    | 54.9  | 50.5   |
-| z, side n    | 55.2  | 49.8   |
-| r, side p    | 22.7  | 22.8   |
-| r, side n    | 23.2  | 22.6   |
-| sum, side p  | 167.0 | 162.9  |
-| sum, side n  | 170.7 | 163.6  |
-| xp to xn     | 6.8   | 5.9    |
+| Net          | Start | Step 1 | Step 2 |
+|--------------|-------|--------|--------|
+| xp           | 46.1  | 46.5   | 41.9   |
+| xn           | 47.3  | 46.8   | 41.3   |
+| yp           | 43.4  | 43.1   | 43.3   |
+| yn           | 44.9  | 44.4   | 45.4   |
+| z, side p    | 54.9  | 50.5   | 49.4   |
+| z, side n    | 55.2  | 49.8   | 50.4   |
+| r, side p    | 22.7  | 22.8   | 21.9   |
+| r, side n    | 23.2  | 22.6   | 22.6   |
+| sum, side p  | 167.0 | 162.9  | 156.5  |
+| sum, side n  | 170.7 | 163.6  | 159.7  |
+| xp to xn     | 6.8   | 5.9    | 6.1    |
 
 Step 1 moves row N1 (M1, MS and the hold amplifier's NMOS) from the foot to
 just above the PMOS well, below the hold switches and the capacitors. The Z
@@ -37,17 +37,22 @@ spine shrinks from 106 um to 17 um, yet Z falls by only 5 fF: the rest is
 Cc's metal5 plates (about 16 fF to the substrate), the 65 um Z track in
 channel C8 between the vss and g tracks, and the finger columns.
 
+Step 2 moves the tank halves (XCTA, XCTB) and XCA/XCB to the axis, ahead of
+RL, RZ and RG. Each of them carries the other side's X, whose track in C8 had
+run 50 um across the axis. X falls by 5 to 6 fF a side.
+
 ## 3. Resonance
 
 The table below gives the section's centre (MHz) and Q.
 
 | Corner       | Schematic, centre | Schematic, Q | Step 1, centre | Step 1, Q |
-|--------------|-------------------|--------------|----------------|-----------|
+|--------------|-------------------|--------------|----------------|-----------|--------|
 | typical      | 458.3             | 893.8        | 369.0          | 8.735     |
 | slow_cold    | 371.2             | 9.331        | 299.2          | 5.307     |
 | fast_hot     | 551.6             | 7.02         | 443.3          | 53.19     |
 | slow_fast_rc | 466.9             | 11.79        | 372.7          | 5.242     |
 
-Step 1 is run build/sim-res-step1 (extracted layout). The schematic run reads
+Steps 1 and 2 are runs build/sim-res-step1 and build/sim-res-step2 (extracted
+layout). The schematic run reads
 a Q of 893.8 at typical, so the schematic section at typical stands at the
 edge of oscillation and misses the section_alone_q row (at most 80) there.
