@@ -3,18 +3,19 @@
 # ==============================================================================
 #
 # Floorplan, y upward, axis x = 0 (side p left, side n right, mirror images)
-#   foot        XRX lying along the section, then the code bus t0..t14
-#   ladders     switch row, resistor row above it, R0 next to the axis
+#   foot        XRX lying along the section
+#   P2          the hold mirror and cm_loop's PMOS, in a well of their own
 #   N2          M2 of both sides ABBA at the axis, cm_loop pairs, switches
 #   N3          neg_gm pair ABBA at the axis, cm_loop's Y loop NMOS
-#   P1, P2      one well: neg_gm's sources above the pair, MP, MH, the hold mirror
+#   P1          neg_gm's sources above the pair, MP, MH, in a well of its own
+#   ladders     code bus t0..t14, switch row, resistor row, R0 next to the axis
 #   N1          M1 of both sides ABBAABBA at the axis, MS and the hold's NMOS
 #   P3          MTS and MTP, each in a well on its body net
 #   top         tank halves and XCA at the axis, RL, RZ, RG, then CY, Cc, CZ
 # N1 stands just below the hold switches and the capacitors, so that Z is
-# short. cm_loop's single devices stand at the outer end of side n. Metal4
-# channels run between the rows, metal5 spines join them, vss and vdd run up
-# both edges on metal2.
+# short, and the ladders just below N1, so that r is. cm_loop's single devices
+# stand at the outer end of side n. Metal4 channels run between the rows,
+# metal5 spines join them, vss and vdd run up both edges on metal2.
 #
 # Every half is drawn in u, the distance from the axis: x = -u on side p with
 # devices as generated, x = +u on side n with devices flipped left to right.
@@ -470,15 +471,23 @@ set far 0
 set ties {}
 set wells {}
 set cap_x {}
-tie ptap $tie_y
 
 # row origin above a tie strip, for the row's widest device
 proc row_y {tie specs} { return [expr {$tie + 1.1 + [row_w $specs] / 2}] }
 proc row_top {y specs} { return [expr {$y + [row_w $specs] / 2 + 1.0}] }
 
-# ladder and its channel
-set y [channel C1 [expr {$top_y + 0.9}] {r. xp vgn xn}]
-foreach {side suffix} {-1 p 1 n} { ladder }
+# row P2 at the foot, in a well of its own: the hold amplifier's mirror
+set well_y1 0.5
+set rail_y [expr {$well_y1 + 0.9}]
+tie ntap $rail_y
+set specs [concat $p2_own $p2_extra]
+set y5 [row_y $rail_y $specs]
+set well_tie [expr {$y5 + [row_w $specs] / 2 + 1.6}]
+tie ntap $well_tie
+lappend wells [list $well_y1 [expr {$well_tie + 0.9}]]
+set y [channel C0 [expr {$well_tie + 1.2}] \
+  {da. os zs. db vpy ea. zh. xp vgn xn}]
+row pmos $y5 C0 C0 vdd {0 {} {}} 1.0 $p2_own $p2_extra
 
 # row N2: M2 of both sides, ABBA
 set rail_y [expr {$y + 0.6}]
@@ -487,7 +496,7 @@ set specs [concat [list $m2] $n2_own $n2_extra]
 set y2 [row_y $rail_y $specs]
 set y [channel C3 [expr {[row_top $y2 $specs] + 0.4}] \
   {vdd yp yn vpx g. os vbn ena enb t2 xr}]
-row nmos $y2 C1 C3 vss [list 3.6 {A B B A} $m2] [expr {5.4 + 1.03 + $device_gap}] $n2_own $n2_extra
+row nmos $y2 C0 C3 vss [list 3.6 {A B B A} $m2] [expr {5.4 + 1.03 + $device_gap}] $n2_own $n2_extra
 
 # row N3: the negative-conductance pair, common centroid
 set rail_y [expr {$y + 0.6}]
@@ -498,28 +507,27 @@ set y [channel C4 [expr {[row_top $y3 $specs] + 0.4}] \
   {xp xn db yp yn vpy yr gp gn}]
 row nmos $y3 C3 C4 vss [list 3.0 {A B B A} $pair] [expr {4.5 + 0.66 + $device_gap}] $n3_own $n3_extra
 
-# rows P1 and P2 in one well
+# row P1 in a well tied along its foot and above its gates
 set well_y1 [expr {$y - 0.1}]
 set rail_y [expr {$y + 0.8}]
 tie ntap $rail_y
 set specs [concat $p1_own $p1_extra]
 set y4 [row_y $rail_y $specs]
-set y [channel C5 [expr {[row_top $y4 $specs] + 0.4}] \
+set well_tie [expr {$y4 + [row_w $specs] / 2 + 1.6}]
+tie ntap $well_tie
+lappend wells [list $well_y1 [expr {$well_tie + 0.9}]]
+set y [channel C5 [expr {$well_tie + 1.2}] \
   {y. vpy hdr. enb x. vpx vgn osb vbp ena yr ea.}]
 row pmos $y4 C4 C5 vdd {0 {} {}} 1.0 $p1_own $p1_extra
 
-set rail_y [expr {$y + 0.6}]
-tie ntap $rail_y
-set specs [concat $p2_own $p2_extra]
-set y5 [row_y $rail_y $specs]
-# a second tie strip closes the well above P2's gates
-set well_tie [expr {$y5 + [row_w $specs] / 2 + 1.6}]
-tie ntap $well_tie
-set well_y2 [expr {$well_tie + 0.9}]
-set y [channel C6 [expr {$well_tie + 1.2}] \
-  {da. os zs. db vpy ea. zh. tail. tm.}]
-row pmos $y5 C5 C6 vdd {0 {} {}} 1.0 $p2_own $p2_extra
-lappend wells [list $well_y1 $well_y2]
+# ladder and its code bus above P1, so that r reaches Cc across N1 only
+set ladder_y0 $y
+foreach name {bus_y0 tie_y switch_y drain_y source_y res_y top_y} {
+  set $name [expr {[set $name] + $ladder_y0}]
+}
+tie ptap $tie_y
+set y [channel C1 [expr {$top_y + 0.9}] {r. x. tail. tm.}]
+foreach {side suffix} {-1 p 1 n} { ladder }
 
 # row N1: M1 of both sides, ABBAABBA, then each side's sinks, right below
 # the hold switches and the capacitors, so that Z stays short
@@ -529,7 +537,7 @@ set specs [concat [list $m1] $n1_own]
 set y1 [row_y $rail_y $specs]
 set y [channel C2 [expr {[row_top $y1 $specs] + 0.4}] \
   {yp yn enb vbn tn. tm. ea. os zs. da. vz x. zp zn zh.}]
-row nmos $y1 C6 C2 vss [list 3.0 {A B B A A B B A} $m1] [expr {10.5 + 0.66 + $device_gap}] $n1_own {}
+row nmos $y1 C1 C2 vss [list 3.0 {A B B A A B B A} $m1] [expr {10.5 + 0.66 + $device_gap}] $n1_own {}
 
 puts "resonator: rows at $y1 $y2 $y3 $y4 $y5, far $far"
 

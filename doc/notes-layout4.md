@@ -17,19 +17,19 @@ same command with `--schematic` (run build/sim-res-sch4).
 
 The table below gives the loads in fF, one column per committed step.
 
-| Net          | Start | Step 1 | Step 2 |
-|--------------|-------|--------|--------|
-| xp           | 46.1  | 46.5   | 41.9   |
-| xn           | 47.3  | 46.8   | 41.3   |
-| yp           | 43.4  | 43.1   | 43.3   |
-| yn           | 44.9  | 44.4   | 45.4   |
-| z, side p    | 54.9  | 50.5   | 49.4   |
-| z, side n    | 55.2  | 49.8   | 50.4   |
-| r, side p    | 22.7  | 22.8   | 21.9   |
-| r, side n    | 23.2  | 22.6   | 22.6   |
-| sum, side p  | 167.0 | 162.9  | 156.5  |
-| sum, side n  | 170.7 | 163.6  | 159.7  |
-| xp to xn     | 6.8   | 5.9    | 6.1    |
+| Net          | Start | Step 1 | Step 2 | Step 3 |
+|--------------|-------|--------|--------|--------|
+| xp           | 46.1  | 46.5   | 41.9   | 43.8   |
+| xn           | 47.3  | 46.8   | 41.3   | 42.1   |
+| yp           | 43.4  | 43.1   | 43.3   | 44.2   |
+| yn           | 44.9  | 44.4   | 45.4   | 46.2   |
+| z, side p    | 54.9  | 50.5   | 49.4   | 49.4   |
+| z, side n    | 55.2  | 49.8   | 50.4   | 50.4   |
+| r, side p    | 22.7  | 22.8   | 21.9   | 17.4   |
+| r, side n    | 23.2  | 22.6   | 22.6   | 17.9   |
+| sum, side p  | 167.0 | 162.9  | 156.5  | 154.7  |
+| sum, side n  | 170.7 | 163.6  | 159.7  | 156.7  |
+| xp to xn     | 6.8   | 5.9    | 6.1    | 6.2    |
 
 Step 1 moves row N1 (M1, MS and the hold amplifier's NMOS) from the foot to
 just above the PMOS well, below the hold switches and the capacitors. The Z
@@ -41,18 +41,24 @@ Step 2 moves the tank halves (XCTA, XCTB) and XCA/XCB to the axis, ahead of
 RL, RZ and RG. Each of them carries the other side's X, whose track in C8 had
 run 50 um across the axis. X falls by 5 to 6 fF a side.
 
+Step 3 swaps the hold mirror's row P2 with the ladders: P2 goes to the foot
+in a well of its own, and the ladders with their code bus stand between P1
+and N1. The r spine shrinks from 126 um to 47 um and r falls by 5 fF, while
+X and Y, whose spines now cross the ladders, rise by 1 to 2 fF. About 5 fF of
+r is coupling to z inside the stacked Cc.
+
 ## 3. Resonance
 
-The table below gives the section's centre (MHz) and Q.
+The table below gives the section's centre in MHz and its Q at each corner,
+one row per run.
 
-| Corner       | Schematic, centre | Schematic, Q | Step 1, centre | Step 1, Q |
-|--------------|-------------------|--------------|----------------|-----------|--------|
-| typical      | 458.3             | 893.8        | 369.0          | 8.735     |
-| slow_cold    | 371.2             | 9.331        | 299.2          | 5.307     |
-| fast_hot     | 551.6             | 7.02         | 443.3          | 53.19     |
-| slow_fast_rc | 466.9             | 11.79        | 372.7          | 5.242     |
+| Run                               | typical      | slow_cold    | fast_hot     | slow_fast_rc |
+|-----------------------------------|--------------|--------------|--------------|--------------|
+| schematic, build/sim-res-sch4     | 458.3, 893.8 | 371.2, 9.331 | 551.6, 7.02  | 466.9, 11.79 |
+| step 1, build/sim-res-step1       | 369.0, 8.735 | 299.2, 5.307 | 443.3, 53.19 | 372.7, 5.242 |
+| step 2, build/sim-res-step2       | 370.3, 8.489 | 300.2, 5.198 | 444.8, 47.93 | 373.9, 5.131 |
+| step 3, build/sim-res-step3       | 370.6, 8.224 | 300.5, 5.134 | 445.1, 37.61 | 374.3, 5.059 |
 
-Steps 1 and 2 are runs build/sim-res-step1 and build/sim-res-step2 (extracted
-layout). The schematic run reads
-a Q of 893.8 at typical, so the schematic section at typical stands at the
-edge of oscillation and misses the section_alone_q row (at most 80) there.
+The step runs simulate the extracted layout. The schematic run reads a Q of
+893.8 at typical, so the schematic section at typical stands at the edge of
+oscillation and misses the section_alone_q row (at most 80) there.
