@@ -476,17 +476,22 @@ set cap_x {}
 proc row_y {tie specs} { return [expr {$tie + 1.1 + [row_w $specs] / 2}] }
 proc row_top {y specs} { return [expr {$y + [row_w $specs] / 2 + 1.0}] }
 
-# row P2 at the foot, in a well of its own: the hold amplifier's mirror
-set well_y1 0.5
-set rail_y [expr {$well_y1 + 0.9}]
-tie ntap $rail_y
+# PMOS row in a well of its own, tied along its foot and above its gates;
+# returns the height at which the channel above it starts
+proc well_row {y0 specs} {
+  set ::rail_y [expr {$y0 + 0.9}]
+  tie ntap $::rail_y
+  set y [row_y $::rail_y $specs]
+  set well_tie [expr {$y + [row_w $specs] / 2 + 1.6}]
+  tie ntap $well_tie
+  lappend ::wells [list $y0 [expr {$well_tie + 0.9}]]
+  return [list $y [expr {$well_tie + 1.2}]]
+}
+
+# row P2 at the foot: the hold amplifier's mirror
 set specs [concat $p2_own $p2_extra]
-set y5 [row_y $rail_y $specs]
-set well_tie [expr {$y5 + [row_w $specs] / 2 + 1.6}]
-tie ntap $well_tie
-lappend wells [list $well_y1 [expr {$well_tie + 0.9}]]
-set y [channel C0 [expr {$well_tie + 1.2}] \
-  {da. os zs. db vpy ea. zh. xp vgn xn}]
+lassign [well_row 0.5 $specs] y5 y
+set y [channel C0 $y {da. os zs. db vpy ea. zh. xp vgn xn}]
 row pmos $y5 C0 C0 vdd {0 {} {}} 1.0 $p2_own $p2_extra
 
 # row N2: M2 of both sides, ABBA
@@ -507,17 +512,10 @@ set y [channel C4 [expr {[row_top $y3 $specs] + 0.4}] \
   {xp xn db yp yn vpy yr gp gn}]
 row nmos $y3 C3 C4 vss [list 3.0 {A B B A} $pair] [expr {4.5 + 0.66 + $device_gap}] $n3_own $n3_extra
 
-# row P1 in a well tied along its foot and above its gates
-set well_y1 [expr {$y - 0.1}]
-set rail_y [expr {$y + 0.8}]
-tie ntap $rail_y
+# row P1 above the pair
 set specs [concat $p1_own $p1_extra]
-set y4 [row_y $rail_y $specs]
-set well_tie [expr {$y4 + [row_w $specs] / 2 + 1.6}]
-tie ntap $well_tie
-lappend wells [list $well_y1 [expr {$well_tie + 0.9}]]
-set y [channel C5 [expr {$well_tie + 1.2}] \
-  {y. vpy hdr. enb x. vpx vgn osb vbp ena yr ea.}]
+lassign [well_row [expr {$y - 0.1}] $specs] y4 y
+set y [channel C5 $y {y. vpy hdr. enb x. vpx vgn osb vbp ena yr ea.}]
 row pmos $y4 C4 C5 vdd {0 {} {}} 1.0 $p1_own $p1_extra
 
 # ladder and its code bus above P1, so that r reaches Cc across N1 only
