@@ -4,12 +4,13 @@
 #
 # Floorplan, y upward, axis x = 0 (side p left, side n right, mirror images)
 #   foot        XRX lying along the section
+#   N0          the hold amplifier's NMOS
 #   P2          the hold mirror and cm_loop's PMOS, in a well of their own
 #   N2          M2 of both sides ABBA at the axis, cm_loop pairs, switches
 #   N3          neg_gm pair ABBA at the axis, cm_loop's Y loop NMOS
 #   P1          neg_gm's sources above the pair, MP, MH, in a well of its own
 #   ladders     code bus t0..t14, switch row, resistor row, R0 next to the axis
-#   N1          M1 of both sides ABBAABBA at the axis, MS and the hold's NMOS
+#   N1          M1 of both sides ABBAABBA at the axis, MS and MYD
 #   P3          MTS and MTP, each in a well on its body net
 #   top         tank halves and XCA at the axis, RL, RZ, RG, then CY, Cc, CZ
 # N1 stands just below the hold switches and the capacitors, so that Z is
@@ -36,6 +37,8 @@ set pair   {xmn_     4.0    0.13  4  {x.   g.    vss}}
 set n1_own {
   {xms      32     1.0   4  {x.   vbn   vss}}
   {xmyd     1      0.13  1  {y.   enb   vss}}
+}
+set n0_own {
   {xmht     64     1.0   8  {tm.  vbn   vss}}
   {xmhf     8      0.13  1  {tn.  ea.   tm.}}
   {xmhe     8      0.13  1  {tn.  os    tail.}}
@@ -488,9 +491,18 @@ proc well_row {y0 specs} {
   return [list $y [expr {$well_tie + 1.2}]]
 }
 
+# row N0 at the foot: the hold amplifier's NMOS, away from X, Y and Z
+set y [channel C9 0.5 {tail. tm.}]
+set rail_y [expr {$y + 0.6}]
+tie ptap $rail_y
+set y0 [row_y $rail_y $n0_own]
+set y [channel C10 [expr {[row_top $y0 $n0_own] + 0.4}] \
+  {tn. tm. ea. os zh. zs. da. vz vbn enb}]
+row nmos $y0 C9 C10 vss {0 {} {}} 1.0 $n0_own {}
+
 # row P2 at the foot: the hold amplifier's mirror
 set specs [concat $p2_own $p2_extra]
-lassign [well_row 0.5 $specs] y5 y
+lassign [well_row [expr {$y - 0.1}] $specs] y5 y
 set y [channel C0 $y {da. os zs. db vpy ea. zh. xp vgn xn}]
 row pmos $y5 C0 C0 vdd {0 {} {}} 1.0 $p2_own $p2_extra
 
@@ -524,17 +536,17 @@ foreach name {bus_y0 tie_y switch_y drain_y source_y res_y top_y} {
   set $name [expr {[set $name] + $ladder_y0}]
 }
 tie ptap $tie_y
-set y [channel C1 [expr {$top_y + 0.9}] {r. x. tail. tm.}]
+set y [channel C1 [expr {$top_y + 0.9}] {r. x.}]
 foreach {side suffix} {-1 p 1 n} { ladder }
 
-# row N1: M1 of both sides, ABBAABBA, then each side's sinks, right below
+# row N1: M1 of both sides, ABBAABBA, then MS and MYD, right below
 # the hold switches and the capacitors, so that Z stays short
 set rail_y [expr {$y + 0.6}]
 tie ptap $rail_y
 set specs [concat [list $m1] $n1_own]
 set y1 [row_y $rail_y $specs]
 set y [channel C2 [expr {[row_top $y1 $specs] + 0.4}] \
-  {yp yn enb vbn tn. tm. ea. os zs. da. vz x. zp zn zh.}]
+  {yp yn enb vbn x. zp zn zh.}]
 row nmos $y1 C1 C2 vss [list 3.0 {A B B A A B B A} $m1] [expr {10.5 + 0.66 + $device_gap}] $n1_own {}
 
 puts "resonator: rows at $y1 $y2 $y3 $y4 $y5, far $far"

@@ -17,19 +17,19 @@ same command with `--schematic` (run build/sim-res-sch4).
 
 The table below gives the loads in fF, one column per committed step.
 
-| Net          | Start | Step 1 | Step 2 | Step 3 |
-|--------------|-------|--------|--------|--------|
-| xp           | 46.1  | 46.5   | 41.9   | 43.8   |
-| xn           | 47.3  | 46.8   | 41.3   | 42.1   |
-| yp           | 43.4  | 43.1   | 43.3   | 44.2   |
-| yn           | 44.9  | 44.4   | 45.4   | 46.2   |
-| z, side p    | 54.9  | 50.5   | 49.4   | 49.4   |
-| z, side n    | 55.2  | 49.8   | 50.4   | 50.4   |
-| r, side p    | 22.7  | 22.8   | 21.9   | 17.4   |
-| r, side n    | 23.2  | 22.6   | 22.6   | 17.9   |
-| sum, side p  | 167.0 | 162.9  | 156.5  | 154.7  |
-| sum, side n  | 170.7 | 163.6  | 159.7  | 156.7  |
-| xp to xn     | 6.8   | 5.9    | 6.1    | 6.2    |
+| Net          | Start | Step 1 | Step 2 | Step 3 | Step 4 |
+|--------------|-------|--------|--------|--------|--------|
+| xp           | 46.1  | 46.5   | 41.9   | 43.8   | 42.6   |
+| xn           | 47.3  | 46.8   | 41.3   | 42.1   | 41.0   |
+| yp           | 43.4  | 43.1   | 43.3   | 44.2   | 43.5   |
+| yn           | 44.9  | 44.4   | 45.4   | 46.2   | 45.7   |
+| z, side p    | 54.9  | 50.5   | 49.4   | 49.4   | 47.3   |
+| z, side n    | 55.2  | 49.8   | 50.4   | 50.4   | 48.9   |
+| r, side p    | 22.7  | 22.8   | 21.9   | 17.4   | 16.6   |
+| r, side n    | 23.2  | 22.6   | 22.6   | 17.9   | 17.1   |
+| sum, side p  | 167.0 | 162.9  | 156.5  | 154.7  | 150.0  |
+| sum, side n  | 170.7 | 163.6  | 159.7  | 156.7  | 152.6  |
+| xp to xn     | 6.8   | 5.9    | 6.1    | 6.2    | 6.1    |
 
 Step 1 moves row N1 (M1, MS and the hold amplifier's NMOS) from the foot to
 just above the PMOS well, below the hold switches and the capacitors. The Z
@@ -47,6 +47,11 @@ and N1. The r spine shrinks from 126 um to 47 um and r falls by 5 fF, while
 X and Y, whose spines now cross the ladders, rise by 1 to 2 fF. About 5 fF of
 r is coupling to z inside the stacked Cc.
 
+Step 4 takes the hold amplifier's NMOS (MHT, MHF, MHE, MHS, MHR, MEIN) out of
+N1 into a row N0 of their own at the foot, below the hold mirror. Channel C2
+loses eight tracks and C1 two, so every spine that crosses them is shorter.
+The sum falls by 4 to 5 fF a side.
+
 ## 3. Resonance
 
 The table below gives the section's centre in MHz and its Q at each corner,
@@ -58,6 +63,7 @@ one row per run.
 | step 1, build/sim-res-step1       | 369.0, 8.735 | 299.2, 5.307 | 443.3, 53.19 | 372.7, 5.242 |
 | step 2, build/sim-res-step2       | 370.3, 8.489 | 300.2, 5.198 | 444.8, 47.93 | 373.9, 5.131 |
 | step 3, build/sim-res-step3       | 370.6, 8.224 | 300.5, 5.134 | 445.1, 37.61 | 374.3, 5.059 |
+| step 4, build/sim-res-step5       | 372.5, 8.368 | 302.0, 5.181 | 447.5, 41.45 | 376.3, 5.112 |
 
 The step runs simulate the extracted layout. The schematic run reads a Q of
 893.8 at typical, so the schematic section at typical stands at the edge of
