@@ -331,9 +331,12 @@ proc ladder {} {
 # height; "~" names the other side's net. Nets met in more than one channel are
 # joined by a metal5 spine, the supplies by metal2 lines on both edges.
 # Sources come down from the row above onto the highest tracks, so that no
-# drain or gate rising from below meets their metal3 landing.
+# drain or gate rising from below meets their metal3 landing. Among the nets
+# that rise, X and Y take the lowest tracks. A pitch of 1.2 um loads X, Y and Z
+# less than 1.0 um does: the shorter spines do not make up for the coupling
+# between closer tracks.
 
-set track_pitch 1.0
+set track_pitch 1.2
 
 proc net {name} {
   set other [dict get {p n n p} $::suffix]
@@ -527,7 +530,7 @@ row nmos $y3 C3 C4 vss [list 3.0 {A B B A} $pair] [expr {4.5 + 0.66 + $device_ga
 # row P1 above the pair
 set specs [concat $p1_own $p1_extra]
 lassign [well_row [expr {$y - 0.1}] $specs] y4 y
-set y [channel C5 $y {y. vpy hdr. enb x. vpx vgn osb vbp ena yr ea.}]
+set y [channel C5 $y {y. x. vpy hdr. enb vpx vgn osb vbp ena yr ea.}]
 row pmos $y4 C4 C5 vdd {0 {} {}} 1.0 $p1_own $p1_extra
 
 # ladder and its code bus above P1, so that r reaches Cc across N1 only
@@ -546,7 +549,7 @@ tie ptap $rail_y
 set specs [concat [list $m1] $n1_own]
 set y1 [row_y $rail_y $specs]
 set y [channel C2 [expr {[row_top $y1 $specs] + 0.4}] \
-  {yp yn enb vbn x. zp zn zh.}]
+  {yp yn x. enb vbn zp zn zh.}]
 row nmos $y1 C1 C2 vss [list 3.0 {A B B A A B B A} $m1] [expr {10.5 + 0.66 + $device_gap}] $n1_own {}
 
 puts "resonator: rows at $y1 $y2 $y3 $y4 $y5, far $far"
@@ -584,11 +587,11 @@ foreach {side suffix} {-1 p 1 n} {
 # They stand between the tank capacitors and the others, and both heads land on
 # channel C8: the lower head carries the node that must stay small (Y, Z or
 # the pair's gate), the upper one comes down on metal3 beside the body.
-# The tank halves cross X over the axis, so xp and xn run side by side here.
-# r and vz run between their tracks, because coupling from xp to xn loads the
-# differential mode twice.
+# Every drop into C8 comes from above, so X, Y, Z and r hold its highest
+# tracks, where their drops are short. r, z and y run between xp and xn,
+# because coupling from xp to xn loads the differential mode twice.
 
-set y [channel C8 [expr {$y + 0.6}] {y. vss z. g. xp r. vz xn hdr. vgn}]
+set y [channel C8 [expr {$y + 0.6}] {vss hdr. vgn g. vz y. xp r. z. xn}]
 set res_bottom [expr {$y + 2.4}]
 # a group of resistors from u0 outward; returns the group's outer end
 proc resistor_row {u0} {
