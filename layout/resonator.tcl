@@ -213,16 +213,22 @@ proc mos {type name u y w l nf {flip ""}} {
   dict set ::dev($name) gate_y [expr {$y + $sy * ($w / 2 + 0.125)}]
 }
 
-# u of a MOS terminal's columns: D on even columns, S on odd
+# u of a MOS terminal's columns: D on even columns, S on odd, unless the
+# device's inner flag puts D on the odd ones
 proc columns {name kind} {
+  set d $::dev($name)
+  set even [expr {($kind eq "D") != ([dict exists $d inner] && [dict get $d inner])}]
   set out {}
   set k 0
-  foreach u [dict get $::dev($name) cols] {
-    if {($k % 2 == 0) == ($kind eq "D")} { lappend out $u }
+  foreach u [dict get $d cols] {
+    if {($k % 2 == 0) == $even} { lappend out $u }
     incr k
   }
   return $out
 }
+
+# nets whose wiring load sets the centre
+set critical {xp xn yp yn zp zn rp rn}
 
 # metal2 bar across a terminal's columns at height y, out to every u in reach
 proc strap {name kind y {reach {}}} {
@@ -385,6 +391,9 @@ proc device {type name u y w l nf nets below above rail} {
   set d [net $d]; set g [net $g]; set s [net $s]
   set name $name$::suffix
   mos $type $name $u $y $w $l $nf
+  # A drain on X, Y or Z takes the inner columns, one fewer than the outer
+  # ones, which then carry the source.
+  dict set ::dev($name) inner [expr {$d in $::critical && $s ni $::critical}]
   lassign [dict get $::dev($name) col_y] c1 c2
   set hw [halfwidth $l $nf]
   set ud [expr {$u - $hw - 0.4}]

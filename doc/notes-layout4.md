@@ -17,19 +17,19 @@ same command with `--schematic` (run build/sim-res-sch4).
 
 The table below gives the loads in fF, one column per committed step.
 
-| Net          | Start | Step 1 | Step 2 | Step 3 | Step 4 | Step 5 |
-|--------------|-------|--------|--------|--------|--------|--------|
-| xp           | 46.1  | 46.5   | 41.9   | 43.8   | 42.6   | 39.9   |
-| xn           | 47.3  | 46.8   | 41.3   | 42.1   | 41.0   | 37.8   |
-| yp           | 43.4  | 43.1   | 43.3   | 44.2   | 43.5   | 42.0   |
-| yn           | 44.9  | 44.4   | 45.4   | 46.2   | 45.7   | 43.8   |
-| z, side p    | 54.9  | 50.5   | 49.4   | 49.4   | 47.3   | 43.3   |
-| z, side n    | 55.2  | 49.8   | 50.4   | 50.4   | 48.9   | 43.2   |
-| r, side p    | 22.7  | 22.8   | 21.9   | 17.4   | 16.6   | 17.2   |
-| r, side n    | 23.2  | 22.6   | 22.6   | 17.9   | 17.1   | 17.3   |
-| sum, side p  | 167.0 | 162.9  | 156.5  | 154.7  | 150.0  | 142.4  |
-| sum, side n  | 170.7 | 163.6  | 159.7  | 156.7  | 152.6  | 142.1  |
-| xp to xn     | 6.8   | 5.9    | 6.1    | 6.2    | 6.1    | 6.3    |
+| Net          | Start | Step 1 | Step 2 | Step 3 | Step 4 | Step 5 | Step 6 |
+|--------------|-------|--------|--------|--------|--------|--------|--------|
+| xp           | 46.1  | 46.5   | 41.9   | 43.8   | 42.6   | 39.9   | 38.0   |
+| xn           | 47.3  | 46.8   | 41.3   | 42.1   | 41.0   | 37.8   | 36.0   |
+| yp           | 43.4  | 43.1   | 43.3   | 44.2   | 43.5   | 42.0   | 40.0   |
+| yn           | 44.9  | 44.4   | 45.4   | 46.2   | 45.7   | 43.8   | 41.9   |
+| z, side p    | 54.9  | 50.5   | 49.4   | 49.4   | 47.3   | 43.3   | 42.9   |
+| z, side n    | 55.2  | 49.8   | 50.4   | 50.4   | 48.9   | 43.2   | 42.8   |
+| r, side p    | 22.7  | 22.8   | 21.9   | 17.4   | 16.6   | 17.2   | 17.2   |
+| r, side n    | 23.2  | 22.6   | 22.6   | 17.9   | 17.1   | 17.3   | 17.3   |
+| sum, side p  | 167.0 | 162.9  | 156.5  | 154.7  | 150.0  | 142.4  | 138.1  |
+| sum, side n  | 170.7 | 163.6  | 159.7  | 156.7  | 152.6  | 142.1  | 138.0  |
+| xp to xn     | 6.8   | 5.9    | 6.1    | 6.2    | 6.1    | 6.3    | 6.1    |
 
 Step 1 moves row N1 (M1, MS and the hold amplifier's NMOS) from the foot to
 just above the PMOS well, below the hold switches and the capacitors. The Z
@@ -60,6 +60,15 @@ the drains that rise to it. The track pitch goes from 1.0 to 1.2 um. The
 channel order alone gave 143.7 and 143.6 fF, the pitch another 1.3 and 1.5 fF.
 The area grows from 40,359 to 43,011 um^2 (pex figure resonator.area_um2).
 
+Step 6 puts a drain on X, Y or Z onto a device's inner columns whenever its
+source is on another net: with an even finger count these are one fewer than
+the outer ones. M1 (two fingers per device) then has one y column instead of
+two, MP five instead of six, MS two x columns instead of three, XMPA/XMPB
+three instead of four, MTP one z column instead of two. Source and drain of a
+MOS are interchangeable, so lvs still matches. The sum falls by 4.3 fF a
+side, and the centre rises by 7 MHz at typical, more than the wiring alone
+accounts for, because the drain diffusion on these nodes shrinks as well.
+
 ## 3. Resonance
 
 The table below gives the section's centre in MHz and its Q at each corner,
@@ -73,13 +82,14 @@ one row per run.
 | step 3, build/sim-res-step3       | 370.6, 8.224 | 300.5, 5.134 | 445.1, 37.61 | 374.3, 5.059 |
 | step 4, build/sim-res-step5       | 372.5, 8.368 | 302.0, 5.181 | 447.5, 41.45 | 376.3, 5.112 |
 | step 5, build/sim-res-step6       | 376.4, 7.674 | 305.2, 4.941 | 452.0, 27.3  | 380.3, 4.867 |
+| step 6, build/sim-res-step7       | 383.4, 7.308 | 311.3, 4.762 | 459.8, 23.94 | 388.2, 4.705 |
 
 The step runs simulate the extracted layout. The schematic run reads a Q of
 893.8 at typical, so the schematic section at typical stands at the edge of
 oscillation and misses the section_alone_q row (at most 80) there.
 
-The extracted Q falls as the loads fall (typical 8.735 at step 1, 7.674 at
-step 5), and from step 5 on it misses the section_alone_q row (at least 5) at
-slow_cold (4.941) and slow_fast_rc (4.867). The section is still tuned on its
+The extracted Q falls as the loads fall (typical 8.735 at step 1, 7.308 at
+step 6), and from step 5 on it misses the section_alone_q row (at least 5) at
+slow_cold and slow_fast_rc (4.762 and 4.705 at step 6). The section is still tuned on its
 schematic, which carries no wire load, so the Q at code 8 on the extracted
 netlist follows how the load is spread over X, Y, Z and r.
