@@ -338,11 +338,12 @@ proc ladder {} {
 # joined by a metal5 spine, the supplies by metal2 lines on both edges.
 # Sources come down from the row above onto the highest tracks, so that no
 # drain or gate rising from below meets their metal3 landing. Among the nets
-# that rise, X and Y take the lowest tracks. A pitch of 1.2 um loads X, Y and Z
-# less than 1.0 um does: the shorter spines do not make up for the coupling
-# between closer tracks.
+# that rise, X, Y and Z take the lowest tracks. Tracks of X, Y, Z and r stand
+# 0.4 um farther from their neighbours, because the coupling between closer
+# tracks costs them more than the longer spines of a taller channel.
 
-set track_pitch 1.2
+set track_pitch 1.0
+set track_extra 0.4
 
 proc net {name} {
   set other [dict get {p n n p} $::suffix]
@@ -361,11 +362,16 @@ proc net {name} {
 
 proc channel {name y0 nets} {
   set y $y0
+  set last 0
   foreach n $nets {
+    set hot [expr {$n in {x. y. z. r. xp xn yp yn zp zn}}]
+    if {$n ne [lindex $nets 0]} {
+      set y [expr {$y + $::track_pitch + ($hot || $last ? $::track_extra : 0)}]
+    }
     foreach {::side ::suffix} {-1 p 1 n} { set ::track($name,[net $n]) $y }
-    set y [expr {$y + $::track_pitch}]
+    set last $hot
   }
-  return $y
+  return [expr {$y + $::track_pitch}]
 }
 
 # a drop at absolute x reaching net's track in channel
@@ -524,7 +530,7 @@ tie ptap $rail_y
 set specs [concat [list $m2] $n2_own $n2_extra]
 set y2 [row_y $rail_y $specs]
 set y [channel C3 [expr {[row_top $y2 $specs] + 0.4}] \
-  {vdd yp yn vpx g. os vbn ena enb t2 xr}]
+  {yp yn vdd vpx g. os vbn ena enb t2 xr}]
 row nmos $y2 C0 C3 vss [list 3.6 {A B B A} $m2] [expr {5.4 + 1.03 + $device_gap}] $n2_own $n2_extra
 
 # row N3: the negative-conductance pair, common centroid
@@ -533,7 +539,7 @@ tie ptap $rail_y
 set specs [concat [list $pair] $n3_own $n3_extra]
 set y3 [row_y $rail_y $specs]
 set y [channel C4 [expr {[row_top $y3 $specs] + 0.4}] \
-  {xp xn db yp yn vpy yr gp gn}]
+  {xp xn yp yn db vpy yr gp gn}]
 row nmos $y3 C3 C4 vss [list 3.0 {A B B A} $pair] [expr {4.5 + 0.66 + $device_gap}] $n3_own $n3_extra
 
 # row P1 above the pair
@@ -558,7 +564,7 @@ tie ptap $rail_y
 set specs [concat [list $m1] $n1_own]
 set y1 [row_y $rail_y $specs]
 set y [channel C2 [expr {[row_top $y1 $specs] + 0.4}] \
-  {yp yn x. enb vbn zp zn zh.}]
+  {yp yn x. zp zn enb vbn zh.}]
 row nmos $y1 C1 C2 vss [list 3.0 {A B B A A B B A} $m1] [expr {10.5 + 0.66 + $device_gap}] $n1_own {}
 
 puts "resonator: rows at $y1 $y2 $y3 $y4 $y5, far $far"
@@ -566,7 +572,7 @@ puts "resonator: rows at $y1 $y2 $y3 $y4 $y5, far $far"
 # row P3: the hold switches, each in a well of its own on its body net
 set rail_y [expr {$y + 1.2}]
 set y6 [expr {$rail_y + 1.6 + [row_w $islands] / 2}]
-set y [channel C7 [expr {[row_top $y6 $islands] + 0.4}] {zs. osb z.}]
+set y [channel C7 [expr {[row_top $y6 $islands] + 0.4}] {z. zs. osb}]
 foreach {side suffix} {-1 p 1 n} {
   foreach spec $islands {
     lassign $spec name w l nf nets body u
