@@ -227,7 +227,8 @@ proc columns {name kind} {
   return $out
 }
 
-# nets whose wiring load sets the centre
+# Nets whose wiring load sets the centre. Their spines, tracks, risers and
+# capacitor drops are drawn narrower than the other nets'.
 set critical {xp xn yp yn zp zn rp rn}
 
 # metal2 bar across a terminal's columns at height y, out to every u in reach
@@ -319,13 +320,13 @@ proc ladder {} {
   hwire metal2 [expr {$u - $half}] $u $yh 0.37
   vias [expr {$u - $half}] $yh metal2 metal3 0.32
   set yt [reach C1 [net x.] [X [expr {$u - $half}]]]
-  vwire metal3 [expr {$u - $half}] $yh $yt
+  vwire metal3 [expr {$u - $half}] $yh $yt 0.2
   vias [expr {$u - $half}] $yt metal3 metal4 0.32
   set u [chain_u 15]
   hwire metal2 $u [expr {$u + $half}] $yh 0.37
   vias [expr {$u + $half}] $yh metal2 metal3 0.32
   set yt [reach C1 [net r.] [X [expr {$u + $half}]]]
-  vwire metal3 [expr {$u + $half}] $yh $yt
+  vwire metal3 [expr {$u + $half}] $yh $yt 0.2
   vias [expr {$u + $half}] $yt metal3 metal4 0.32
 }
 
@@ -392,6 +393,9 @@ set device_gap 1.8
 
 proc halfwidth {l nf} { return [expr {($nf * ($l + 0.38) + 0.3) / 2}] }
 
+# riser width
+proc width {net} { return [expr {$net in $::critical ? 0.2 : 0.3}] }
+
 proc device {type name u y w l nf nets below above rail} {
   lassign $nets d g s
   set d [net $d]; set g [net $g]; set s [net $s]
@@ -410,13 +414,13 @@ proc device {type name u y w l nf nets below above rail} {
   strap $name D $yd [list $ud]
   set yt [reach $above $d [X $ud]]
   vias $ud $yd metal2 metal3 0.32
-  vwire metal3 $ud $yd $yt
+  vwire metal3 $ud $yd $yt [width $d]
   vias $ud $yt metal3 metal4 0.32
 
   # gate
   set yg [gate $name $u metal3]
   set yt [reach $above $g [X $u]]
-  vwire metal3 $u $yg $yt
+  vwire metal3 $u $yg $yt [width $g]
   vias $u $yt metal3 metal4 0.32
 
   # source, below the diffusion where the device is too short for two bars
@@ -645,8 +649,9 @@ set cap_gap 2.0
 
 proc cap_drop {u y_plate net} {
   lappend ::cap_x [X $u]
-  set yt [reach C8 [net $net] [X $u]]
-  vwire metal5 $u $yt $y_plate 0.6
+  set net [net $net]
+  set yt [reach C8 $net [X $u]]
+  vwire metal5 $u $yt $y_plate [expr {$net in $::critical ? 0.4 : 0.6}]
   vias $u $yt metal4 metal5
 }
 
@@ -785,7 +790,7 @@ foreach name [array names spine] {
     vias $x $track($chan,$name) metal4 metal5
   }
   set side 1
-  vwire metal5 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+  vwire metal5 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] [expr {$name in $critical ? 0.2 : 0.3}]
 }
 
 # supplies on both edges, full height
@@ -814,7 +819,7 @@ hwire metal2 [expr {-$s * $xrx_head}] [expr {-$s * $supply_x(vss)}] $xrx_y
 foreach key [array names span] {
   lassign [split $key ,] chan name
   set xs $span($key)
-  hwire metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $track($chan,$name) 0.4
+  hwire metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $track($chan,$name) [expr {$name in $critical ? 0.3 : 0.4}]
 }
 
 # tie strips reach their supply on both edges

@@ -17,19 +17,19 @@ same command with `--schematic` (run build/sim-res-sch4).
 
 The table below gives the loads in fF, one column per committed step.
 
-| Net          | Start | Step 1 | Step 2 | Step 3 | Step 4 | Step 5 | Step 6 | Step 7 |
-|--------------|-------|--------|--------|--------|--------|--------|--------|--------|
-| xp           | 46.1  | 46.5   | 41.9   | 43.8   | 42.6   | 39.9   | 38.0   | 37.1   |
-| xn           | 47.3  | 46.8   | 41.3   | 42.1   | 41.0   | 37.8   | 36.0   | 35.1   |
-| yp           | 43.4  | 43.1   | 43.3   | 44.2   | 43.5   | 42.0   | 40.0   | 38.7   |
-| yn           | 44.9  | 44.4   | 45.4   | 46.2   | 45.7   | 43.8   | 41.9   | 40.8   |
-| z, side p    | 54.9  | 50.5   | 49.4   | 49.4   | 47.3   | 43.3   | 42.9   | 41.6   |
-| z, side n    | 55.2  | 49.8   | 50.4   | 50.4   | 48.9   | 43.2   | 42.8   | 42.1   |
-| r, side p    | 22.7  | 22.8   | 21.9   | 17.4   | 16.6   | 17.2   | 17.2   | 17.0   |
-| r, side n    | 23.2  | 22.6   | 22.6   | 17.9   | 17.1   | 17.3   | 17.3   | 17.2   |
-| sum, side p  | 167.0 | 162.9  | 156.5  | 154.7  | 150.0  | 142.4  | 138.1  | 134.4  |
-| sum, side n  | 170.7 | 163.6  | 159.7  | 156.7  | 152.6  | 142.1  | 138.0  | 135.3  |
-| xp to xn     | 6.8   | 5.9    | 6.1    | 6.2    | 6.1    | 6.3    | 6.1    | 6.0    |
+| Net          | Start | Step 1 | Step 2 | Step 3 | Step 4 | Step 5 | Step 6 | Step 7 | Step 8 |
+|--------------|-------|--------|--------|--------|--------|--------|--------|--------|--------|
+| xp           | 46.1  | 46.5   | 41.9   | 43.8   | 42.6   | 39.9   | 38.0   | 37.1   | 36.1   |
+| xn           | 47.3  | 46.8   | 41.3   | 42.1   | 41.0   | 37.8   | 36.0   | 35.1   | 34.1   |
+| yp           | 43.4  | 43.1   | 43.3   | 44.2   | 43.5   | 42.0   | 40.0   | 38.7   | 37.4   |
+| yn           | 44.9  | 44.4   | 45.4   | 46.2   | 45.7   | 43.8   | 41.9   | 40.8   | 39.3   |
+| z, side p    | 54.9  | 50.5   | 49.4   | 49.4   | 47.3   | 43.3   | 42.9   | 41.6   | 40.6   |
+| z, side n    | 55.2  | 49.8   | 50.4   | 50.4   | 48.9   | 43.2   | 42.8   | 42.1   | 41.1   |
+| r, side p    | 22.7  | 22.8   | 21.9   | 17.4   | 16.6   | 17.2   | 17.2   | 17.0   | 16.9   |
+| r, side n    | 23.2  | 22.6   | 22.6   | 17.9   | 17.1   | 17.3   | 17.3   | 17.2   | 17.1   |
+| sum, side p  | 167.0 | 162.9  | 156.5  | 154.7  | 150.0  | 142.4  | 138.1  | 134.4  | 131.0  |
+| sum, side n  | 170.7 | 163.6  | 159.7  | 156.7  | 152.6  | 142.1  | 138.0  | 135.3  | 131.6  |
+| xp to xn     | 6.8   | 5.9    | 6.1    | 6.2    | 6.1    | 6.3    | 6.1    | 6.0    | 5.7    |
 
 Step 1 moves row N1 (M1, MS and the hold amplifier's NMOS) from the foot to
 just above the PMOS well, below the hold switches and the capacitors. The Z
@@ -75,6 +75,13 @@ C7, Y to the lowest of C3 and C4, and replaces the uniform 1.2 um pitch by
 reordering alone gave 136.5 and 137.5 fF. Extra spacings of 0.4 and 0.7 um
 gave the same sums, so 0.4 um is kept. The area is 41,944 um^2.
 
+Step 8 draws the wires of X, Y, Z and r narrower: metal5 spines 0.2 um
+(others 0.3 um), metal4 tracks 0.3 um (others 0.4 um), metal3 risers 0.2 um
+and metal5 capacitor drops 0.4 um (others 0.6 um). The spines alone gave
+133.3 and 134.1 fF, the tracks 131.9 and 132.6 fF. Metal2 source drops of
+0.2 um failed M2.a at 16 places (the 5 nm grid leaves them under 0.2 um), so
+they stay 0.3 um.
+
 ## 3. Resonance
 
 The table below gives the section's centre in MHz and its Q at each corner,
@@ -90,13 +97,14 @@ one row per run.
 | step 5, build/sim-res-step6       | 376.4, 7.674 | 305.2, 4.941 | 452.0, 27.3  | 380.3, 4.867 |
 | step 6, build/sim-res-step7       | 383.4, 7.308 | 311.3, 4.762 | 459.8, 23.94 | 388.2, 4.705 |
 | step 7, build/sim-res-step8       | 384.7, 6.939 | 312.4, 4.632 | 461.2, 19.67 | 389.6, 4.566 |
+| step 8, build/sim-res-step9       | 386.8, 7.022 | 314.0, 4.662 | 463.7, 20.53 | 391.7, 4.604 |
 
 The step runs simulate the extracted layout. The schematic run reads a Q of
 893.8 at typical, so the schematic section at typical stands at the edge of
 oscillation and misses the section_alone_q row (at most 80) there.
 
-The extracted Q falls as the loads fall (typical 8.735 at step 1, 6.939 at
-step 7), and from step 5 on it misses the section_alone_q row (at least 5) at
-slow_cold and slow_fast_rc (4.632 and 4.566 at step 7). The section is still tuned on its
+The extracted Q falls as the loads fall (typical 8.735 at step 1, 7.022 at
+step 8), and from step 5 on it misses the section_alone_q row (at least 5) at
+slow_cold and slow_fast_rc (4.662 and 4.604 at step 8). The section is still tuned on its
 schematic, which carries no wire load, so the Q at code 8 on the extracted
 netlist follows how the load is spread over X, Y, Z and r.
