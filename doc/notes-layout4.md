@@ -6,7 +6,8 @@ Each load is the sum of the Cw elements on the net in
 build/signoff/resonator/netlists/resonator.spice after
 `signoff run signoff/resonator.toml --only drc,lvs,pex -j 2` (extracted
 layout). z and r are the nets xindp_z, xindn_z, xindp_r and xindn_r. The
-coupling from xp to xn is part of both tank totals.
+coupling from xp to xn is part of both tank totals. The sums were taken by a
+scratch script under build/scratch, which is not committed.
 
 The resonance figures come from
 `signoff sim signoff/resonator.toml resonance --corner typical,slow_cold,fast_hot,slow_fast_rc -j 2`
@@ -82,7 +83,61 @@ and metal5 capacitor drops 0.4 um (others 0.6 um). The spines alone gave
 0.2 um failed M2.a at 16 places (the 5 nm grid leaves them under 0.2 um), so
 they stay 0.3 um.
 
-## 3. Resonance
+## 3. Floorplan at the last step
+
+The section is 172.2 um x 243.6 um (41,944 um^2, pex figure
+resonator.area_um2). From the foot upward it holds XRX, N0 (the hold
+amplifier's NMOS), P2 (the hold mirror), N2, N3, P1, the ladders with their
+code bus, N1, P3 and the top band with the tank halves and XCA/XCB at the
+axis. The X spines are 132 and 134 um long, the Y spines 118 and 120 um, the
+Z spines 26 and 28 um and the r spines 44 um.
+
+## 4. Attempts not kept
+
+Each figure below is the sum of X, Y, Z and r of side p and side n, from the
+extracted netlist of a scratch build of the script, on the state named.
+
+| Attempt                                              | State  | Result (fF)    |
+|------------------------------------------------------|--------|----------------|
+| track pitch 0.8 um                                   | step 3 | 161.9, 165.5   |
+| track pitch 1.4 um                                   | step 3 | 153.6, 154.1   |
+| CZ ahead of Cc, Cc's bottom plate on its inner edge  | step 3 | 154.4, 155.3   |
+| the same                                             | step 8 | 131.1, 131.1   |
+| C8 as vss, hdr, g, xp, vgn, y, vz, z, r, xn          | step 4 | 148.8, 149.0   |
+| xp and xn apart in C4, pitch 1.0 um                  | step 5 | 143.9, 143.6   |
+| extra space 0.7 um beside X, Y, Z and r              | step 7 | 134.4, 135.1   |
+| metal2 source drops of 0.2 um                        | step 8 | drc fails M2.a |
+| CY ahead of RL, RZ and RG                            | step 8 | 131.2, 132.2   |
+
+The CZ-ahead attempt moves about 2 fF from Z to r and, at step 3, took the Q
+at slow_fast_rc from 5.059 to 4.934 (scratch run build/sim-res-step4,
+extracted layout), so it was not kept.
+
+## 5. What is left
+
+The aim of 60 fF a side (about 15 fF a node) is not met: the last step reads
+131.0 and 131.6 fF. A large part of it is not wiring that a floorplan can
+shorten. A flood fill of each net's metal in the GDS and the Cw elements of
+each net, split by the net at their other end, give per side:
+
+- Z carries Cc's two metal5 bottom plates and CZ's (about 1,480 um^2, some
+  10 fF to the substrate with their edges) and 5.3 fF to r inside Cc.
+- r carries Cc's TopMetal1 plates (about 1,300 um^2), some 5 fF to the
+  substrate, and the same 5.3 fF to Z.
+- X and Y carry 80 to 90 um of finger columns each (MS, XMPA, MP, M1, the pair
+  and M2), next to source columns on vss or vdd.
+
+That floor is near 50 fF a side before any routing. Below it, X and Y keep a
+spine across the whole stack (N2 to the top band), because their devices sit
+in every row from N2 to N1 and the tank halves must stand at the axis of the
+top band to keep the crossing of X short. A floorplan that clusters the X and
+Y devices side by side instead of in a stack of rows was not drawn.
+
+The cap_cmim model already holds a perimeter term (CJSW 40 aF/um, about
+8.3 fF for Cc's two halves), so part of the extracted 5.3 fF from Z to r
+inside Cc may count the same edge twice. This was not checked.
+
+## 6. Resonance
 
 The table below gives the section's centre in MHz and its Q at each corner,
 one row per run.
@@ -104,7 +159,17 @@ The step runs simulate the extracted layout. The schematic run reads a Q of
 oscillation and misses the section_alone_q row (at most 80) there.
 
 The extracted Q falls as the loads fall (typical 8.735 at step 1, 7.022 at
-step 8), and from step 5 on it misses the section_alone_q row (at least 5) at
-slow_cold and slow_fast_rc (4.662 and 4.604 at step 8). The section is still tuned on its
-schematic, which carries no wire load, so the Q at code 8 on the extracted
-netlist follows how the load is spread over X, Y, Z and r.
+step 8), and from step 5 on it misses the section_alone_q row (at least 5)
+at slow_cold and slow_fast_rc (4.662 and 4.604 at step 8). The section is
+still tuned on its schematic, which carries no wire load, so the Q at code 8
+on the extracted netlist follows how the load is spread over X, Y, Z and r.
+
+## 7. Failures met
+
+1. `make venv all -j 2` in a new worktree stopped in `make layout` with
+   "No module named 'klayout'". Cause: the GDS target does not depend on the
+   venv, so layout/extblock.py ran before pip had installed klayout. A second
+   `make layout` passed.
+2. Metal2 source drops of 0.2 um failed M2.a (step 8). Cause: a wire centred
+   on the 5 nm grid comes out 0.195 um wide. Fix: they stay 0.3 um.
+
