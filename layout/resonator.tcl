@@ -5,7 +5,7 @@
 # Floorplan, y upward, axis x = 0 (side p left, side n right, mirror images)
 #   foot        XRX lying along the section
 #   N0          the hold amplifier's NMOS
-#   P2          the hold mirror and cm_loop's PMOS, in a well of their own
+#   P2          the hold amplifier's mirror and pull-ups, in a well of their own
 #   N2          M2 of both sides ABBA at the axis, cm_loop pairs, switches
 #   N3          neg_gm pair ABBA at the axis, cm_loop's Y loop NMOS
 #   P1          neg_gm's sources above the pair, MP, MH, in a well of its own
@@ -75,6 +75,8 @@ set p1_extra {
   {xmoff2   1      0.13  1  {vpy  ena   vdd}}
   {xmip     2      0.13  1  {ena  enb   vdd}}
   {xmrp     2      0.5   1  {yr   vbp   vdd}}
+  {xm2d     4      0.5   1  {db   db    vdd}}
+  {xm2m     4      0.5   1  {vpy  db    vdd}}
 }
 set p2_own {
   {xmhb     64     0.5   8  {zh.  da.   vdd}}
@@ -83,10 +85,6 @@ set p2_own {
   {xmhu     1      0.13  1  {zh.  os    vdd}}
   {xmsu     1      0.13  1  {zs.  os    vdd}}
   {xmhd     1      0.13  1  {da.  ea.   vdd}}
-}
-set p2_extra {
-  {xm2d     4      0.5   1  {db   db    vdd}}
-  {xm2m     4      0.5   1  {vpy  db    vdd}}
 }
 
 # ladder: switches, R0, then segments A0..A14 (w 1 um)
@@ -522,11 +520,11 @@ set y [channel C10 [expr {[row_top $y0 $n0_own] + 0.4}] \
   {tn. tm. ea. os zh. zs. da. vz vbn enb}]
 row nmos $y0 C9 C10 vss {0 {} {}} 1.0 $n0_own {}
 
-# row P2 at the foot: the hold amplifier's mirror
-set specs [concat $p2_own $p2_extra]
+# row P2 at the foot: the hold amplifier's mirror and pull-ups
+set specs $p2_own
 lassign [well_row [expr {$y - 0.1}] $specs] y5 y
-set y [channel C0 $y {da. os zs. db vpy ea. zh. xp vgn xn}]
-row pmos $y5 C0 C0 vdd {0 {} {}} 1.0 $p2_own $p2_extra
+set y [channel C0 $y {da. os zs. ea. zh. xp vgn xn}]
+row pmos $y5 C0 C0 vdd {0 {} {}} 1.0 $p2_own {}
 
 # row N2: M2 of both sides, ABBA
 set rail_y [expr {$y + 0.6}]
@@ -549,7 +547,7 @@ row nmos $y3 C3 C4 vss [list 3.0 {A B B A} $pair] [expr {4.5 + 0.66 + $device_ga
 # row P1 above the pair
 set specs [concat $p1_own $p1_extra]
 lassign [well_row [expr {$y - 0.1}] $specs] y4 y
-set y [channel C5 $y {y. x. vpy hdr. enb vpx vgn osb vbp ena yr ea.}]
+set y [channel C5 $y {y. x. vpy hdr. enb vpx vgn osb vbp ena yr ea. db}]
 row pmos $y4 C4 C5 vdd {0 {} {}} 1.0 $p1_own $p1_extra
 
 # ladder and its code bus above P1, so that r reaches Cc across N1 only

@@ -18,19 +18,19 @@ same command with `--schematic` (run build/sim-res-sch4).
 
 The table below gives the loads in fF, one column per committed step.
 
-| Net          | Start | Step 1 | Step 2 | Step 3 | Step 4 | Step 5 | Step 6 | Step 7 | Step 8 |
-|--------------|-------|--------|--------|--------|--------|--------|--------|--------|--------|
-| xp           | 46.1  | 46.5   | 41.9   | 43.8   | 42.6   | 39.9   | 38.0   | 37.1   | 36.1   |
-| xn           | 47.3  | 46.8   | 41.3   | 42.1   | 41.0   | 37.8   | 36.0   | 35.1   | 34.1   |
-| yp           | 43.4  | 43.1   | 43.3   | 44.2   | 43.5   | 42.0   | 40.0   | 38.7   | 37.4   |
-| yn           | 44.9  | 44.4   | 45.4   | 46.2   | 45.7   | 43.8   | 41.9   | 40.8   | 39.3   |
-| z, side p    | 54.9  | 50.5   | 49.4   | 49.4   | 47.3   | 43.3   | 42.9   | 41.6   | 40.6   |
-| z, side n    | 55.2  | 49.8   | 50.4   | 50.4   | 48.9   | 43.2   | 42.8   | 42.1   | 41.1   |
-| r, side p    | 22.7  | 22.8   | 21.9   | 17.4   | 16.6   | 17.2   | 17.2   | 17.0   | 16.9   |
-| r, side n    | 23.2  | 22.6   | 22.6   | 17.9   | 17.1   | 17.3   | 17.3   | 17.2   | 17.1   |
-| sum, side p  | 167.0 | 162.9  | 156.5  | 154.7  | 150.0  | 142.4  | 138.1  | 134.4  | 131.0  |
-| sum, side n  | 170.7 | 163.6  | 159.7  | 156.7  | 152.6  | 142.1  | 138.0  | 135.3  | 131.6  |
-| xp to xn     | 6.8   | 5.9    | 6.1    | 6.2    | 6.1    | 6.3    | 6.1    | 6.0    | 5.7    |
+| Net          | Start | Step 1 | Step 2 | Step 3 | Step 4 | Step 5 | Step 6 | Step 7 | Step 8 | Step 9 |
+|--------------|-------|--------|--------|--------|--------|--------|--------|--------|--------|--------|
+| xp           | 46.1  | 46.5   | 41.9   | 43.8   | 42.6   | 39.9   | 38.0   | 37.1   | 36.1   | 36.1   |
+| xn           | 47.3  | 46.8   | 41.3   | 42.1   | 41.0   | 37.8   | 36.0   | 35.1   | 34.1   | 34.1   |
+| yp           | 43.4  | 43.1   | 43.3   | 44.2   | 43.5   | 42.0   | 40.0   | 38.7   | 37.4   | 37.5   |
+| yn           | 44.9  | 44.4   | 45.4   | 46.2   | 45.7   | 43.8   | 41.9   | 40.8   | 39.3   | 39.4   |
+| z, side p    | 54.9  | 50.5   | 49.4   | 49.4   | 47.3   | 43.3   | 42.9   | 41.6   | 40.6   | 40.6   |
+| z, side n    | 55.2  | 49.8   | 50.4   | 50.4   | 48.9   | 43.2   | 42.8   | 42.1   | 41.1   | 41.1   |
+| r, side p    | 22.7  | 22.8   | 21.9   | 17.4   | 16.6   | 17.2   | 17.2   | 17.0   | 16.9   | 16.9   |
+| r, side n    | 23.2  | 22.6   | 22.6   | 17.9   | 17.1   | 17.3   | 17.3   | 17.2   | 17.1   | 17.1   |
+| sum, side p  | 167.0 | 162.9  | 156.5  | 154.7  | 150.0  | 142.4  | 138.1  | 134.4  | 131.0  | 131.1  |
+| sum, side n  | 170.7 | 163.6  | 159.7  | 156.7  | 152.6  | 142.1  | 138.0  | 135.3  | 131.6  | 131.7  |
+| xp to xn     | 6.8   | 5.9    | 6.1    | 6.2    | 6.1    | 6.3    | 6.1    | 6.0    | 5.7    | 5.7    |
 
 Step 1 moves row N1 (M1, MS and the hold amplifier's NMOS) from the foot to
 just above the PMOS well, below the hold switches and the capacitors. The Z
@@ -83,11 +83,17 @@ and metal5 capacitor drops 0.4 um (others 0.6 um). The spines alone gave
 0.2 um failed M2.a at 16 places (the 5 nm grid leaves them under 0.2 um), so
 they stay 0.3 um.
 
+Step 9 brings cm_loop's PMOS mirror of the Y loop (M2D, M2M) back from the
+foot, where step 3 had taken it with row P2, to the outer end of P1 on side
+n, so that all of cm_loop stands beside the core again. Its nets db and vpy
+carry no X, Y, Z or r, and the sum rises by 0.1 fF a side. The area is
+41,771 um^2.
+
 ## 3. Floorplan at the last step
 
-The section is 172.2 um x 243.6 um (41,944 um^2, pex figure
+The section is 172.2 um x 243.6 um (41,771 um^2, pex figure
 resonator.area_um2). From the foot upward it holds XRX, N0 (the hold
-amplifier's NMOS), P2 (the hold mirror), N2, N3, P1, the ladders with their
+amplifier's NMOS), P2 (its mirror and pull-ups), N2, N3, P1, the ladders with their
 code bus, N1, P3 and the top band with the tank halves and XCA/XCB at the
 axis. The X spines are 132 and 134 um long, the Y spines 118 and 120 um, the
 Z spines 26 and 28 um and the r spines 44 um.
@@ -106,17 +112,20 @@ extracted netlist of a scratch build of the script, on the state named.
 | C8 as vss, hdr, g, xp, vgn, y, vz, z, r, xn          | step 4 | 148.8, 149.0   |
 | xp and xn apart in C4, pitch 1.0 um                  | step 5 | 143.9, 143.6   |
 | extra space 0.7 um beside X, Y, Z and r              | step 7 | 134.4, 135.1   |
+| cm_loop's single devices into N0 and P2 at the foot  | step 8 | 130.0, 130.9   |
 | metal2 source drops of 0.2 um                        | step 8 | drc fails M2.a |
 | CY ahead of RL, RZ and RG                            | step 8 | 131.2, 132.2   |
 
 The CZ-ahead attempt moves about 2 fF from Z to r and, at step 3, took the Q
 at slow_fast_rc from 5.059 to 4.934 (scratch run build/sim-res-step4,
-extracted layout), so it was not kept.
+extracted layout), so it was not kept. Moving cm_loop's single devices to the
+foot shortens C3, C4 and C5 by 8 tracks, but takes cm_loop away from the core,
+so it was not kept either.
 
 ## 5. What is left
 
 The aim of 60 fF a side (about 15 fF a node) is not met: the last step reads
-131.0 and 131.6 fF. A large part of it is not wiring that a floorplan can
+131.1 and 131.7 fF. A large part of it is not wiring that a floorplan can
 shorten. A flood fill of each net's metal in the GDS and the Cw elements of
 each net, split by the net at their other end, give per side:
 
@@ -153,14 +162,15 @@ one row per run.
 | step 6, build/sim-res-step7       | 383.4, 7.308 | 311.3, 4.762 | 459.8, 23.94 | 388.2, 4.705 |
 | step 7, build/sim-res-step8       | 384.7, 6.939 | 312.4, 4.632 | 461.2, 19.67 | 389.6, 4.566 |
 | step 8, build/sim-res-step9       | 386.8, 7.022 | 314.0, 4.662 | 463.7, 20.53 | 391.7, 4.604 |
+| step 9, build/sim-res-step10      | 386.7, 7.015 | 314.0, 4.660 | 463.6, 20.44 | 391.6, 4.601 |
 
 The step runs simulate the extracted layout. The schematic run reads a Q of
 893.8 at typical, so the schematic section at typical stands at the edge of
 oscillation and misses the section_alone_q row (at most 80) there.
 
-The extracted Q falls as the loads fall (typical 8.735 at step 1, 7.022 at
-step 8), and from step 5 on it misses the section_alone_q row (at least 5)
-at slow_cold and slow_fast_rc (4.662 and 4.604 at step 8). The section is
+The extracted Q falls as the loads fall (typical 8.735 at step 1, 7.015 at
+step 9), and from step 5 on it misses the section_alone_q row (at least 5)
+at slow_cold and slow_fast_rc (4.660 and 4.601 at step 9). The section is
 still tuned on its schematic, which carries no wire load, so the Q at code 8
 on the extracted netlist follows how the load is spread over X, Y, Z and r.
 
