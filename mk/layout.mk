@@ -47,7 +47,7 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: $(BUILD)/gds/resonator.gds
 
-$(BUILD)/gds/resonator.gds: layout/resonator.tcl layout/extblock.py
+$(BUILD)/gds/resonator.gds: layout/resonator.tcl layout/extblock.py | $(BUILD)/venv/.done
 	@mkdir -p $(BUILD)/layout $(@D)
 	rm -f $(BUILD)/layout/*.mag $(BUILD)/layout/resonator.gds $@
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
