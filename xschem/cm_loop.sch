@@ -25,14 +25,14 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 0 {name=MU1 l=0.5u w=7u ng=1 m=1 model
 C {lab_pin.sym} 220 -630 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 -600 0 0 {name=l2 sig_type=std_logic lab=vbp}
 N 220 -600 220 -630 {lab=vdd}
-T {copies of M2, 4.5u against its 16u,
-~8 uA each, so M2 ~40 uA
-after the Vds difference} 240 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -480 0 0 {name=MCP l=0.5u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {copies of M2, 4.55u against its 16u,
+~8 uA each, so M2 at 2.4 times MU1
+after the Vds difference (typical)} 240 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -480 0 0 {name=MCP l=0.5u w=4.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -480 0 0 {name=l3 sig_type=std_logic lab=yp}
 C {lab_pin.sym} 220 -450 0 0 {name=l4 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 220 -480 0 0 {name=l5 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 -480 0 0 {name=MCN l=0.5u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 -480 0 0 {name=MCN l=0.5u w=4.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -480 0 0 {name=l6 sig_type=std_logic lab=yn}
 C {lab_pin.sym} 360 -450 0 0 {name=l7 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 360 -480 0 0 {name=l8 sig_type=std_logic lab=vss}
