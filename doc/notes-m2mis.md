@@ -105,6 +105,26 @@ section_q_spread, a stretch row, reads 0.128 in the same run (0.134 before,
 centre at typical moves from 298.3, 393.7 and 499.9 MHz to 297.7, 392.7 and
 498.5 MHz at codes 0, 8 and 15, because M2 carries 1.3 % less.
 
+Attempt 2 ran at all four corners as
+`signoff sim signoff/boltpass.toml section cmloop --corner typical,slow_cold,fast_hot,slow_fast_rc --samples 0 -j 3 --out build/sim-a2-corners`.
+The table gives its figures, with the base from the README's whole run in
+parentheses.
+
+| Figure | typical | slow_cold | fast_hot | slow_fast_rc |
+|---|---|---|---|---|
+| section m2_error_pct | +0.02 (+1.3) | +3.00 (+4.5) | -2.28 (-1.1) | +5.62 (+7.1) |
+| section f_max | 1.932 (1.93) | 1.811 (1.81) | 2.103 (2.09) | 1.737 (1.73) |
+| section q_max | 1.891 | 1.822 | 2.029 | 1.754 |
+| cmloop ugf_x_mhz | 18.81 (18.6) | 11.17 (11.0) | 27.55 (27.2) | 16.51 (16.3) |
+| cmloop ugf_y_mhz | 21.78 (21.7) | 13.59 (13.5) | 29.33 (29.2) | 17.94 (18.2) |
+| cmloop pm_min_deg | 107.1 (107.1) | 108.7 (109.0) | 106.2 (106.3) | 105.3 (105.5) |
+| cmloop loop_current_ua | 28.5 (28.5) | 15.66 (15.7) | 48.39 (48.4) | 21.09 (21.1) |
+
+section_m2_current, section_enhancement, section_q_high and the four cmloop
+rows are met at every corner. section_q_low, a stretch row, misses at every
+corner as before (1.36 to 1.45). The kick, trim (other than the slow_cold
+run of section 5), wake and codestep benches were not run on attempt 2.
+
 The lasting fix for the spread is the stack of attempt 1 (area and drain
 voltage together), once the active inductor can take about 27 fF more on
 each Y (CY smaller, and the fast_hot code 0 margin restored), or a larger M2
@@ -124,4 +144,37 @@ No port list changed.
 
 ## 5. Mirror skew on the final design
 
-Not run yet on this design.
+The widths of the five line mirrors of bias_lines (MPN, MPZ, MPG, MPI, MPB)
+and of their five boost copies (MPNB, MPZB, MPGB, MPIB, MPBB) were scaled by
+0.95 and by 1.05 in scratch netlists (build/skew/lo and build/skew/hi, made
+by build/skew/make_skew.py), as in the design notes' chapter 10. The core,
+the vbp replica loop and the signal path's own PMOS loads were not touched.
+Each scratch configuration (build/skew/NAME.toml) is signoff/boltpass.toml
+with its [library] schematic on those netlists and without the rows that
+carry `at` or `samples`. Every run is
+`signoff sim build/skew/NAME.toml trim --corner slow_cold --samples 0 -j 1 --out build/sim-skew-NAME`
+on the design of attempt 2, with NAME base (the committed netlists), lo and
+hi.
+
+The table gives the trim bench's figures at slow_cold.
+
+| Figure | no skew | mirrors -5 % | mirrors +5 % |
+|---|---|---|---|
+| centre_error_pct | 0.330 | 0.257 | 1.191 |
+| best_code | 13 | 14 | 13 |
+| code_margin | 2 | 1 | 2 |
+| largest_step_pct | 3.628 | 3.678 | 3.575 |
+| gain_db | 5.789 | 4.101 | 6.768 |
+| rejection_db | 27.76 | 26.98 | 28.10 |
+| noise_nv | 14.37 | 15.29 | 13.84 |
+| q_loaded | 3.594 | 3.422 | 3.789 |
+| Centre at code 0 / 15 (MHz) | 257.8 / 422.0 | 252.8 / 415.2 | 262.5 / 428.0 |
+
+On the final design the bench finds both -3 dB points at every code with
+the mirrors 5 % weak, so the failure of the interim out_buffer is gone. The
+centre, trim_gap and code_margin rows hold under both skews (the weak skew
+moves the best code to 14 and leaves one spare code). Gain moves by about
+1.7 dB for 5 % of line current (4.10 dB weak, 6.77 dB strong, against 6),
+with rejection and noise following the loaded Q. The gain, rejection and
+noise rows already miss at slow_cold without skew, and the weak skew takes
+them further.
