@@ -36,8 +36,8 @@ times MU1's own current: a different MU1 current moves the copies and M2
 together. A longer, wider MU1 therefore cannot help this row.
 
 To split the sample figures, each sample deck of build/sim-section-mis was
-copied into build/diag, cut to its operating point and made to print every
-device's delvto (same seeds, so the same draws). The table gives the result.
+copied into build/diag, cut to its operating point and made to print the delvto
+of MU1, the copies, M2, MS and neg_gm's PMOS (same seeds, so the same draws). The table gives the result.
 
 | Estimate from the 30 samples | Sigma (%) | Worst (%) |
 |---|---|---|
@@ -54,8 +54,8 @@ neg_gm's NMOS, and the bias lines behind them) moves vpx and with it the
 copies' current against M2's. mm_ok = 0 on M2 or MU1 shifted the other
 devices' draws in ngspice, so those variants were not used.
 
-The terms are therefore, in order: the copies' Vth (3.2 %), M2's own Vth
-(1.6 %) and the copies' drain voltage through vpx (1.7 %).
+The terms are therefore, in order: the copies' Vth (3.2 to 3.3 %), M2's own
+Vth (1.6 %) and the copies' drain voltage through vpx (1.7 %).
 
 ## 3. Attempts
 
@@ -122,13 +122,21 @@ parentheses.
 
 section_m2_current, section_enhancement, section_q_high and the four cmloop
 rows are met at every corner. section_q_low, a stretch row, misses at every
-corner as before (1.36 to 1.45). The kick, trim (other than the slow_cold
-run of section 5), wake and codestep benches were not run on attempt 2.
+corner as before (1.36 to 1.45).
+
+The kick bench at fast_hot reads 0.2074 at code 0 on attempt 2 against
+0.1502 on the base (`signoff sim signoff/boltpass.toml kick --corner fast_hot --samples 0 -j 3`,
+runs sim-a2-kick and sim-base-kick, code 1 0.0088 against 0.0057). The row
+(at most 0.5) is met, but the margin shrinks, as it did for 4.6u copies in
+the design notes' chapter 9. The kick at the other corners and the trim
+(other than the slow_cold runs of section 5), wake and codestep benches were
+not run on attempt 2.
 
 The lasting fix for the spread is the stack of attempt 1 (area and drain
 voltage together), once the active inductor can take about 27 fF more on
-each Y (CY smaller, and the fast_hot code 0 margin restored), or a larger M2
-with copies to match. Both are outside cm_loop.
+each Y (CY smaller, and the fast_hot code 0 margin restored). A larger M2
+with larger copies at the same ratio would also cut the spread but costs the
+same kind of capacitance on Y. Both are outside cm_loop.
 
 ## 4. Sizes changed
 
