@@ -565,8 +565,10 @@ set rail_y [expr {$y + 0.6}]
 tie ptap $rail_y
 set specs [concat [list $m1] $n1_own]
 set y1 [row_y $rail_y $specs]
+# A vss track in C2 keeps X off the Z tracks, where both run across the axis.
 set y [channel C2 [expr {[row_top $y1 $specs] + 0.4}] \
-  {yp yn x. zp zn enb vbn zh.}]
+  {yp yn x. vss zp zn enb vbn zh.}]
+set span(C2,vss) {}
 row nmos $y1 C1 C2 vss [list 3.0 {A B B A A B B A} $m1] [expr {10.5 + 0.66 + $device_gap}] $n1_own {}
 
 puts "resonator: rows at $y1 $y2 $y3 $y4 $y5, far $far"
@@ -606,9 +608,10 @@ foreach {side suffix} {-1 p 1 n} {
 # the pair's gate), the upper one comes down on metal3 beside the body.
 # Every drop into C8 comes from above, so X, Y, Z and r hold its highest
 # tracks, where their drops are short. r, z and y run between xp and xn,
-# because coupling from xp to xn loads the differential mode twice.
+# because coupling from xp to xn loads the differential mode twice. Z sits
+# next to xp and r next to xn, whose tracks end short of theirs.
 
-set y [channel C8 [expr {$y + 0.6}] {vss hdr. vgn g. vz y. xp r. z. xn}]
+set y [channel C8 [expr {$y + 0.6}] {vss hdr. vgn g. vz y. xp z. r. xn}]
 set res_bottom [expr {$y + 2.4}]
 # a group of resistors from u0 outward; returns the group's outer end
 proc resistor_row {u0} {
