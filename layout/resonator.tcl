@@ -415,11 +415,16 @@ proc device {type name u y w l nf nets below above rail} {
   vwire metal3 $ud $yd $yt [width $d]
   vias $ud $yt metal3 metal4 0.32
 
-  # gate
-  set yg [gate $name $u metal3]
-  set yt [reach $above $g [X $u]]
-  vwire metal3 $u $yg $yt [width $g]
-  vias $u $yt metal3 metal4 0.32
+  # gate, moved over the outer source column where drain and gate are both
+  # critical (M1), so that Z's pad and riser stand off Y's column and riser
+  set ug $u
+  if {$d in $::critical && $g in $::critical} {
+    set ug [lindex [dict get $::dev($name) cols] 0]
+  }
+  set yg [gate $name $ug metal3]
+  set yt [reach $above $g [X $ug]]
+  vwire metal3 $ug $yg $yt [width $g]
+  vias $ug $yt metal3 metal4 0.32
 
   # source, below the diffusion where the device is too short for two bars
   set ys [expr {$c1 + 0.16}]
@@ -609,9 +614,10 @@ foreach {side suffix} {-1 p 1 n} {
 # Every drop into C8 comes from above, so X, Y, Z and r hold its highest
 # tracks, where their drops are short. r, z and y run between xp and xn,
 # because coupling from xp to xn loads the differential mode twice. Z sits
-# next to xp and r next to xn, whose tracks end short of theirs.
+# next to xp and r next to xn, whose tracks end short of theirs, and vz keeps
+# Y two tracks from Z.
 
-set y [channel C8 [expr {$y + 0.6}] {vss hdr. vgn g. vz y. xp z. r. xn}]
+set y [channel C8 [expr {$y + 0.6}] {vss hdr. vgn g. y. vz xp z. r. xn}]
 set res_bottom [expr {$y + 2.4}]
 # a group of resistors from u0 outward; returns the group's outer end
 proc resistor_row {u0} {
@@ -733,9 +739,19 @@ proc median {values} {
   set v [lsort -real $values]
   return [lindex $v [expr {[llength $v] / 2}]]
 }
-proc free {x} {
-  foreach taken [concat [array get ::spine] $::cap_x] {
-    if {[string is double -strict $taken] && abs($taken - $x) < $::spine_pitch} { return 0 }
+# A Z spine keeps two pitches from a Y spine, because the pair is M1's gate
+# and drain.
+proc free {name x} {
+  foreach {other taken} [array get ::spine] {
+    set gap $::spine_pitch
+    if {[string index $name 0] in {y z} && [string index $other 0] eq [dict get {y z z y} [string index $name 0]]
+        && $name in $::critical && $other in $::critical} {
+      set gap [expr {2 * $::spine_pitch}]
+    }
+    if {abs($taken - $x) < $gap} { return 0 }
+  }
+  foreach taken $::cap_x {
+    if {abs($taken - $x) < $::spine_pitch} { return 0 }
   }
   return 1
 }
@@ -763,7 +779,7 @@ foreach item $order {
     set try [expr {round(($x + $dx) / 0.05) * 0.05}]
     # a side's own net keeps to its half, where its tracks share heights
     if {[info exists netside($name)] && $try * $netside($name) < 1.0} continue
-    if {[free $try]} break
+    if {[free $name $try]} break
   }
   set spine($name) $try
 }
