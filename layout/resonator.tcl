@@ -467,7 +467,13 @@ proc row {type y below above rail matched u0 own extra} {
     set w [expr {double($w) / $ng}]
     set resolved {}
     foreach n $nets { lappend resolved [net $n] }
-    device $type $name$k [expr {abs($x)}] $y $w $l $nf $resolved $below $above $rail
+    # A matched device with its source on the rail stands with its top on
+    # the row's top, so that its drain and gate rise less.
+    set yk $y
+    if {[lindex $nets 2] eq $rail} {
+      set yk [expr {$y + ([row_w [concat [list $spec] $own $extra]] - $w) / 2}]
+    }
+    device $type $name$k [expr {abs($x)}] $yk $w $l $nf $resolved $below $above $rail
     incr k
   }
   set far 0
