@@ -576,9 +576,10 @@ set rail_y [expr {$y + 0.6}]
 tie ptap $rail_y
 set specs [concat [list $m1] $n1_own]
 set y1 [row_y $rail_y $specs]
-# A vss track in C2 keeps X off the Z tracks, where both run across the axis.
+# A vss track in C2 keeps X off the Z tracks, where both run across the axis,
+# and enb keeps zp off zn.
 set y [channel C2 [expr {[row_top $y1 $specs] + 0.4}] \
-  {yp yn x. vss zp zn enb vbn zh.}]
+  {yp yn x. vss zp enb zn vbn zh.}]
 set span(C2,vss) {}
 row nmos $y1 C1 C2 vss [list 3.0 {A B B A A B B A} $m1] [expr {10.5 + 0.66 + $device_gap}] $n1_own {}
 
