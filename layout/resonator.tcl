@@ -621,10 +621,10 @@ foreach {side suffix} {-1 p 1 n} {
 # Every drop into C8 comes from above, so X, Y, Z and r hold its highest
 # tracks, where their drops are short. r, z and y run between xp and xn,
 # because coupling from xp to xn loads the differential mode twice. Z sits
-# next to xp and r next to xn, whose tracks end short of theirs, and vz keeps
-# Y two tracks from Z.
+# next to xp and r next to xn, whose tracks end short of theirs. vz keeps Y
+# two tracks from Z, and vgn keeps it off the pair's gate.
 
-set y [channel C8 [expr {$y + 0.6}] {vss hdr. vgn g. y. vz xp z. r. xn}]
+set y [channel C8 [expr {$y + 0.6}] {vss hdr. g. vgn y. vz xp z. r. xn}]
 set res_bottom [expr {$y + 2.4}]
 # a group of resistors from u0 outward; returns the group's outer end
 proc resistor_row {u0} {
