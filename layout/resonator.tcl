@@ -91,8 +91,8 @@ set p2_own {
 #                 w       l       nf
 set switch      { 8.0     0.13    2  }
 set r0_l        1.235
-set ladder_l {3.205 3.230 2.995 2.775 2.575 2.390 2.210 2.045 1.815 1.455
-              1.320 1.190 1.045 0.800 0.835}
+set ladder_l {3.205 3.095 2.870 2.660 2.470 2.290 2.120 1.960 1.815 1.675
+              1.515 1.370 1.200 0.800 0.835}
 
 # hold switches, each in a well on its body net
 #              name   w     l     nf  D     G     S     body  u

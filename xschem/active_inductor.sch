@@ -130,7 +130,7 @@ N 1240 -510 1280 -510 {lab=n2}
 N 1280 -510 1280 -570 {lab=n2}
 N 1280 -570 1320 -570 {lab=n2}
 
-C {sg13g2_pr/rppd.sym} 1320 -540 0 0 {name=A12 w=1e-6 l=1.045e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1320 -540 0 0 {name=A12 w=1e-6 l=1.200e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -540 0 0 {name=S12 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 -540 0 0 {name=l24 sig_type=std_logic lab=t12}
 C {lab_pin.sym} 1400 -540 0 0 {name=l25 sig_type=std_logic lab=vss}
@@ -140,7 +140,7 @@ N 1400 -510 1440 -510 {lab=n3}
 N 1440 -510 1440 -570 {lab=n3}
 N 1440 -570 1480 -570 {lab=n3}
 
-C {sg13g2_pr/rppd.sym} 1480 -540 0 0 {name=A11 w=1e-6 l=1.190e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1480 -540 0 0 {name=A11 w=1e-6 l=1.370e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -540 0 0 {name=S11 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -540 0 0 {name=l26 sig_type=std_logic lab=t11}
 C {lab_pin.sym} 1560 -540 0 0 {name=l27 sig_type=std_logic lab=vss}
@@ -150,7 +150,7 @@ N 1560 -510 1600 -510 {lab=n4}
 N 1600 -510 1600 -570 {lab=n4}
 N 1600 -570 1640 -570 {lab=n4}
 
-C {sg13g2_pr/rppd.sym} 1640 -540 0 0 {name=A10 w=1e-6 l=1.320e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1640 -540 0 0 {name=A10 w=1e-6 l=1.515e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -540 0 0 {name=S10 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 -540 0 0 {name=l28 sig_type=std_logic lab=t10}
 C {lab_pin.sym} 1720 -540 0 0 {name=l29 sig_type=std_logic lab=vss}
@@ -160,7 +160,7 @@ N 1720 -510 1760 -510 {lab=n5}
 N 1760 -510 1760 -570 {lab=n5}
 N 1760 -570 1800 -570 {lab=n5}
 
-C {sg13g2_pr/rppd.sym} 1800 -540 0 0 {name=A9 w=1e-6 l=1.455e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -540 0 0 {name=A9 w=1e-6 l=1.675e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1860 -540 0 0 {name=S9 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 -540 0 0 {name=l30 sig_type=std_logic lab=t9}
 C {lab_pin.sym} 1880 -540 0 0 {name=l31 sig_type=std_logic lab=vss}
@@ -180,7 +180,7 @@ N 2040 -510 2080 -510 {lab=n7}
 N 2080 -510 2080 -570 {lab=n7}
 N 2080 -570 2120 -570 {lab=n7}
 
-C {sg13g2_pr/rppd.sym} 2120 -540 0 0 {name=A7 w=1e-6 l=2.045e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2120 -540 0 0 {name=A7 w=1e-6 l=1.960e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2180 -540 0 0 {name=S7 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2160 -540 0 0 {name=l34 sig_type=std_logic lab=t7}
 C {lab_pin.sym} 2200 -540 0 0 {name=l35 sig_type=std_logic lab=vss}
@@ -192,7 +192,7 @@ N 2240 -420 940 -420 {lab=n8}
 N 940 -420 940 -370 {lab=n8}
 N 940 -370 1000 -370 {lab=n8}
 
-C {sg13g2_pr/rppd.sym} 1000 -340 0 0 {name=A6 w=1e-6 l=2.210e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -340 0 0 {name=A6 w=1e-6 l=2.120e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1060 -340 0 0 {name=S6 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 -340 0 0 {name=l36 sig_type=std_logic lab=t6}
 C {lab_pin.sym} 1080 -340 0 0 {name=l37 sig_type=std_logic lab=vss}
@@ -202,7 +202,7 @@ N 1080 -310 1120 -310 {lab=n9}
 N 1120 -310 1120 -370 {lab=n9}
 N 1120 -370 1160 -370 {lab=n9}
 
-C {sg13g2_pr/rppd.sym} 1160 -340 0 0 {name=A5 w=1e-6 l=2.390e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 -340 0 0 {name=A5 w=1e-6 l=2.290e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1220 -340 0 0 {name=S5 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1200 -340 0 0 {name=l38 sig_type=std_logic lab=t5}
 C {lab_pin.sym} 1240 -340 0 0 {name=l39 sig_type=std_logic lab=vss}
@@ -212,7 +212,7 @@ N 1240 -310 1280 -310 {lab=n10}
 N 1280 -310 1280 -370 {lab=n10}
 N 1280 -370 1320 -370 {lab=n10}
 
-C {sg13g2_pr/rppd.sym} 1320 -340 0 0 {name=A4 w=1e-6 l=2.575e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1320 -340 0 0 {name=A4 w=1e-6 l=2.470e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -340 0 0 {name=S4 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 -340 0 0 {name=l40 sig_type=std_logic lab=t4}
 C {lab_pin.sym} 1400 -340 0 0 {name=l76 sig_type=std_logic lab=vss}
@@ -222,7 +222,7 @@ N 1400 -310 1440 -310 {lab=n11}
 N 1440 -310 1440 -370 {lab=n11}
 N 1440 -370 1480 -370 {lab=n11}
 
-C {sg13g2_pr/rppd.sym} 1480 -340 0 0 {name=A3 w=1e-6 l=2.775e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1480 -340 0 0 {name=A3 w=1e-6 l=2.660e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -340 0 0 {name=S3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -340 0 0 {name=l42 sig_type=std_logic lab=t3}
 C {lab_pin.sym} 1560 -340 0 0 {name=l43 sig_type=std_logic lab=vss}
@@ -232,7 +232,7 @@ N 1560 -310 1600 -310 {lab=n12}
 N 1600 -310 1600 -370 {lab=n12}
 N 1600 -370 1640 -370 {lab=n12}
 
-C {sg13g2_pr/rppd.sym} 1640 -340 0 0 {name=A2 w=1e-6 l=2.995e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1640 -340 0 0 {name=A2 w=1e-6 l=2.870e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -340 0 0 {name=S2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 -340 0 0 {name=l44 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 1720 -340 0 0 {name=l45 sig_type=std_logic lab=vss}
@@ -242,7 +242,7 @@ N 1720 -310 1760 -310 {lab=n13}
 N 1760 -310 1760 -370 {lab=n13}
 N 1760 -370 1800 -370 {lab=n13}
 
-C {sg13g2_pr/rppd.sym} 1800 -340 0 0 {name=A1 w=1e-6 l=3.230e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -340 0 0 {name=A1 w=1e-6 l=3.095e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1860 -340 0 0 {name=S1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 -340 0 0 {name=l46 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 1880 -340 0 0 {name=l47 sig_type=std_logic lab=vss}
