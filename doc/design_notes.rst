@@ -4235,7 +4235,8 @@ and every wire is a rectangle drawn by the script. The two active inductors
 are mirror images about the vertical axis (x = 0): side p is drawn as
 generated at x = -u, side n flipped left to right at x = +u.
 
-The rows, from the foot upward, are listed in the table below.
+The rows of this first floorplan, from the foot upward, are listed in the
+table below. Chapter 13 gives the present one.
 
 .. list-table::
    :header-rows: 1
@@ -4302,7 +4303,7 @@ With the committed layout/extblock.py, drc and pex pass and lvs fails: the
 four rhigh (RZ of both sides, RA and RB) have no EXTBlock and no nSD, so they
 are no devices.
 
-The sizes that the ladder helper proposes (RL 27.5 um, every ladder segment
+The sizes proposed by the ladder re-fit of chapter 11 (RL 27.5 um, every ladder segment
 and R0 5 % longer, the neg_gm pair 4.0u) were put into a scratch copy of the
 script. It ran, and drc and the own rules read clean on its GDS (lvs was not
 run, because the schematic still holds the old sizes).
@@ -4598,3 +4599,1134 @@ the ladders' ends beside the M1 and M2 rows, and then a re-centre of the
 section against the extracted loads, which the schematic must then carry as
 its estimated wire loads.
 
+13. Shorter floorplan of the drawn section
+------------------------------------------
+1. Measure
+~~~~~~~~~~
+
+Each load is the sum of the Cw elements on the net in
+build/signoff/resonator/netlists/resonator.spice after
+``signoff run signoff/resonator.toml --only drc,lvs,pex -j 2`` (extracted
+layout). z and r are the nets xindp_z, xindn_z, xindp_r and xindn_r. The
+coupling from xp to xn is part of both tank totals. The sums were taken by a
+scratch script under build/scratch, which is not committed.
+
+The resonance figures come from
+``signoff sim signoff/resonator.toml resonance --corner typical,slow_cold,fast_hot,slow_fast_rc -j 2``
+on the extracted section (run folder named in each table) and, once, from the
+same command with ``--schematic`` (run build/sim-res-sch4).
+
+2. Wiring load per step
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below gives the loads in fF, one column per committed step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Start
+     - Step 1
+     - Step 2
+     - Step 3
+     - Step 4
+     - Step 5
+     - Step 6
+     - Step 7
+     - Step 8
+     - Step 9
+   * - xp
+     - 46.1
+     - 46.5
+     - 41.9
+     - 43.8
+     - 42.6
+     - 39.9
+     - 38.0
+     - 37.1
+     - 36.1
+     - 36.1
+   * - xn
+     - 47.3
+     - 46.8
+     - 41.3
+     - 42.1
+     - 41.0
+     - 37.8
+     - 36.0
+     - 35.1
+     - 34.1
+     - 34.1
+   * - yp
+     - 43.4
+     - 43.1
+     - 43.3
+     - 44.2
+     - 43.5
+     - 42.0
+     - 40.0
+     - 38.7
+     - 37.4
+     - 37.5
+   * - yn
+     - 44.9
+     - 44.4
+     - 45.4
+     - 46.2
+     - 45.7
+     - 43.8
+     - 41.9
+     - 40.8
+     - 39.3
+     - 39.4
+   * - z, side p
+     - 54.9
+     - 50.5
+     - 49.4
+     - 49.4
+     - 47.3
+     - 43.3
+     - 42.9
+     - 41.6
+     - 40.6
+     - 40.6
+   * - z, side n
+     - 55.2
+     - 49.8
+     - 50.4
+     - 50.4
+     - 48.9
+     - 43.2
+     - 42.8
+     - 42.1
+     - 41.1
+     - 41.1
+   * - r, side p
+     - 22.7
+     - 22.8
+     - 21.9
+     - 17.4
+     - 16.6
+     - 17.2
+     - 17.2
+     - 17.0
+     - 16.9
+     - 16.9
+   * - r, side n
+     - 23.2
+     - 22.6
+     - 22.6
+     - 17.9
+     - 17.1
+     - 17.3
+     - 17.3
+     - 17.2
+     - 17.1
+     - 17.1
+   * - sum, side p
+     - 167.0
+     - 162.9
+     - 156.5
+     - 154.7
+     - 150.0
+     - 142.4
+     - 138.1
+     - 134.4
+     - 131.0
+     - 131.1
+   * - sum, side n
+     - 170.7
+     - 163.6
+     - 159.7
+     - 156.7
+     - 152.6
+     - 142.1
+     - 138.0
+     - 135.3
+     - 131.6
+     - 131.7
+   * - xp to xn
+     - 6.8
+     - 5.9
+     - 6.1
+     - 6.2
+     - 6.1
+     - 6.3
+     - 6.1
+     - 6.0
+     - 5.7
+     - 5.7
+
+
+Step 1 moves row N1 (M1, MS and the hold amplifier's NMOS) from the foot to
+just above the PMOS well, below the hold switches and the capacitors. The Z
+spine shrinks from 106 um to 17 um, yet Z falls by only 5 fF: the rest is
+Cc's metal5 plates (about 16 fF to the substrate), the 65 um Z track in
+channel C8 between the vss and g tracks, and the finger columns.
+
+Step 2 moves the tank halves (XCTA, XCTB) and XCA/XCB to the axis, ahead of
+RL, RZ and RG. Each of them carries the other side's X, whose track in C8 had
+run 50 um across the axis. X falls by 5 to 6 fF a side.
+
+Step 3 swaps the hold mirror's row P2 with the ladders: P2 goes to the foot
+in a well of its own, and the ladders with their code bus stand between P1
+and N1. The r spine shrinks from 126 um to 47 um and r falls by 5 fF, while
+X and Y, whose spines now cross the ladders, rise by 1 to 2 fF. About 5 fF of
+r is coupling to z inside the stacked Cc.
+
+Step 4 takes the hold amplifier's NMOS (MHT, MHF, MHE, MHS, MHR, MEIN) out of
+N1 into a row N0 of their own at the foot, below the hold mirror. Channel C2
+loses eight tracks and C1 two, so every spine that crosses them is shorter.
+The sum falls by 4 to 5 fF a side.
+
+Step 5 orders the tracks of the channels. Every drop into C8 comes from the
+capacitors and resistors above, so X, Y, Z and r now hold C8's highest
+tracks (drops of up to 10 um were 0.6 um wide metal5), with r, z and y
+between xp and xn. In C5 and C2, X takes the lowest track above Y, next to
+the drains that rise to it. The track pitch goes from 1.0 to 1.2 um. The
+channel order alone gave 143.7 and 143.6 fF, the pitch another 1.3 and 1.5 fF.
+The area grows from 40,359 to 43,011 um^2 (pex figure resonator.area_um2).
+
+Step 6 puts a drain on X, Y or Z onto a device's inner columns whenever its
+source is on another net: with an even finger count these are one fewer than
+the outer ones. M1 (two fingers per device) then has one y column instead of
+two, MP five instead of six, MS two x columns instead of three, XMPA/XMPB
+three instead of four, MTP one z column instead of two. Source and drain of a
+MOS are interchangeable, so lvs still matches. The sum falls by 4.3 fF a
+side, and the centre rises by 7 MHz at typical, more than the wiring alone
+accounts for, because the drain diffusion on these nodes shrinks as well.
+
+Step 7 moves Z to the lowest tracks of C2 (short risers from M1's gates) and
+C7, Y to the lowest of C3 and C4, and replaces the uniform 1.2 um pitch by
+1.0 um with 0.4 um more on either side of a track of X, Y, Z or r. The
+reordering alone gave 136.5 and 137.5 fF. Extra spacings of 0.4 and 0.7 um
+gave the same sums, so 0.4 um is kept. The area is 41,944 um^2.
+
+Step 8 draws the wires of X, Y, Z and r narrower: metal5 spines 0.2 um
+(others 0.3 um), metal4 tracks 0.3 um (others 0.4 um), metal3 risers 0.2 um
+and metal5 capacitor drops 0.4 um (others 0.6 um). The spines alone gave
+133.3 and 134.1 fF, the tracks 131.9 and 132.6 fF. Metal2 source drops of
+0.2 um failed M2.a at 16 places (the 5 nm grid leaves them under 0.2 um), so
+they stay 0.3 um.
+
+Step 9 brings cm_loop's PMOS mirror of the Y loop (M2D, M2M) back from the
+foot, where step 3 had taken it with row P2, to the outer end of P1 on side
+n, so that all of cm_loop stands beside the core again. Its nets db and vpy
+carry no X, Y, Z or r, and the sum rises by 0.1 fF a side. The area is
+41,771 um^2.
+
+3. Floorplan at the last step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The section is 172.2 um x 243.6 um (41,771 um^2, pex figure
+resonator.area_um2). From the foot upward it holds XRX, N0 (the hold
+amplifier's NMOS), P2 (its mirror and pull-ups), N2, N3, P1, the ladders with their
+code bus, N1, P3 and the top band with the tank halves and XCA/XCB at the
+axis. The X spines are 132 and 134 um long, the Y spines 118 and 120 um, the
+Z spines 26 and 28 um and the r spines 44 um.
+
+4. Attempts not kept
+~~~~~~~~~~~~~~~~~~~~
+
+Each figure below is the sum of X, Y, Z and r of side p and side n, from the
+extracted netlist of a scratch build of the script, on the state named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - State
+     - Result (fF)
+   * - track pitch 0.8 um
+     - step 3
+     - 161.9, 165.5
+   * - track pitch 1.4 um
+     - step 3
+     - 153.6, 154.1
+   * - CZ ahead of Cc, Cc's bottom plate on its inner edge
+     - step 3
+     - 154.4, 155.3
+   * - the same
+     - step 8
+     - 131.1, 131.1
+   * - C8 as vss, hdr, g, xp, vgn, y, vz, z, r, xn
+     - step 4
+     - 148.8, 149.0
+   * - xp and xn apart in C4, pitch 1.0 um
+     - step 5
+     - 143.9, 143.6
+   * - extra space 0.7 um beside X, Y, Z and r
+     - step 7
+     - 134.4, 135.1
+   * - cm_loop's single devices into N0 and P2 at the foot
+     - step 8
+     - 130.0, 130.9
+   * - metal2 source drops of 0.2 um
+     - step 8
+     - drc fails M2.a
+   * - CY ahead of RL, RZ and RG
+     - step 8
+     - 131.2, 132.2
+
+
+The CZ-ahead attempt moves about 2 fF from Z to r and, at step 3, took the Q
+at slow_fast_rc from 5.059 to 4.934 (scratch run build/sim-res-step4,
+extracted layout), so it was not kept. Moving cm_loop's single devices to the
+foot shortens C3, C4 and C5 by 8 tracks, but takes cm_loop away from the core,
+so it was not kept either.
+
+5. What is left
+~~~~~~~~~~~~~~~
+
+The aim of 60 fF a side (about 15 fF a node) is not met: the last step reads
+131.1 and 131.7 fF. A large part of it is not wiring that a floorplan can
+shorten. A flood fill of each net's metal in the GDS and the Cw elements of
+each net, split by the net at their other end, give per side:
+
+- Z carries Cc's two metal5 bottom plates and CZ's (about 1,480 um^2, some
+  10 fF to the substrate with their edges) and 5.3 fF to r inside Cc.
+- r carries Cc's TopMetal1 plates (about 1,300 um^2), some 5 fF to the
+  substrate, and the same 5.3 fF to Z.
+- X and Y carry 80 to 90 um of finger columns each (MS, XMPA, MP, M1, the pair
+  and M2), next to source columns on vss or vdd.
+
+That floor is near 50 fF a side before any routing. Below it, X and Y keep a
+spine across the whole stack (N2 to the top band), because their devices sit
+in every row from N2 to N1 and the tank halves must stand at the axis of the
+top band to keep the crossing of X short. A floorplan that clusters the X and
+Y devices side by side instead of in a stack of rows was not drawn.
+
+The cap_cmim model already holds a perimeter term (CJSW 40 aF/um, about
+8.3 fF for Cc's two halves), so part of the extracted 5.3 fF from Z to r
+inside Cc may count the same edge twice. This was not checked.
+
+6. Resonance
+~~~~~~~~~~~~
+
+The table below gives the section's centre in MHz and its Q at each corner,
+one row per run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - typical
+     - slow_cold
+     - fast_hot
+     - slow_fast_rc
+   * - schematic, build/sim-res-sch4
+     - 458.3, 893.8
+     - 371.2, 9.331
+     - 551.6, 7.02
+     - 466.9, 11.79
+   * - step 1, build/sim-res-step1
+     - 369.0, 8.735
+     - 299.2, 5.307
+     - 443.3, 53.19
+     - 372.7, 5.242
+   * - step 2, build/sim-res-step2
+     - 370.3, 8.489
+     - 300.2, 5.198
+     - 444.8, 47.93
+     - 373.9, 5.131
+   * - step 3, build/sim-res-step3
+     - 370.6, 8.224
+     - 300.5, 5.134
+     - 445.1, 37.61
+     - 374.3, 5.059
+   * - step 4, build/sim-res-step5
+     - 372.5, 8.368
+     - 302.0, 5.181
+     - 447.5, 41.45
+     - 376.3, 5.112
+   * - step 5, build/sim-res-step6
+     - 376.4, 7.674
+     - 305.2, 4.941
+     - 452.0, 27.3
+     - 380.3, 4.867
+   * - step 6, build/sim-res-step7
+     - 383.4, 7.308
+     - 311.3, 4.762
+     - 459.8, 23.94
+     - 388.2, 4.705
+   * - step 7, build/sim-res-step8
+     - 384.7, 6.939
+     - 312.4, 4.632
+     - 461.2, 19.67
+     - 389.6, 4.566
+   * - step 8, build/sim-res-step9
+     - 386.8, 7.022
+     - 314.0, 4.662
+     - 463.7, 20.53
+     - 391.7, 4.604
+   * - step 9, build/sim-res-step10
+     - 386.7, 7.015
+     - 314.0, 4.660
+     - 463.6, 20.44
+     - 391.6, 4.601
+
+
+The step runs simulate the extracted layout. The schematic run reads a Q of
+893.8 at typical, so the schematic section at typical stands at the edge of
+oscillation and misses the section_alone_q row (at most 80) there.
+
+The extracted Q falls as the loads fall (typical 8.735 at step 1, 7.015 at
+step 9), and from step 5 on it misses the section_alone_q row (at least 5)
+at slow_cold and slow_fast_rc (4.660 and 4.601 at step 9). The section is
+still tuned on its schematic, which carries no wire load, so the Q at code 8
+on the extracted netlist follows how the load is spread over X, Y, Z and r.
+
+7. Failures met
+~~~~~~~~~~~~~~~
+
+1. ``make venv all -j 2`` in a new worktree stopped in ``make layout`` with
+   "No module named 'klayout'". Cause: the GDS target does not depend on the
+   venv, so layout/extblock.py ran before pip had installed klayout. Fix:
+   the GDS target now waits for the venv (mk/layout.mk).
+2. Metal2 source drops of 0.2 um failed M2.a (step 8). Cause: a wire centred
+   on the 5 nm grid comes out 0.195 um wide. Fix: they stay 0.3 um.
+
+8. Sizes after the ladder of chapter 16
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The script's table was then brought to the ladder of chapter 16 and to
+cm_loop's 4.55u copies of chapter 14. On that state (commit 5f196ef)
+``signoff run signoff/resonator.toml --only drc,lvs,pex -j 4`` passed drc,
+lvs and pex, with an area of 41,784 um^2 (pex figure resonator.area_um2).
+The table returned to chapter 11's ladder with the schematic (commit
+6fbaf0f, chapter 16).
+
+9. Couplings separated
+~~~~~~~~~~~~~~~~~~~~~~
+
+Chapter 15, section 1, showed that a few femtofarads from Z to Y, from X to
+Z and from X to r cost the section more Q than tens of femtofarads to
+ground. Five further steps separate these pairs, each drc and lvs clean:
+
+1. a vss track between X and Z in channel C2, and Z and r swapped in C8;
+2. M1's gate pad over a source column, the Z spine two pitches from Y's,
+   and vz between Y and Z in C8;
+3. the matched devices on the rail at the top of their row;
+4. enb between the two Z tracks in C2;
+5. vgn between Y and the pair's gate in C8.
+
+The table gives the couplings in fF from the extracted netlist, at the end
+of section 7 (commit d3e8b22) and after the five steps (commit ddf0747).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Side p, before
+     - Side p, after
+     - Side n, before
+     - Side n, after
+   * - Z to its own Y
+     - 2.67
+     - 1.18
+     - 2.47
+     - 1.41
+   * - Z to its own X
+     - 0.80
+     - 0.29
+     - 0.19
+     - 0.15
+   * - Z to the other side's Z
+     - 1.38
+     - 0.59
+     - 1.38
+     - 0.59
+   * - r to its own X
+     - under 0.01
+     - under 0.01
+     - under 0.01
+     - under 0.01
+
+
+The loads to ground stay at 132.7 and 132.1 fF a side, and the area is
+42,163 um^2. ``signoff run signoff/resonator.toml`` on the merged state
+passed drc, lvs and pex and read 0 on both own rules, and the resonance bench
+(extracted section, run build/sim-res-c5) read
+394.4, 319.9, 473.0 and 398.5 MHz with a Q of 7.96, 5.04, 31.4 and 5.01 at
+typical, slow_cold, fast_hot and slow_fast_rc, which met section_alone_q.
+These figures carry the ladder of chapter 16, whose code 8 has 0.75 um less
+rppd than chapter 11's. With chapter 11's ladder restored (commit 6fbaf0f)
+the bench read 387.4, 314.2, 464.9 and 392.1 MHz with a Q of 7.79, 4.97,
+29.7 and 4.93 on the extracted section (run build/sim-res-final), against
+457.1, 370.0, 550.3 and 465.6 MHz with a Q of 396.7, 9.42, 6.93 and 11.95 on
+the schematic (run build/sim-res-final-sch). The separated couplings thus
+raise the slow corners' Q from 4.66 and 4.60 to 4.97 and 4.93 (with
+cm_loop's copies of chapter 14, 1 % wider, also in), and
+section_alone_q is still missed there by 0.04 and 0.07.
+
+14. M2's current under mismatch, and the mirror skew
+----------------------------------------------------
+1. Design
+~~~~~~~~~
+
+The M2 loop of cm_loop holds the sum of two copies of M2 (MCP, MCN, gate on
+Y, source on X, drains joined at vpx) on the current of MU1. vpx sets the
+gates of neg_gm's PMOS sources, so the PMOS takes whatever current X needs
+beyond M2's own. M2's mean current is then 2.4 times MU1's current as long as
+each copy stays a scaled image of M2. The row section_m2_mismatch judges the
+mean of M2's two currents in resonator 1 against 2.4 times MU1's current at
+code 0, over 30 mismatch samples at typical.
+
+Every figure below comes from the schematic. Runs were made under
+``taskset -c 3,4,5``, and each names its output folder under build/.
+
+2. Cause of the worst sample
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/boltpass.toml section --corner typical --samples 30 -j 3 --out build/sim-section-mis``
+reproduced the row: 10.87 % at sample 6, 30 values from -5.82 to +10.87 %
+(sigma 3.86 %), and the nominal typical figure is +1.34 %. The stretch row
+section_q_spread read 0.134 in the same run.
+
+The kit's mismatch model draws delvto with a sigma of 3.9 mV um (NMOS) and
+2.2 mV um (PMOS) over the root of the gate area, with factuo, dw and dl as
+smaller terms. The sizes give the sigmas in the table below, with gm/I from
+the nominal typical operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W/L
+     - Area (um^2)
+     - sigma Vth (mV)
+     - gm/I (1/V)
+     - Sigma of the error (%)
+   * - MCP, MCN (mean of two)
+     - 4.5u/0.5u
+     - 2.25
+     - 2.60 each
+     - 17.9
+     - 3.3
+   * - M2 of both sides (mean of two)
+     - 16u/0.5u
+     - 8
+     - 1.38 each
+     - 16.3
+     - 1.6
+   * - MU1
+     - 7u/0.5u
+     - 3.5
+     - 1.18
+     -  
+     - none
+
+
+MU1's mismatch does not enter the figure, because the design value is 2.4
+times MU1's own current: a different MU1 current moves the copies and M2
+together. A longer, wider MU1 therefore cannot help this row.
+
+To split the sample figures, each sample deck of build/sim-section-mis was
+copied into build/diag, cut to its operating point and made to print the delvto
+of MU1, the copies, M2, MS and neg_gm's PMOS (same seeds, so the same draws). The table gives the result.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Estimate from the 30 samples
+     - Sigma (%)
+     - Worst (%)
+   * - all devices (as the section bench)
+     - 3.86
+     - +10.87 (sample 6)
+   * - copies' mismatch off (mm_ok = 0 on MCP and MCN, other draws checked equal)
+     - 2.75
+     - +6.43 (sample 6)
+   * - copies' delvto times gm/I
+     - 3.15
+     -  
+   * - M2's own delvto times gm/I
+     - 1.61
+     -  
+   * - rest of the copies-off figure after M2's own term
+     - 1.69
+     -  
+
+
+The rest correlates with vpx at -0.94 (-74 % per volt, vpx sigma 21 mV). The
+copies sit at 0.36 V of drain-source voltage with gds/gm of 5.4 %, while M2's
+drain is on vdd, so every change of the PMOS current that X needs (MS and
+neg_gm's NMOS, and the bias lines behind them) moves vpx and with it the
+copies' current against M2's. mm_ok = 0 on M2 or MU1 shifted the other
+devices' draws in ngspice, so those variants were not used.
+
+The terms are therefore, in order: the copies' Vth (3.2 to 3.3 %), M2's own
+Vth (1.6 %) and the copies' drain voltage through vpx (1.7 %).
+
+3. Attempts
+~~~~~~~~~~~
+
+The table lists each attempt with its figures and runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change in cm_loop
+     - section_m2_mismatch, worst of 30
+     - Runs
+     - Kept
+   * - base
+     - copies 4.5u/0.5u
+     - +10.87 % (sample 6), -5.82 to +10.87
+     - sim-section-mis
+     -  
+   * - 1
+     - each copy a stacked pair of 8u/0.5u (MCP over MCPS, MCN over MCNS)
+     - +5.83 % (sample 6), -4.50 to +5.83, sigma 2.45
+     - sim-mis-a1, sim-a1-corners
+     - no
+   * - 2
+     - copies 4.55u/0.5u (typical nominal on the design value)
+     - +9.45 % (sample 6), -7.04 to +9.45, sigma 3.82
+     - sim-mis-a2, sim-a2-corners
+     - yes
+
+
+Attempt 1 addresses two of the three terms: 3.6 times the copies' gate area,
+and a stack whose lower device sits in triode at 37 mV while the upper holds
+the drain, so vpx no longer moves the copies' current. A single copy at
+L = 0.7u was not tried further, because at 6.3u/0.7u M2 fell 35 % in an
+operating-point scan (the shorter channel carries less per square, so the copy
+would no longer track M2 over the corners). The stack of 8u gave +0.93 % at
+typical against -13.9 % for 9u. The stack ran at all four corners as
+``signoff sim signoff/boltpass.toml section cmloop --corner typical,slow_cold,fast_hot,slow_fast_rc --samples 0 -j 3 --out build/sim-a1-corners``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+     - slow_fast_rc
+   * - section m2_error_pct, base (README, whole run)
+     - +1.3
+     - +4.5
+     - -1.1
+     - +7.1
+   * - section m2_error_pct, attempt 1
+     - +0.93
+     - +0.24
+     - -0.74
+     - +0.42
+   * - section f_max, attempt 1
+     - 1.963
+     - 1.852
+     - 4.699
+     - 1.776
+   * - section q_max, attempt 1
+     - 1.872
+     - 1.806
+     - 1491
+     - 1.721
+   * - cmloop ugf_x_mhz / ugf_y_mhz, attempt 1
+     - 18.51 / 21.97
+     - 11.52 / 13.96
+     - 26.56 / 29.44
+     - 16.98 / 18.81
+   * - cmloop pm_min_deg, attempt 1
+     - 100.9
+     - 99.78
+     - 101.7
+     - 98
+   * - cmloop loop_current_ua, attempt 1
+     - 28.5
+     - 15.66
+     - 48.39
+     - 21.09
+
+
+The loops meet their rows and M2 tracks its design value within 1 % at every
+corner, but the stack's gate adds about 27 fF to each Y (cgg 36.6 fF against
+9.3 fF for one 4.5u copy, nominal typical operating point). The section's
+centre at typical fell from 298.3, 393.7 and 499.9 MHz to 292.2, 380.2 and
+478.8 MHz at codes 0, 8 and 15 (sim-section-mis against sim-mis-a1, nominal
+run), and at fast_hot code 0 the section's Q rose to 1491 with F at 4.70, so
+section_q_high and section_enhancement fail there. It is not kept. It would
+need CY and the fast_hot Q margin re-made in active_inductor.
+
+Attempt 2 keeps single copies and widens them from 4.5u to 4.55u, which
+brings the nominal typical figure from +1.34 % to +0.02 % (operating-point
+scan: 4.6u gave -1.28 %). This removes the copies' systematic offset from the
+design value but none of the spread, so the row is met by 0.55 % only
+(``signoff sim signoff/boltpass.toml section --corner typical --samples 30 -j 3 --out build/sim-mis-a2``).
+section_q_spread, a stretch row, reads 0.128 in the same run (0.134 before,
+0.089 with attempt 1). The copies' gate grows by 1 %, and the section's
+centre at typical moves from 298.3, 393.7 and 499.9 MHz to 297.7, 392.7 and
+498.5 MHz at codes 0, 8 and 15, because M2 carries 1.3 % less.
+
+Attempt 2 ran at all four corners as
+``signoff sim signoff/boltpass.toml section cmloop --corner typical,slow_cold,fast_hot,slow_fast_rc --samples 0 -j 3 --out build/sim-a2-corners``.
+The table gives its figures, with the base from the README's whole run in
+parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+     - slow_fast_rc
+   * - section m2_error_pct
+     - +0.02 (+1.3)
+     - +3.00 (+4.5)
+     - -2.28 (-1.1)
+     - +5.62 (+7.1)
+   * - section f_max
+     - 1.932 (1.93)
+     - 1.811 (1.81)
+     - 2.103 (2.09)
+     - 1.737 (1.73)
+   * - section q_max
+     - 1.891
+     - 1.822
+     - 2.029
+     - 1.754
+   * - cmloop ugf_x_mhz
+     - 18.81 (18.6)
+     - 11.17 (11.0)
+     - 27.55 (27.2)
+     - 16.51 (16.3)
+   * - cmloop ugf_y_mhz
+     - 21.78 (21.7)
+     - 13.59 (13.5)
+     - 29.33 (29.2)
+     - 17.94 (18.2)
+   * - cmloop pm_min_deg
+     - 107.1 (107.1)
+     - 108.7 (109.0)
+     - 106.2 (106.3)
+     - 105.3 (105.5)
+   * - cmloop loop_current_ua
+     - 28.5 (28.5)
+     - 15.66 (15.7)
+     - 48.39 (48.4)
+     - 21.09 (21.1)
+
+
+section_m2_current, section_enhancement, section_q_high and the four cmloop
+rows are met at every corner. section_q_low, a stretch row, misses at every
+corner as before (1.36 to 1.45).
+
+The kick bench at fast_hot reads 0.2074 at code 0 on attempt 2 against
+0.1502 on the base (``signoff sim signoff/boltpass.toml kick --corner fast_hot --samples 0 -j 3``,
+runs sim-a2-kick and sim-base-kick, code 1 0.0088 against 0.0057). The row
+(at most 0.5) is met, but the margin shrinks, as it did for 4.6u copies in
+chapter 9. The kick at the other corners and the trim
+(other than the slow_cold runs of section 5), wake and codestep benches were
+not run on attempt 2.
+
+The lasting fix for the spread is the stack of attempt 1 (area and drain
+voltage together), once the active inductor can take about 27 fF more on
+each Y (CY smaller, and the fast_hot code 0 margin restored). A larger M2
+with larger copies at the same ratio would also cut the spread but costs the
+same kind of capacitance on Y. Both are outside cm_loop.
+
+4. Sizes changed
+~~~~~~~~~~~~~~~~
+
+The table gives every size that differs from the committed design.
+layout/resonator.tcl carries the copies as ``xmc 4.5 0.5 1 {vpx y. x.}`` in row
+N2 and must follow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Before
+     - Now
+   * - cm_loop MCP, MCN
+     - 4.5u/0.5u
+     - 4.55u/0.5u
+
+
+No port list changed.
+
+5. Mirror skew
+~~~~~~~~~~~~~~
+
+The widths of the five line mirrors of bias_lines (MPN, MPZ, MPG, MPI, MPB)
+and of their five boost copies (MPNB, MPZB, MPGB, MPIB, MPBB) were scaled by
+0.95 and by 1.05 in scratch netlists (build/skew/lo and build/skew/hi, made
+by build/skew/make_skew.py), as in chapter 10. The core,
+the vbp replica loop and the signal path's own PMOS loads were not touched.
+Each scratch configuration (build/skew/NAME.toml) is signoff/boltpass.toml
+with its [library] schematic on those netlists and without the rows that
+carry ``at`` or ``samples``. Every run is
+``signoff sim build/skew/NAME.toml trim --corner slow_cold --samples 0 -j 1 --out build/sim-skew-NAME``
+on the design of attempt 2, with NAME base (the committed netlists), lo and
+hi.
+
+The table gives the trim bench's figures at slow_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - no skew
+     - mirrors -5 %
+     - mirrors +5 %
+   * - centre_error_pct
+     - 0.330
+     - 0.257
+     - 1.191
+   * - best_code
+     - 13
+     - 14
+     - 13
+   * - code_margin
+     - 2
+     - 1
+     - 2
+   * - largest_step_pct
+     - 3.628
+     - 3.678
+     - 3.575
+   * - gain_db
+     - 5.789
+     - 4.101
+     - 6.768
+   * - rejection_db
+     - 27.76
+     - 26.98
+     - 28.10
+   * - noise_nv
+     - 14.37
+     - 15.29
+     - 13.84
+   * - q_loaded
+     - 3.594
+     - 3.422
+     - 3.789
+   * - Centre at code 0 / 15 (MHz)
+     - 257.8 / 422.0
+     - 252.8 / 415.2
+     - 262.5 / 428.0
+
+
+On this design, which is the committed one, the bench finds both -3 dB points at every code with
+the mirrors 5 % weak, so the failure of the interim out_buffer is gone. The
+centre, trim_gap and code_margin rows hold under both skews (the weak skew
+moves the best code to 14 and leaves one spare code). Gain moves by about
+1.7 dB for 5 % of line current (4.10 dB weak, 6.77 dB strong, against 6),
+with rejection and noise following the loaded Q. The gain, rejection and
+noise rows already miss at slow_cold without skew, and the weak skew takes
+them further.
+
+The two skewed runs were repeated on commit 5f196ef, with chapter 16's
+ladder and the 4.55u copies (scratch netlists from the same script, runs
+build/sim-skew-lo and build/sim-skew-hi). That ladder was later returned to
+chapter 11's, so the first table holds for the committed design. The table gives the
+trim bench's figures at slow_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - mirrors -5 %
+     - mirrors +5 %
+   * - centre_error_pct
+     - 0.407
+     - 1.344
+   * - best_code, code_margin
+     - 14, 1
+     - 13, 2
+   * - largest_step_pct
+     - 3.91
+     - 3.83
+   * - gain_db
+     - 4.061
+     - 6.739
+   * - rejection_db
+     - 26.95
+     - 28.08
+   * - noise_nv
+     - 15.31
+     - 13.85
+
+
+The centre, trim_gap and code_margin rows hold under both skews with either
+ladder, and the bench finds its -3 dB points at every code.
+
+15. The extracted section in the filter
+---------------------------------------
+The drawn section of chapter 13 still resonates about 16 % below its
+schematic and its Q is lower at the slow corners, so the filter's rows are
+still judged on the section's schematic. This chapter records what the
+extracted section does in the filter and why. Every run below is a scratch
+run: a configuration or netlist under build/scratch, changed as stated and
+not committed, simulated through ``signoff sim`` with the kit's models and
+corners.
+
+1. Wiring load against centre and Q
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An ideal capacitor was added inside each active inductor of a scratch copy
+of the section's schematic netlist, and the section alone was simulated with
+``signoff sim build/scratch/sens/NAME.toml resonance --schematic`` (NAME.toml
+is signoff/resonator.toml pointing to that netlist). The first rows load one
+net to ground, the last rows couple two nets. The table gives the centre in
+MHz and the Q at code 8, typical / slow_cold / fast_hot / slow_fast_rc
+(fast_hot and slow_fast_rc were not run for the loads to ground).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added
+     - Centre (MHz)
+     - Q
+   * - nothing
+     - 458.3 / 371.2 / 551.6 / 466.9
+     - 893.8 / 9.33 / 7.02 / 11.79
+   * - 46 fF, X to ground
+     - 434.9 / 353.6
+     - 201.5 / 9.15
+   * - 44 fF, Y to ground
+     - 430.1 / 346.7
+     - 23.8 / 15.9
+   * - 55 fF, Z to ground
+     - 434.1 / 352.0
+     - 38.2 / 7.21
+   * - 23 fF, r to ground
+     - 447.2 / 362.4
+     - 110.2 / 8.40
+   * - all four
+     - 379.6 / 307.6
+     - 177.5 / 9.98
+   * - 31 fF, Z to ground
+     - 444.1 / 359.9 / 534.2 / 451.7
+     - 71.9 / 8.03 / 7.60 / 9.72
+   * - 5 fF, Z to Y
+     - 442.0 / 358.7 / 530.4 / 450.6
+     - 18.9 / 6.27 / 11.4 / 6.99
+   * - 3 fF, X to Z
+     - 457.1 / 370.4 / 549.8 / 465.6
+     - 32.0 / 7.40 / 9.57 / 8.60
+   * - 3 fF, X to r
+     - 456.6 / 370.0 / 549.1 / 465.0
+     - 34.4 / 7.50 / 9.33 / 8.77
+   * - 3.3 fF, X to Y
+     - 457.3 / 370.4 / 550.6 / 465.9
+     - 1275 / 9.26 / 7.11 / 11.63
+
+
+Every femtofarad to ground on X, Y, Z or r lowers the centre by about 0.1 %,
+whichever the net. The couplings cost Q far more than their size: 3 to 5 fF
+from Z to Y (M1's gate to its drain), from X to Z or from X to r (both across
+the Rf path) take the slow_cold Q from 9.3 to between 6.3 and 7.5, more than
+31 fF from Z to ground does. The extracted netlist of chapter 12's layout
+held 4.7 and 5.2 fF from each Z to its own Y, 3.05 fF from xn to Z of side n
+and 3.2 fF from each Z to the other side's neg_gm gate, which explains much
+of its Q at the slow corners. Chapter 13 shortened the nets (sections 1
+to 8) and then separated these pairs (section 9).
+
+2. Operating point at slow_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the resonator's layout key set in a scratch copy of
+signoff/boltpass.toml, the trim bench's operating point at slow_cold and
+code 0 failed: dynamic and true gmin stepping, source stepping and the
+transient operating point all failed, and every node read NaN. The codes
+after it converged slowly, about five minutes each, so the bench would run
+far beyond its time.
+
+Magic puts the body of each rppd and rhigh on a net of its own (39 such nets
+in the section), which the sign-off ties to ground through 1e15 ohm. In a
+scratch deck with only the operating point (build/scratch/opt), the
+operating point converged in about 5 s with those ties at 1e9 ohm, and in
+12 s with ``.option rshunt=1e12``, on chapter 12's layout. On chapter 13's
+layout rshunt at 1e12 ohm failed again and 1e11 ohm converged. The same deck
+on the section's schematic converges in 5 s by dynamic gmin stepping. A
+shunt of 1e11 ohm at every node adds about 10 pA per node at 1 V, well below
+the power-down budget, but the cause of the failure itself was not found,
+and the filter's configuration does not carry the option yet.
+
+3. The section re-centred on its extracted netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tank halves and C_Z were shrunk in scratch copies of the extracted
+netlist of chapter 13 (its step 9), and the section alone was simulated at
+the four corners (scratch runs build/scratch/rc/NAME). The table gives the
+centre in MHz and the Q at code 8, typical / slow_cold / fast_hot /
+slow_fast_rc, against the schematic's 458.3 / 371.2 / 551.6 / 466.9 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tank half, C_Z (um a side)
+     - Centre (MHz)
+     - Q
+   * - 5.5, 8.94 (as drawn)
+     - 386.7 / 314.0 / 463.6 / 391.6
+     - 7.02 / 4.66 / 20.4 / 4.60
+   * - 4.0, 6.2
+     - 452.6 / 370.5 / 537.8 / 452.0
+     - 8.29 / 5.22 / 36.6 / 4.95
+   * - 3.9, 6.0
+     - 457.1 / 374.4 / 542.9 / 456.1
+     - 8.35 / 5.24 / 37.9 / 4.97
+   * - 4.2, 5.8
+     - 450.9 / 369.2 / 535.6 / 450.6
+     - 8.65 / 5.40 / 41.1 / 5.11
+
+
+The extracted section then matches the schematic at slow_cold, lies 1.6 %
+low at typical and 3.5 % low at slow_fast_rc, because the wiring does not
+follow the capacitor corner. A smaller C_Z raises the Q at every corner.
+
+The filter was then run with the 4.2 um and 5.8 um section (on the layout
+of chapter 13, section 7, before its couplings were separated), the ladder of
+chapter 16 in its netlist and rshunt at 1e11 ohm, with
+``signoff sim build/scratch/rc/f_NAME.toml trim --schematic --samples 0``
+(the configuration without the rows that carry ``at`` or ``samples``, the
+section's netlist replaced). The second run also widens the neg_gm pair from
+4.0u to 4.6u. The slow_fast_rc corner and, in the first run, slow_cold were
+stopped unfinished, to leave the cores to the whole run of the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run, corner
+     - Best code, error (%)
+     - Widest step (%)
+     - Gain (dB)
+     - Rejection (dB)
+     - Noise (nV/rtHz)
+     - Loaded Q
+   * - pair 4.0u, typical
+     - 7, 0.03
+     - 4.06
+     - 11.60
+     - 25.56
+     - 11.88
+     - 3.51
+   * - pair 4.0u, fast_hot
+     - 2, 1.15
+     - 4.04
+     - 18.39
+     - 27.62
+     - 11.07
+     - 4.77
+   * - pair 4.6u, typical
+     - 7, 0.48
+     - 4.04
+     - 13.91
+     - 27.72
+     - 11.39
+     - 4.16
+   * - pair 4.6u, slow_cold
+     - 13, 0.87
+     - 3.94
+     - 5.05
+     - 26.48
+     - 14.11
+     - 3.37
+   * - pair 4.6u, fast_hot
+     - 2, 0.52
+     - 4.01
+     - 22.68
+     - 31.70
+     - 10.58
+     - 7.04
+
+
+On the schematic the same ladder gives 16.05 dB and 30.18 dB at typical and
+34.85 dB and 43.76 dB at fast_hot (chapter 16). With the pair at 4.0u the
+extracted section costs the filter about 4.5 dB of gain and of rejection at
+typical and about 16 dB of each at fast_hot, and its widest step exceeds 4 %.
+The wider pair wins back part of it, most at fast_hot.
+
+4. Why the filter still simulates the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extracted filter misses rejection at typical in both runs and the step
+row at typical,
+and its operating point needs a shunt that the configuration does not carry.
+Once one cell has a layout, the sign-off also fails every row whose bench
+uses a cell that has none, and judges the row on the others' schematics
+under the item ROW/schematic (a scratch copy of the section's configuration
+read "bias_core, bias_lines, wake_hold has no layout yet; met on the
+schematic" as a failed item). With the bias leaves, gm_input, gm_couple and
+out_buffer undrawn, every row of the filter would stand in the pending list.
+The filter's configuration therefore keeps the section's layout key empty,
+and the drawn section stays pending as section_extracted.
+
+The next steps, in order:
+
+1. Bring Z to Y under 1 fF (1.18 and 1.41 fF after chapter 13,
+   section 9), where M1's own gate and drain columns set the floor.
+2. Draw X's and Y's devices as a cluster beside each other instead of a
+   stack of rows (chapter 13, section 5).
+3. Re-centre the section on the extracted netlist (tank and C_Z as in
+   section 3), raise the pair, and re-fit the ladder on the extracted filter.
+4. Find the cause of the operating point's failure, or carry the shunt in
+   the configuration with its reason.
+5. Set the resonator's layout key in signoff/boltpass.toml.
+
+16. Centre at slow_cold and 1.32 V
+----------------------------------
+The crossing row centre_slow_high_supply read 2.162 % in the whole run of
+chapter 11's ladder. ``signoff sim signoff/boltpass.toml trim --corner slow_cold --at vdd=1.32 --samples 0``
+(schematic) gave the cause: at 1.32 V the steps between codes 8 and 13 open
+to 4.2 to 4.8 %, against 3.6 % at 1.08 V, and 403.5 MHz fell midway between
+code 9 (394.8 MHz) and code 10 (412.7 MHz). The loaded Q is 4.9 at 1.32 V
+against 3.5 at 1.08 V, and the step of a code grows with the enhancement
+that Rf gives, so the same segment moves the centre further at the higher
+supply.
+
+The attempts below change only the ladder's segments. Each keeps the
+rppd length left in the ladder at code 1 (R0 and A1 to A14), so that
+fast_hot, which lies on code 1, stays where it was. Every run is
+``signoff sim build/scratch/lad/NAME.toml trim --corner typical,slow_cold,fast_hot,slow_fast_rc --schematic --samples 0``
+and the same command at slow_cold with ``--at vdd=1.32``, where NAME.toml is
+signoff/boltpass.toml without the rows that carry ``at`` or ``samples`` and
+with the section's netlist taken from a scratch copy carrying the ladder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Ladder change
+     - Result
+   * - 1 (a1)
+     - A9 to A12 0.85 times as long, A1 to A8 4.5 % longer
+     - slow_cold at 1.32 V on code 9 at 405.17 MHz (0.41 %), but the widest step at typical is 4.02 %, so trim_gap fails
+   * - 2 (a2)
+     - A9 to A12 0.87 times as long, A1 to A7 longer by the same total, A8 kept
+     - not kept; best codes 6, 13, 1 and 6 at typical, slow_cold, fast_hot and slow_fast_rc, errors 1.03, 0.12, 0.75 and 0.42 %, widest step 3.91 %; slow_cold at 1.32 V on code 9 at 403.80 MHz (0.07 %)
+
+
+Attempt 2 was taken into the design (commit 5f196ef) and run whole with
+``signoff run signoff/boltpass.toml`` (schematic). Two rows broke:
+
+- wake_drift read 0.1205 dB at slow_fast_rc (at most 0.1; typical 0.052),
+  because typical and slow_fast_rc moved to code 6, whose loaded Q is higher,
+  so the envelope settles more slowly;
+- at slow_cold and 1.32 V the trim and wake benches lost their operating
+  point: dynamic and true gmin stepping, source stepping and the transient
+  operating point all failed at one code, and the nodes read NaN. The
+  scratch run of attempt 2 at that crossing had converged; it still had
+  cm_loop's 4.5u copies.
+
+The same run read typical rejection 30.37 dB at 85 C and 28.91 dB at -20 C.
+The ladder was therefore returned to chapter 11's segments (commit
+6fbaf0f). With it and the 4.55u copies,
+``signoff sim signoff/boltpass.toml trim wake --corner slow_cold --at vdd=1.32 --samples 0``
+converged and read 2.009 % at code 10 (411.6 MHz), so the row stays missed by
+0.009 %, and ``signoff sim signoff/boltpass.toml wake --corner slow_fast_rc,typical --samples 0``
+read a drift of 0.051 and 0.021 dB.
+
+The steps at 1.32 V reach 4.5 to 4.8 % with either ladder, so the row can be
+met only where a code happens to fall near the centre. A step that holds at
+both supplies needs a tuning slope that depends less on the enhancement,
+which the ladder alone cannot give. The operating point that fails at one
+code of one crossing also shows that the filter's DC solution is fragile at
+slow_cold (chapter 15, section 2, met the same failure with the extracted
+section).

@@ -177,9 +177,9 @@ row that is still missed stands in signoff/pending with its attempts.
        M2's current from a copy of M2, and M2 and its copies are 0.5 um
        long.
      - Own row ``centre_tempco`` (centre bench at -20, 27 and 85 C, typical
-       process). ``section`` prints gm1, gm2, G_Y and its parts and the
-       device parts of C_Y and C_Z per code (Rf, the ladder's capacitance
-       and C_X are not printed yet). ``code_margin`` at every corner.
+       process). ``section`` prints gm1, gm2, G_Y and its parts, the
+       device parts of C_Y and C_Z, Rf, the ladder's capacitance and C_X
+       per code. ``code_margin`` at every corner.
    * - FC-2
      - Over 30 mismatch samples at code 8 the peak gain ran from -4 to
        +42 dB and the centre's sigma/mean was 6.6%.

@@ -28,7 +28,7 @@ and rows marked "own" are the project's. A figure that misses its limit is
 listed in signoff/pending with its reason.
 
 The figures come from `signoff run signoff/boltpass.toml`, run whole in the
-work tree on commit 8b2c529 (2026-12-24), at four corners. Typical is tt,
+work tree on commit 6fbaf0f (2026-12-24), at four corners. Typical is tt,
 1.2 V, 27 C. slow_cold is ss, 1.08 V, -20 C with slow passives, and fast_hot
 is ff, 1.32 V, 85 C with fast passives. slow_fast_rc is ss, 1.08 V, -20 C
 with fast passives, the headroom corner. Every figure is from the schematic:
@@ -37,57 +37,75 @@ run on its extracted netlist yet.
 
 | Row | Limit | typical | slow_cold | fast_hot | slow_fast_rc |
 |---|---|---|---|---|---|
-| Centre error at the best code (%) | at most 2 | 1.23 | 0.02 | 0.63 | 1.47 |
-| Untrimmed centre error at code 8 (%) | reported | 4.81 | 16.1 | 26.6 | 4.56 |
+| Centre error at the best code (%) | at most 2 | 0.98 | 0.33 | 0.44 | 1.23 |
+| Untrimmed centre error at code 8 (%) | reported | 4.55 | 16.3 | 26.3 | 4.31 |
 | Codes from the best code to the nearer end | at least 1 (own) | 7 | 2 | 1 | 7 |
-| Widest step between codes (%) | at most 4 (own) | 3.65 | 3.63 | 3.45 | 3.15 |
-| Gain at centre into the mixer load (dB) | at least 6 | 15.66 | 5.67, missed | 34.98 | 6.58 |
-| Rejection at 915 MHz (dB) | at least 30 | 29.55, missed | 27.67, missed | 43.84 | 23.45, missed |
-| Input-referred noise (nV/rtHz) | at most 12 | 11.47 | 14.48, missed | 10.28 | 13.74, missed |
-| Wake-up (ns) | at most 400 | 234.6 | 291.6 | 190.0 | 256.9 |
-| Wake-up after 150 ns off (ns) | at most 400 (own) | 236.6 | 288.7 | 189.5 | 241.6 |
-| Envelope drift over the last 500 ns (dB) | at most 0.1 (own) | 0.003 | 0.053 | 0.009 | 0.036 |
-| Transient gain of the wake tone (dB) | at least 6 | 14.12 | 4.57, missed | 22.34 | 5.95, missed |
-| Transient gain less AC gain (dB) | within 1 (own) | -1.48, missed | -1.11, missed | -12.22, missed | -0.60 |
-| Bias lines settled after enable (ns) | at most 300 | 242.7 | 284.0 | 208.0 | 222.8 |
-| Kick decay ratio, worst of 16 codes | at most 0.5 | met at every corner | | | |
-| Code steps and kicks, worst ratio | at most 0.5 (own) | 0.0016 | 0.071 | 0.025 | 0.0019 |
-| Enhancement factor F, worst code | at most 3 (own) | 1.93 | 1.81 | 2.09 | 1.73 |
-| Mean M2 current against design (%) | within 10 (own) | +1.3 | +4.5 | -1.1 | +7.1 |
-| Common-mode loops' phase margin (deg) | at least 45 (own) | 107.1 | 109.0 | 106.3 | 105.5 |
-| Loop unity-gain frequency, M2 / Y loop (MHz) | 10 to 40 (own) | 18.6 / 21.7 | 11.0 / 13.5 | 27.2 / 29.2 | 16.3 / 18.2 |
+| Widest step between codes (%) | at most 4 (own) | 3.65 | 3.63 | 3.44 | 3.14 |
+| Gain at centre into the mixer load (dB) | at least 6 | 15.82 | 5.79, missed | 35.67 | 6.74 |
+| Rejection at 915 MHz (dB) | at least 30 | 29.69, missed | 27.76, missed | 44.51 | 23.58, missed |
+| Input-referred noise (nV/rtHz) | at most 12 | 11.39 | 14.37, missed | 10.22 | 13.61, missed |
+| Wake-up (ns) | at most 400 | 234.6 | 291.6 | 187.5 | 256.9 |
+| Wake-up after 150 ns off (ns) | at most 400 (own) | 239.1 | 288.7 | 189.5 | 241.6 |
+| Envelope drift over the last 500 ns (dB) | at most 0.1 (own) | 0.021 | 0.058 | 0.020 | 0.051 |
+| Transient gain of the wake tone (dB) | at least 6 | 14.21 | 4.66, missed | 22.40 | 6.12 |
+| Transient gain less AC gain (dB) | within 1 (own) | -1.57, missed | -1.13, missed | -13.03, missed | -0.61 |
+| Bias lines settled after enable (ns) | at most 300 | 242.7 | 284.0 | 208.0 | 222.7 |
+| Kick decay ratio, worst of 16 codes | at most 0.5 | met at every corner, worst 0.207 at fast_hot | | | |
+| Code steps and kicks, worst ratio | at most 0.5 (own) | 0.0015 | 0.071 | 0.039 | 0.0019 |
+| Enhancement factor F, worst code | at most 3 (own) | 1.93 | 1.81 | 2.10 | 1.74 |
+| Mean M2 current against design (%) | within 10 (own) | +0.02 | +3.0 | -2.3 | +5.6 |
+| Common-mode loops' phase margin (deg) | at least 45 (own) | 107.1 | 108.7 | 106.2 | 105.3 |
+| Loop unity-gain frequency, M2 / Y loop (MHz) | 10 to 40 (own) | 18.8 / 21.8 | 11.2 / 13.6 | 27.6 / 29.3 | 16.5 / 17.9 |
 | Loop current per section (uA) | at most 50 (own) | 28.5 | 15.7 | 48.4 | 21.1 |
 | Enabled power (mW) | at most 5.4 | 4.779 | | | |
 | Power-down current (uA) | at most 3 | | | 1.892 | |
-| Centre temperature coefficient, code 8 (ppm/K) | within 400 (own) | +301.5 | | | |
+| Centre temperature coefficient, code 8 (ppm/K) | within 400 (own) | +303.3 | | | |
 
 Over 30 mismatch samples at typical, each trimmed to its own best code, the
-centre and gain rows are met, while the rejection falls to 24.47 dB and
-misses on 15 of 30 samples. The untrimmed centre's sigma/mean is 2.2 %, and
-M2's mean current lies within -5.8 % to +10.9 % of its design value (one
-sample over 10 %). At the crossings (typical at -20 and 85 C, slow_cold at
-1.32 V, fast_hot at 1.08 V) the wake and gain rows are met; the centre misses
-at slow_cold and 1.32 V (2.16 %), rejection at typical and -20 C (28.19 dB)
-and at fast_hot and 1.08 V (24.34 dB), and noise at fast_hot and 1.08 V
-(13.19 nV/rtHz). The decoder's bench and reset test report 0 failures.
+centre and gain rows are met, while the rejection falls to 24.59 dB and
+misses on 14 of 30 samples. The untrimmed centre's sigma/mean is 2.2 %, and
+M2's mean current lies within -7.0 % to +9.4 % of its design value. At the
+crossings (typical at -20 and 85 C, slow_cold at 1.32 V, fast_hot at 1.08 V)
+the wake and gain rows are met; the centre misses at slow_cold and 1.32 V
+(2.009 %), rejection at typical and -20 C (28.3 dB) and at fast_hot and
+1.08 V (23.84 dB), and noise at fast_hot and 1.08 V (13.09 nV/rtHz). The
+decoder's bench and reset test report 0 failures.
 
 ### 1.1 The drawn section
 
 One resonator section is drawn by layout/resonator.tcl (picture in
 doc/resonator_layout.png) and signed off in signoff/resonator.toml, which
-`signoff run signoff/resonator.toml` ran in the work tree on commit 3c545d4: drc, lvs and pex pass, the area is 39315 um^2, and the own rules
-(latch-up reach and wide-metal spacing) read 0. The extracted section
-resonates about 20 % below its schematic, because the wiring puts 43 to
-55 fF on X, Y and Z. The table gives the section alone at code 8 from the
-resonance bench (`signoff sim signoff/resonator.toml resonance`, extracted
-and with `--schematic`), on the layout before the ladder re-fit.
+`signoff run signoff/resonator.toml` ran in the work tree on commit 6fbaf0f:
+drc, lvs and pex pass, the area is 42159 um^2, and the own rules (latch-up
+reach and wide-metal spacing) read 0. A shorter floorplan cut the wiring on
+X, Y, Z and r from about 169 to 132 fF a side, and the couplings from Z to Y
+and from X to Z, which cost Q far more than a load to ground, were separated
+(design notes, chapters 13 and 15). The extracted section still resonates
+about 15 % below its schematic. The table gives the section alone at code 8
+from the resonance bench (`signoff sim signoff/resonator.toml resonance`,
+extracted, run build/sim-res-final, and with `--schematic`, run
+build/sim-res-final-sch).
 
 | Corner | Centre, schematic (MHz) | Centre, extracted (MHz) | Q, schematic | Q, extracted |
 |---|---|---|---|---|
-| typical | 447.5 | 357.5 | 62.1 | 5.8 |
-| slow_cold | 362.2 | 289.9 | 6.9 | 3.8 |
-| fast_hot | 539.2 | 429.0 | 6.8 | 16.5 |
-| slow_fast_rc | 456.8 | 361.8 | 8.5 | 3.8 |
+| typical | 457.1 | 387.4 | 396.7 | 7.79 |
+| slow_cold | 370.0 | 314.2 | 9.42 | 4.97 |
+| fast_hot | 550.3 | 464.9 | 6.93 | 29.7 |
+| slow_fast_rc | 465.6 | 392.1 | 11.95 | 4.93 |
+
+The filter's rows still run on the section's schematic, and the extracted
+column of the filter is not in the table above. Scratch runs of the trim
+bench, with the extracted section re-centred (tank halves 4.2 um, C_Z 5.8 um
+in a copy of its netlist) in both places and the ladder of the design
+notes' chapter 16, put the best code within 0.03 % of the centre at typical
+and 1.15 % at fast_hot. They read 11.6 dB of gain and 25.6 dB of rejection at
+typical and 18.4 and 27.6 dB at fast_hot, against 16.05 and 30.18 dB and
+34.85 and 43.76 dB on the schematic with the same ladder, and the operating
+point at slow_cold needed a shunt at every node (design notes, chapter 15). With one cell drawn, the
+sign-off also fails every row whose bench uses an undrawn cell, which here
+is every row of the filter. The section's layout key in
+signoff/boltpass.toml therefore stays empty, and the drawn section stands in
+signoff/pending.
 
 The model, the decoder's flow and the planted faults are not built yet.
 signoff/pending lists each of these, and every row still missed, with its
