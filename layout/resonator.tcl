@@ -363,7 +363,8 @@ proc channel {name y0 nets} {
   set y $y0
   set last 0
   foreach n $nets {
-    set hot [expr {$n in {x. y. z. r. xp xn yp yn zp zn}}]
+    # a side's own net (x.) stands for both sides' names, as in critical
+    set hot [expr {[string map {. p} $n] in $::critical}]
     if {$n ne [lindex $nets 0]} {
       set y [expr {$y + $::track_pitch + ($hot || $last ? $::track_extra : 0)}]
     }
@@ -814,7 +815,7 @@ foreach name [array names spine] {
     vias $x $track($chan,$name) metal4 metal5
   }
   set side 1
-  vwire metal5 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] [expr {$name in $critical ? 0.2 : 0.3}]
+  vwire metal5 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] [width $name]
 }
 
 # supplies on both edges, full height
