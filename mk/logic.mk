@@ -14,7 +14,7 @@ $(BUILD)/rtl/rf_decoder.v: rtl/rf_decoder.sv rtl/synth.tcl
 	rm -f $@
 	yosys -q -l $(BUILD)/rtl/synth.log -c rtl/synth.tcl -- $@
 
-$(BUILD)/spice/rf_decoder.spice: $(BUILD)/rtl/rf_decoder.v rtl/netlist_to_spice.py
+$(BUILD)/spice/rf_decoder.spice: $(BUILD)/rtl/rf_decoder.v rtl/netlist_to_spice.py | $(BUILD)/venv/.done
 	$(PYTHON) rtl/netlist_to_spice.py $< $@
 
 # The bench synthesises its own netlist and does not read $(BUILD)/rtl.
