@@ -16,6 +16,7 @@ NETLISTS = $(LEAVES:%=$(BUILD)/xschem/%.spice)
 all: netlists rtl section layout
 
 include mk/logic.mk
+include mk/flow.mk
 include mk/layout.mk
 
 # ------------------------------------------------------------------------------
