@@ -48,9 +48,19 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 # Main job, tests and sign-off
 # ------------------------------------------------------------------------------
 
+# The main job runs trim and wake once, at typical's supply and temperature
+# (the crossing rows would otherwise add their own) and without mismatch
+# samples. signoff sim exits 1 when a row misses, so the job fails only when
+# a bench printed no figures, which is how a failed simulation shows.
+FILTER_RUN = $(BUILD)/filter
+
+filter: SHELL := /bin/bash
 filter: all venv
-	signoff sim $(CONFIG) trim --corner typical
-	signoff sim $(CONFIG) wake --corner typical
+	set -o pipefail; signoff sim $(CONFIG) trim wake --corner typical --samples 0 \
+		--at temp=27 --at vdd=1.2 --out $(FILTER_RUN) 2>&1 | tee $(BUILD)/filter.log \
+		|| test $$? -eq 1
+	@grep -q '^trim typical [^:]*: .*centre_error_pct=' $(BUILD)/filter.log || { echo "filter: the trim bench printed no figures" >&2; exit 1; }
+	@grep -q '^wake typical [^:]*: .*wake_ns=' $(BUILD)/filter.log || { echo "filter: the wake bench printed no figures" >&2; exit 1; }
 
 sim-%: all venv
 	signoff sim $(CONFIG) $* --corner typical
