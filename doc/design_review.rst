@@ -2,10 +2,12 @@ Bolt-Pass design review
 =======================
 
 The plan was reviewed before any circuit was designed, and a second reading
-of the plan and the specification added three cases later. Every finding is
-listed below with the fix that the project carries and the test or run that
-covers it. A finding whose cover belongs to a later stage of the work says
-so, and its part stands in the pending list that sign-off prints.
+of the plan and the specification added three cases later. The first cut,
+revision 2 of the plan, the corners build and revision 3 were each reviewed
+in turn. Every finding is listed below with the fix that the project
+carries and the test or run that covers it. A finding whose cover is not
+built yet says so, and says whether its part stands in the pending list
+that sign-off prints.
 
 1. Findings of the first review
 -------------------------------
@@ -30,9 +32,9 @@ words.
      - Constant-gm core on rppd, the material of R_L, Rf and the
        degeneration. The cross-coupled pair has its own PMOS sources.
      - Bench ``section`` prints centre and Q of resonator 1 at all 16 codes.
-       ``trim`` and ``kick`` run at typical, slow_cold and fast_hot in CI.
-       The typical-process -20 C crossing outside CI belongs to the corner
-       work and is pending.
+       ``trim`` and ``kick`` run at the four corners in CI. Own row
+       ``centre_tempco`` holds the centre at -20, 27 and 85 C at the typical
+       process.
    * - DR-2
      - M2's current as the difference of a folded source and a 0.6 mA pair
        current moved by 19% for a 5% mirror skew.
@@ -146,8 +148,8 @@ specification.
      - major
      - The hold delay starts only when a detector sees vbn at its operating
        level.
-     - ``wake`` prints the hold width. The wake run at slow transistors
-       with fast passives belongs to the corner work and is pending.
+     - ``wake`` prints the hold width at every corner, slow_fast_rc (slow
+       transistors with fast passives) included.
 
 3. Findings on the first cut
 ----------------------------
@@ -208,7 +210,7 @@ row that is still missed stands in signoff/pending with its attempts.
        common-mode loops run through the hold, so they hold X's plate of Cc
        within 0.4 to 16 mV. Two attempts at a separate hold of the ladder
        end of Cc made the wake worse and were not kept. The wake now takes
-       190 to 292 ns at the four corners (design notes, chapter 8).
+       190 to 292 ns at the four corners (design notes, notes 41 to 43).
      - ``wake`` and own row ``wake_short`` at every corner, printing Z's
        and X's error at the fall of the hold.
    * - FC-5
@@ -317,3 +319,233 @@ gives each finding with the change and its cover.
        section bench prints Q's spread over 30 samples at the highest-Q
        code.
      - ``wake`` at every corner, ``cmloop``, ``section`` over samples.
+
+5. Findings on the corners build
+--------------------------------
+
+Revision 2 was built over the four corners, the crossings and 30 mismatch
+samples, and one section was drawn. The build was then measured on a
+clean-clone CI run, its netlists and notes, and transients outside CI at
+the four corners, and the findings changed the plan to revision 3 (Bolt-Pass
+architecture). The table gives each finding with the fix that the plan
+carries and its cover. Most covers belong to revision 3, which is not built
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - CR-1
+     - The filter is fourth-order in name only. Resonator 1's loaded Q is
+       1.36 to 2.03 at every corner, and resonator 2 carries the
+       selectivity on a near-cancellation, so the filter's Q is about 4 to
+       5 at the slow and typical corners and 27.3 at fast_hot. Gain runs
+       from 5.79 to 35.67 dB, rejection misses at three corners and noise
+       at two.
+     - blocker
+     - Revision 3 bounds the gyrator's own Q and takes Q from an r held at
+       0.65 to 0.8 by a neg_gm tail mirrored at M2's density and switched
+       with the code. The two sections are loaded equally, and every stage
+       under X stays in saturation (Bolt-Pass architecture, section 2).
+     - ``section`` is to print s, A1, eta, Q0, r and Q of both sections at
+       every code and corner, with own Q and r rows for each section. These
+       are not built yet. ``trim`` runs at the four corners, and its gain,
+       rejection and noise rows stand in the pending list.
+   * - CR-2
+     - The section alone on its schematic reads a Q of 894 at typical
+       against the row's 80. 5 fF from Z to Y takes it to 19, and a 4.0u
+       against a 4.1u neg_gm pair takes fast_hot's Q from 52 to 1174 (r
+       near 0.998 and 0.975).
+     - blocker
+     - As CR-1, with r at most 0.85 at every code, corner and sample.
+     - ``section_alone_q`` runs on the extracted section at every corner
+       and stands in the pending list at the slow corners. The own r rows
+       are not built yet.
+   * - CR-3
+     - The drawn section hangs about 132 fF on each of X, Y, Z and the Rf
+       node, so it resonates 15 % low (387.4 against 457.1 MHz at typical).
+       Its stacked rows join through channels and full-height spines, and
+       the schematic carries wire estimates on X1 and X2 alone.
+     - major
+     - Each side's X and Y devices stand in one tile beside the axis, with
+       the holds and loops outside. Each node carries at most 20 fF and
+       each coupling 1 fF, the schematic's wire estimates come from the
+       extraction, and the layout script reads its sizes from the netlist
+       (Bolt-Pass architecture, section 8).
+     - Own rows on the extracted netlist's node and coupling capacitances.
+       Not built yet. The drawn section stands in the pending list as
+       ``section_extracted``.
+   * - CR-4
+     - The filter's rows never simulate the drawn section, because its
+       layout key is left empty. With the key set, each row's
+       ROW/schematic item simulates the extracted section with the other
+       leaves' schematics. As drawn, trim then reads 10.24 and 16.09 dB of
+       gain and 26.58 and 26.75 dB of rejection at typical and fast_hot.
+     - major
+     - The key is set, each row's main item stands pending for the
+       undrawn leaves, and the ROW/schematic items judge.
+     - Every row's ROW/schematic item in CI. Not done yet. The key is
+       still empty, and ``section_extracted`` stands in the pending list.
+   * - CR-5
+     - The extracted filter's operating point fails at slow_cold unless
+       every node gets a shunt. The nodes that the sign-off ties to ground
+       through 1e15 ohm are resistor terminal stubs, not the resistor
+       bodies that the design notes once blamed. The schematic also lost
+       its operating point at slow_cold and 1.32 V, and the cause was not
+       found.
+     - major
+     - The cause is to be found. Where it is the sign-off's tie, the
+       smallest simulator option stands in under a 'tool:' row. The
+       common-mode loops' start-up is shown at every corner.
+     - ``trim`` at slow_cold on the extracted section, and ``startup``.
+       Not built yet. The cause is still open (design notes, note 70), and
+       ``startup`` times the bias lines, not the loops.
+   * - CR-6
+     - The neg_gm pair has no tail. Its current is set by its gate voltage
+       from a replica of another finger width at a drain level of 0.63 V,
+       while X sits at 0.19 to 0.46 V, so G_neg follows the corner and X's
+       level instead of gm2.
+     - major
+     - A tail sink mirrored from the core at M2's density and length, in
+       units switched by the thermometer lines, with the unused units in a
+       dummy (Bolt-Pass architecture, section 2, items 1 and 2).
+     - ``section`` is to print r and the pair's current at every corner.
+       Not built yet.
+   * - CR-7
+     - With a 10 mV centre tone present, a code step towards code 0 throws
+       the differential output to about -0.38 V and then +0.48 V within
+       20 ns, and leaves an offset above 10 mV for 52 to 288 ns at all
+       four corners. ``codestep`` steps at zero input, where the symmetric
+       netlist sees no differential disturbance. Resonator 2, near r = 0.97
+       at fast_hot, has no kick row under mismatch there.
+     - major
+     - Code steps run with a centre tone present and are judged on the
+       differential excursion and its recovery. The ladder switches'
+       charge is kept off the high-impedance nodes. A kick follows a wake
+       at the highest-Q codes at fast_hot over mismatch samples
+       (Bolt-Pass architecture, section 7).
+     - Own rows from those runs at every corner. Not built yet.
+   * - CR-8
+     - The project's own script for LU.b and the wide-metal spaces also
+       checks that the sign-off's netlist defines the cell, which audits
+       the tool, and a layer absent from the GDS reads 0 instead of
+       failing.
+     - minor
+     - The netlist check goes, and a missing layer fails.
+     - A test case with a layer missing. Not built yet.
+   * - CR-9
+     - The design notes were a 5,732-line log in 16 chapters, with tables
+       of scratch runs that were never committed and notes that restarted
+       their numbers in each chapter. Pending lines reach 621 characters,
+       device sizes are typed in the schematic, the layout script and the
+       notes, codestep.sp pastes one block seven times, and cmloop.sp
+       carries its own copy of the resonator, which drifted once.
+     - minor
+     - Short numbered failure notes (symptom, cause, fix and the run), one
+       short line a pending item, sizes read from the netlist, and loops
+       in decks.
+     - Reading. The design notes are now numbered failure notes. The
+       pending lines, the sizes and the two decks are not changed yet.
+   * - CR-10
+     - At fast_hot over 8 mismatch samples the filter self-oscillates at
+       zero input. After a wake, samples 1, 4 and 8 ring at 377 to 397 MHz
+       at code 0 with 97 to 262 mV peak to peak at the IF output, and
+       sample 8 also at code 1, fast_hot's trimmed code. The kick bench
+       over the same samples reads 1.001, but ``stability_mismatch`` ran
+       at typical only.
+     - blocker
+     - As CR-1 and CR-2, with r at most 0.85 at every code, corner and
+       sample. ``stability_mismatch`` now runs at typical and fast_hot.
+     - ``stability_mismatch`` at typical and fast_hot over 8 samples,
+       which stands in the pending list at fast_hot (design notes, note
+       55). The own row that kicks after a wake at the highest-Q codes at
+       fast_hot over mismatch samples is not built yet.
+   * - CR-11
+     - On a fresh clone with an empty HOME, both of the commands of
+       Bolt-Pass, section 2, failed within a second, because the decoder's
+       SPICE conversion ran the venv's Python before the venv existed. CI
+       passed only because .ci/run built the venv first. With the venv
+       built, ``make filter`` ran trim with its 30 samples and crossings
+       and stopped on a missed row before the wake bench ran.
+     - major
+     - Fixed. mk/logic.mk makes the conversion wait for the venv, and
+       .ci/run calls the two commands as written, with nothing before
+       them. The main job runs trim and wake once at typical without
+       samples, prints their figures whatever the rows say, and fails only
+       when a bench prints no figures.
+     - .ci/run on a clean clone, and ``make filter`` on a fresh clone
+       (design notes, note 76).
+
+6. Review of revision 3
+-----------------------
+
+Revision 3's first draft asked for a Q0 of at least 2.5 with r from 0.4 to
+0.7. It was worked through the section's equations and the measured
+revision 2, with no simulation, and the plan carries each fix below. No
+cover is built yet except where the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RR-1
+     - From the section's L, R_s and w0, Q0 is at most half of
+       sqrt(A1 F_Rf (1 + u) / eta). With A1 = gm1 / G_Y near 7.7, Q0
+       cannot pass about 1.3 to 1.9, which matches the measured 0.75 to
+       1.7. A Q0 of 2.5 needs A1 near 21, which Y's 0.18 V of headroom at
+       the fourth corner forbids.
+     - blocker
+     - Q0 is planned near 1.3 to 1.6, and Q comes from r near 0.7 to 0.8,
+       held by tracking.
+     - ``section`` is to print A1, s, eta and Q0. Not built yet.
+   * - RR-2
+     - G_L lacked the factor 1 / (1 + u). At the best code s^2 / (1 + u)
+       follows the passives' RC error, so G_L / gm2 swings by about five
+       times from slow_cold to fast_hot. With G_neg / gm2 fixed, r went
+       from 0.44 at slow_cold to 0.71 at fast_hot in the draft's case, and
+       to 0.27 at slow_cold, code 15.
+     - major
+     - neg_gm's tail is split into units switched by the thermometer
+       lines, with the unused units in a dummy, so r at the best code
+       stays within 0.65 to 0.8 and the supply current does not depend on
+       the code.
+     - Own r rows at the best code at every corner. Not built yet.
+   * - RR-3
+     - M2 carries the whole inductor current, so it leaves class A at
+       v_A = I_M2 / (w0 C_X). The draft's C_X gave at most 20.5 mV against
+       a swing budget of 30 mV per side, and the 100 mV kick lands far
+       beyond it.
+     - major
+     - v_A is at least twice the tank's peak swing at every corner.
+     - ``section`` is to print v_A, which is not built yet. ``wake``
+       prints the X2 swing.
+   * - RR-4
+     - M1's drain noise reaches X scaled by gm2 / G_Y, so resonator 1's
+       input-referred share grows with the inductor's own Q. At the
+       draft's split M1 alone gave 12.7 nV/rtHz, and 17 with its PMOS
+       source, against 12 for the whole filter.
+     - blocker
+     - Noise is budgeted per corner from that expression in the model,
+       and Q0 is not raised through the inductor's own Q.
+     - ``trim``'s .noise with its largest contributors, and the model's
+       noise. The model is not built yet and stands in the pending list.
+   * - RR-5
+     - Gain follows Q1 Q2 times the square of the untrimmed frequency
+       error, about 7 dB from the passives alone between slow_cold and the
+       fourth corner, against a window of about 6.3 dB from the 6 dB floor
+       to 30 mV per side.
+     - major
+     - Gain is budgeted per corner, and the input pair's degeneration may
+       be switched by the thermometer lines.
+     - ``trim``'s gain and ``wake``'s X2 swing at every corner. The gain
+       row stands in the pending list at slow_cold.
