@@ -11,7 +11,7 @@ SECTION_CONFIG = signoff/resonator.toml
 LEAVES   = bias_core bias_lines wake_hold gm_input gm_couple active_inductor neg_gm cm_loop out_buffer
 NETLISTS = $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all venv netlists filter test signoff check sim-% clean
+.PHONY: all venv netlists filter test signoff check plots sim-% clean
 
 all: netlists rtl section layout
 
@@ -68,6 +68,19 @@ check: test
 	@cat signoff/pending
 	signoff run $(SECTION_CONFIG)
 	signoff run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# Datasheet plots
+# ------------------------------------------------------------------------------
+# From the whole sign-off run by default. While working, for example:
+# make plots PLOT_RUN=build/sim-plots PLOTS=response,centre PLOT_CORNERS=typical
+
+PLOT_RUN     ?= $(BUILD)/signoff/boltpass
+PLOTS        ?= response,centre,wake,noise,coverage,layout
+PLOT_CORNERS ?= typical,slow_cold,fast_hot,slow_fast_rc
+
+plots: venv layout
+	$(PYTHON) doc/plots.py $(PLOT_RUN) --plots $(PLOTS) --corners $(PLOT_CORNERS)
 
 clean:
 	rm -rf $(BUILD)

@@ -21,6 +21,12 @@ REJECTION_HZ     = 915e6
 NOISE_LISTED     = 5
 RESISTOR_THERMAL = "_body thermal noise"
 
+# Input-referred noise sweep around the band, for the datasheet
+NOISE_SWEEP_POINTS = 41
+NOISE_SWEEP_HZ     = (300e6, 500e6)
+NOISE_SWEEP_FILE   = "trim_noise_sweep.dat"
+NOISE_SWEEP_MATCH  = 0.02
+
 
 # ------------------------------------------------------------------------------
 # Code search
@@ -105,16 +111,22 @@ def ac_gains(setup, name, code, freqs):
 
 def noise_and_bias(setup, code, freq):
     """Output noise density at freq by contributor, and M2's gate-source voltage per section."""
+    # A single-point .noise makes no integrated plot, so the sweep's density
+    # curves land in noise2. The sweep file's reader checks its frequencies.
+    start, stop = NOISE_SWEEP_HZ
     control = ["op",
                "let vgs2_res1 = v($y1) - v($x1p)",
                "let vgs2_res2 = v($y2) - v($x2p)",
                f"print vgs2_res1 vgs2_res2 > {setup.path('trim_op.txt')}",
                f"noise v(ifp,ifn) vsig lin 1 {freq:.9g} {freq:.9g} 1",
                "setplot noise1",
-               f"print all > {setup.path('trim_noise.txt')}"]
+               f"print all > {setup.path('trim_noise.txt')}",
+               f"noise v(ifp,ifn) vsig lin {NOISE_SWEEP_POINTS} {start:.9g} {stop:.9g}",
+               "setplot noise2",
+               f"wrdata {setup.path(NOISE_SWEEP_FILE)} inoise_spectrum onoise_spectrum"]
     params = {"code": code, "enabled": 1}
     text = sim.deck_text(setup, f"Bolt-Pass noise at code {code}", params, control)
-    log = sim.run_deck(setup, "noise", text, ["trim_op.txt", "trim_noise.txt"])
+    log = sim.run_deck(setup, "noise", text, ["trim_op.txt", "trim_noise.txt", NOISE_SWEEP_FILE])
 
     # KLU gives wrong .noise results, so a run that picked it is refused.
     if "using klu" in log.lower():
@@ -127,7 +139,39 @@ def noise_and_bias(setup, code, freq):
             raise sim.BenchError(f"noise run has no {name}")
     if not math.isclose(noise["frequency"], freq, rel_tol=1e-6):
         raise sim.BenchError(f"noise taken at {noise['frequency']:.6g} Hz, not at {freq:.6g} Hz")
+    if "inoise_spectrum" not in noise:
+        raise sim.BenchError("noise run has no inoise_spectrum")
+    check_noise_sweep(load_noise_sweep(setup.path(NOISE_SWEEP_FILE)), freq, noise["inoise_spectrum"])
     return noise, bias["vgs2_res1"], bias["vgs2_res2"]
+
+
+def load_noise_sweep(path):
+    """Frequency and input-referred noise density of the sweep file.
+
+    ngspice refers inoise_spectrum to vsig, the source EMF, as the noise_nv
+    figure is.
+    """
+    freq, inoise, _ = measure.load_table(path, 3)
+    start, stop = NOISE_SWEEP_HZ
+    expected = np.linspace(start, stop, NOISE_SWEEP_POINTS)
+    if len(freq) != NOISE_SWEEP_POINTS or not np.allclose(freq, expected, rtol=1e-6):
+        raise sim.BenchError(f"{path}: not the {NOISE_SWEEP_POINTS}-point sweep from "
+                             f"{start / 1e6:g} to {stop / 1e6:g} MHz")
+    if not np.all(inoise > 0.0):
+        raise sim.BenchError(f"{path}: zero or negative noise density")
+    return freq, inoise
+
+
+def check_noise_sweep(sweep, freq, density):
+    """The sweep must read the single-point input-referred density at freq."""
+    sweep_freq, sweep_density = sweep
+    if not sweep_freq[0] <= freq <= sweep_freq[-1]:
+        raise sim.BenchError(f"centre {freq / 1e6:.3f} MHz lies outside the noise sweep")
+    value = float(np.interp(freq, sweep_freq, sweep_density))
+    if not math.isclose(value, density, rel_tol=NOISE_SWEEP_MATCH):
+        raise sim.BenchError(f"noise sweep reads {value * 1e9:.3f} nV/rtHz at {freq / 1e6:.3f} MHz, "
+                             f"the single point {density * 1e9:.3f}")
+    return value
 
 
 def contributors(noise):

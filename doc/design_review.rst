@@ -74,8 +74,12 @@ words.
        level, so its late deviation is taken about the mean of the late
        window.
      - ``kick`` and the kick measurement's tests, including a step that
-       settles and one that grows. The planted fault that raises neg_gm
-       belongs to the fault work and is pending.
+       settles and one that grows. The planted fault neg_gm_pair_wide types
+       neg_gm's cross-coupled pair at twice its width, and the stability
+       row must fail on it. On a copy with the fault applied, the kick
+       bench at typical reads 1.209 against 0.0022 on the design
+       (schematic, ``signoff sim signoff/boltpass.toml kick --corner
+       typical --samples 0``).
    * - DR-7
      - Equal Rf steps give shrinking frequency steps and too little range.
      - major
