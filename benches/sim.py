@@ -28,6 +28,12 @@ INCLUDES    = ("benches/probes.spice", "spice/boltpass.spice",
 DUT         = "xdut vdd 0 inp inn outp outn iref en code0 code1 code2 code3 boltpass"
 END_MARKER  = "bench deck complete"
 
+# Benches that read operating points inside the section run its schematic
+# under names of its own, which the extracted netlist leaves in place.
+SCHEMATIC_INCLUDES = ("benches/probes.spice", "benches/fixture.spice", "build/spice/leaves_sch.spice",
+                      "build/spice/resonator_sch.spice", "build/spice/boltpass_sch.spice")
+SCHEMATIC_DUT      = DUT + "_sch"
+
 # ngspice keeps going after most errors in a .control section, so its log is
 # searched for these as well as checked for the end marker.
 FATAL_TEXT  = ("error", "timestep too small", "singular matrix", "aborted", "failed!",
@@ -104,13 +110,13 @@ class Setup:
 # Decks
 # ------------------------------------------------------------------------------
 
-def deck_text(setup, title, params, control, options=None):
+def deck_text(setup, title, params, control, options=None, includes=INCLUDES, dut=DUT, extra=()):
     lines = [title, "", f".include {setup.header}", f".include {setup.netlist}"]
-    lines += [f".include {include}" for include in INCLUDES]
+    lines += [f".include {include}" for include in includes]
     lines += [f".param {name} = {value}" for name, value in params.items()]
     if options:
         lines.append(f".option {options}")
-    lines += ["", DUT, "", ".control", "set wr_singlescale"]
+    lines += ["", dut, *extra, "", ".control", "set wr_singlescale"]
     lines += control
     lines += [f"echo {END_MARKER}", ".endc", "", ".end", ""]
     return "\n".join(lines)

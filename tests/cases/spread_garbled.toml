@@ -1,0 +1,4 @@
+samples = 30
+
+[sigma_over_mean
+gm1   = 0.012
