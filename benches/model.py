@@ -18,8 +18,8 @@ from model import coverage, filter as filter_model, measure, section, spread
 # It reaches past the model's own sweep, so every transfer read from it covers
 # the model's frequencies.
 
-SWEEP         = "dec 200 180meg 860meg"
-STAGE_SWEEP   = "dec 40 180meg 860meg"
+SWEEP         = "dec 200 130meg 860meg"
+STAGE_SWEEP   = "dec 40 130meg 860meg"
 TERM_SWEEP    = "lin 3 1meg 806meg"
 TERM_FREQS    = (1e6, 403.5e6)
 CHANNEL_HZ    = (402e6, 405e6)

@@ -7,10 +7,10 @@ Q-enhanced active inductors, with a bias and wake block and a 4-bit decoder
 that switches the feedback resistor ladders. Each design failure met while
 it was built is kept below as one numbered note with its symptom, its cause,
 its fix and the run that showed it. Figures come from the schematic unless
-a note says extracted layout, and none comes from the model, which is not
-built yet. A scratch run is an ngspice deck on the kit corner libraries and
-header that ``signoff sim`` writes, changed as the note says, and no scratch
-deck is committed. build/fast.toml is a copy of the filter's configuration
+a note says extracted layout or model. A scratch run is an ngspice deck on
+the kit corner libraries and header that ``signoff sim`` writes, changed as
+the note says, and no scratch deck is committed. build/fast.toml, named in
+a few earlier runs, was an uncommitted copy of the filter's configuration
 without the rows that carry crossings or samples. Results are given in
 Bolt-Pass, section 1, and every open row stands in the pending list that
 sign-off prints.
@@ -565,7 +565,8 @@ section unless it names the schematic.
 82. **Crossings ran under --samples 0.** ``--samples 0`` leaves out the
     sampled rows but not those with ``at``, so trim runs went on through
     every crossing and held both cores long after their corner figures
-    were out. Corner runs use build/fast.toml. Shown by ``signoff sim
+    were out. The main job holds its run at typical's supply and
+    temperature with ``--at``. Shown by ``signoff sim
     signoff/boltpass.toml trim kick --corner
     typical,slow_cold,fast_hot,slow_fast_rc --samples 0 -j 2``.
 
@@ -574,3 +575,55 @@ section unless it names the schematic.
     mismatch terms holds only where the other draws are checked equal.
     Shown by scratch operating-point decks of the section's samples at
     typical.
+
+84. **Main job failed with its figures printed.** ``make filter`` printed
+    the figures of both benches and then failed, because its check for the
+    wake bench's figures looked for ``wake_ns`` right after the colon,
+    where the bench prints gain_db first. The check looks for the figure
+    anywhere on the bench's line. Shown by ``make filter`` on a fresh clone
+    with an empty HOME.
+
+10. Model
+---------
+
+85. **Model bench slow.** The model bench took 7 min 24 s a corner,
+    because every AC run recomputed an operating point of about 1.5 s: the
+    decoder's nodes were missing from the starting guess. With every node
+    in it each takes about 0.1 s and the results are unchanged. An
+    S-parameter analysis of the node admittances took 38 s a code and was
+    not used. Shown by ``signoff sim signoff/boltpass.toml model --corner
+    typical --out build/sim-model``.
+
+86. **Model's gain 2.7 dB high, then 1.2 dB low.** The input coupling
+    divider (0.74) was missing, measured in operation it counted the Miller
+    current twice, and the kit's rppd r_ac leaves out the contact
+    resistance (degeneration 32.4 against 49.9 ohm). The model takes r_dc,
+    counts gds in the degeneration and measures the gate networks with the
+    stage outputs shorted. Shown by the same run.
+
+87. **Model's noise 36 % low.** The same divider, gamma = 2/3 for short
+    devices (the kit's figure is 18 % higher for the input pair) and noise
+    referred to the pins rather than the source. Each block now agrees
+    within about 1 %. Shown by the same run.
+
+88. **Mismatch spread overstated.** One side's M2 gm spreads 9.7 %, but
+    the differential value is 5.0 %, because the common-mode loop holds the
+    mean of the two sides, and the terms move together (gm1 with G_Y at
+    0.996). The draws are correlated. Shown by ``signoff sim
+    signoff/boltpass.toml section --corner typical --samples 30 -j 2 --out
+    build/sim-spread``.
+
+89. **Typical process at 1.08 V misses rejection and noise.** With the
+    crossings moved onto typical process, the trim bench read 27.24 dB of
+    rejection and 12.61 nV/rtHz at 1.08 V, from the same low loaded Q as
+    the slow corners. No row of the specification runs there. Shown by
+    ``signoff sim signoff/boltpass.toml trim wake --corner typical
+    --samples 0 -j 2 --out build/sim-plots``.
+
+90. **Planted model fault crashed the bench.** With the loop's copy of M2
+    left out of gm2, the model's code 0 at slow_cold fell to about 237 MHz
+    with a Q near 2.3, and its lower -3 dB edge dropped below the model's
+    200 MHz sweep, so the bench stopped and the sign-off saw no value
+    instead of a miss. The model sweeps from 150 MHz and the transistors
+    from 130 MHz. Shown by the faults of the clean-clone CI run,
+    ``bash .ci/run``.

@@ -13,9 +13,11 @@ from scipy import integrate
 from model import section as section_model
 from model.section import ModelError
 
+# Code 0 at slow_cold sits near 258 MHz with a Q near 3.5, so the sweep
+# starts at 150 MHz to keep its lower -3 dB edge inside for a Q down to 1.5.
 BOLTZMANN  = 1.380649e-23
-SWEEP_HZ   = (200e6, 800e6)
-POINTS     = 2401
+SWEEP_HZ   = (150e6, 800e6)
+POINTS     = 2901
 PORT_OHMS  = 100.0
 
 
