@@ -627,3 +627,11 @@ section unless it names the schematic.
     instead of a miss. The model sweeps from 150 MHz and the transistors
     from 130 MHz. Shown by the faults of the clean-clone CI run,
     ``bash .ci/run``.
+
+91. **Q of the sharpest code read from a coarse sweep.** At fast_hot,
+    code 0, the transistors' Q read 53.1 in one run and 67.1 in the next,
+    with only the model bench's sweep start moved (180 to 130 MHz), because
+    the -3 dB edges of a 1.5 % bandwidth fall between points 1.16 % apart.
+    The model's Q agreement there (+102 %) therefore says little, and no
+    row gates it; from code 2 up the two agree within 10 %. Shown by the model bench at fast_hot in
+    the clean-clone CI runs of commits 43187af and e806f0b.

@@ -511,7 +511,14 @@ cover is built yet except where the table says so.
      - blocker
      - Q0 is planned near 1.3 to 1.6, and Q comes from r near 0.7 to 0.8,
        held by tracking.
-     - ``section`` is to print A1, s, eta and Q0. Not built yet.
+     - The model bench prints A1, s, eta, u, F_Rf, Q0 and its bound for
+       both sections at every code and corner. It finds that the plan's
+       own L, w0 and loss give G_L = gm2 s^2 / (A1 F_Rf), without
+       (1 + u), so it defines F_Rf from the measured loss, under which the
+       plan's expression holds. At typical that F_Rf is negative at every
+       code (Rf over-cancels the inductor's loss), so the bound does not
+       apply and G_X carries the loss. The section bench's rows are not
+       built yet.
    * - RR-2
      - G_L lacked the factor 1 / (1 + u). At the best code s^2 / (1 + u)
        follows the passives' RC error, so G_L / gm2 swings by about five

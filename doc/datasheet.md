@@ -62,8 +62,9 @@ Every characteristic in section 5 holds over the conditions below.
 
 The table gives the figures of the whole filter on transistors at the four
 sign-off corners. Every figure comes from the schematic, in the whole run of
-`signoff run signoff/boltpass.toml` on commit 6fbaf0f. No figure here comes
-from the model or from the extracted layout. Typical is tt, 1.2 V, 27 C.
+`signoff run signoff/boltpass.toml` that `bash .ci/run` made on a clean
+clone of commit e806f0b. No figure here comes from the model or from the
+extracted layout. Typical is tt, 1.2 V, 27 C.
 slow_cold is ss, 1.08 V, -20 C with slow passives, and fast_hot is ff,
 1.32 V, 85 C with fast passives. slow_fast_rc is ss, 1.08 V, -20 C with fast
 passives, the headroom corner. Limits are the specification's, and rows
@@ -86,7 +87,7 @@ a corner at which the row does not run.
 | Transient gain of the wake tone (dB) | at least 6 | 14.21 | 4.66, missed | 22.40 | 6.12 |
 | Transient gain less AC gain (dB) | within 1 (own) | -1.57, missed | -1.13, missed | -13.03, missed | -0.61 |
 | Bias lines settled after enable (ns) | at most 300 | 242.7 | 284.0 | 208.0 | 222.7 |
-| Kick decay ratio, worst of 16 codes | at most 0.5 | met | met | 0.207 | met |
+| Kick decay ratio, worst of 16 codes | at most 0.5 | 0.0022 | 0.0020 | 0.207 | 0.0026 |
 | Code steps and kicks, worst ratio | at most 0.5 (own) | 0.0015 | 0.071 | 0.039 | 0.0019 |
 | Enhancement factor F, worst code | at most 3 (own) | 1.93 | 1.81 | 2.10 | 1.74 |
 | Mean M2 current against design (%) | within 10 (own) | +0.02 | +3.0 | -2.3 | +5.6 |
@@ -97,9 +98,6 @@ a corner at which the row does not run.
 | Power-down current (uA) | at most 3 | | | 1.892 | |
 | Centre temperature coefficient, code 8 (ppm/K) | within 400 (own) | +303.3 | | | |
 
-The kick decay ratio was recorded as met at every corner, with its worst
-figure (0.207) at fast_hot. The figures of the other three corners are not
-in the record of that run, so their cells read "met".
 
 ### 5.2 With the section extracted
 
@@ -138,24 +136,53 @@ samples. At the crossings of the specification's ranges (typical at -20 and
 85 C, slow_cold at 1.32 V, fast_hot at 1.08 V) the wake and gain rows are
 met. The centre misses at slow_cold and 1.32 V (2.009 %), the rejection at
 typical and -20 C (28.3 dB) and at fast_hot and 1.08 V (23.84 dB), and the
-noise at fast_hot and 1.08 V (13.09 nV/rtHz). These figures are from the
-schematic.
+noise at fast_hot and 1.08 V (13.09 nV/rtHz). Over 8 mismatch samples the
+kick decay ratio stays at or below 0.0065 at typical, while at fast_hot 12
+values of samples 1, 4, 5 and 8 exceed 0.5 at the lowest codes (worst
+1.001), so the filter is not yet stable under mismatch there. These figures
+are from the schematic.
+
+### 5.4 Model
+
+The Python model predicts the filter from block simulations made at the
+same corner in the same run (Bolt-Pass, section 1.2). The table gives
+its agreement with the transistors, model less transistors at the worst of
+the 16 codes, and its own channel noise and trim coverage over 1000 mismatch
+draws. Figures are from the model bench in the clean-clone run of commit
+e806f0b.
+
+| Figure | Limit | typical | slow_cold | fast_hot | slow_fast_rc |
+|---|---|---|---|---|---|
+| Centre against transistors (%) | within 3 | -0.73 | -0.96 | +1.00 | -1.28 |
+| Loaded Q against transistors (%) | reported | +4.0 | -3.2 | +102 | -3.9 |
+| Gain against transistors (dB) | reported | +0.51 | -0.35 | +6.98 | -0.36 |
+| Noise density at the best code against transistors (%) | reported | -0.72 | -1.37 | -1.46 | -2.34 |
+| Channel noise, 402 to 405 MHz, model (uV rms) | reported | 19.54 | 24.57 | 17.41 | 23.0 |
+| Draws within 2 % at their best code | reported | 1.000 | 0.991 | 0.991 | 1.000 |
+| Draws within 1 % at their best code | reported | 0.558 | 0.745 | 0.605 | 0.641 |
+
+The fast_hot Q and gain figures come from code 0, where resonator 2 is close
+to oscillation and a Q near 60 is read from a sweep that is coarse for it.
+From code 2 up the model holds Q within 10 % and gain within 1.2 dB there.
+
+### 5.5 Decoder timing
+
+The decoder is placed and routed by the kit's OpenROAD flow and timed with
+a 5 % derate on a 10 ns virtual clock, in the same run.
+
+| Figure | Limit | Value |
+|---|---|---|
+| Worst slack, slow corner (1.08 V, 125 C) (ns) | at least 0 | 0.822 (hold; setup 2.404) |
+| Worst slack, fast corner (1.32 V, -40 C) (ns) | at least 0 | 0.336 (hold; setup 3.339) |
+| Routing violations | 0 | 0 |
 
 ## 6. Plots
 
 The plots are written by doc/plots.py (`make plots`), which reads the run
 folders of a sign-off run and the drawn section's GDS in build/. Those below
-come from the run
-`signoff sim signoff/boltpass.toml trim wake --corner typical --samples 0 -j 2 --out build/sim-plots`
-on the schematic, with the circuits of commit 0fd7d5f and the noise sweep of
-the trim bench. They show the typical corner alone, so they are not the run
-of section 5.1, although that run reads the same typical figures (gain
-15.82 dB, rejection 29.69 dB, noise 11.39 nV/rtHz, wake-up 234.6 ns).
-`make plots` draws every corner from the whole sign-off run.
-
-The trim coverage plot (trim_coverage.png) is drawn from the model bench's
-trim_coverage.csv, which this run does not hold. It has not been made, and
-doc/plots.py fails when it is asked for without that file.
+come from the whole run of section 5.1 (the clean-clone run of commit
+e806f0b), at the four corners, on the schematic, except the trim coverage,
+which comes from the model bench of the same run.
 
 The response at the best code is the gain from the input pins to the mixer
 output. The search sweep ends at 800 MHz, and the dot is the gain at 915 MHz
@@ -176,21 +203,30 @@ and 1250 ns are dashed, the disabling edge at 1100 ns is dotted, and the
 ![Wake envelope](wake.png)
 
 The input-referred noise is referred to the source EMF, with the source
-resistors noiseless, at the best code. The sweep reads 11.39 nV/rtHz at the
-centre, the figure of the single-point analysis, and the trim bench fails
+resistors noiseless, at the best code. At typical the sweep reads
+11.39 nV/rtHz at the centre, the figure of the single-point analysis, and
+the trim bench fails
 when the two differ by more than 2 %.
 
 ![Input-referred noise](noise.png)
 
+The trim coverage is the share of the model's 1000 mismatch draws at each
+corner whose centre lies within a given error of 403.5 MHz after each draw
+is trimmed to its own best code.
+
+![Trim coverage](trim_coverage.png)
+
 ## 7. The drawn section
 
 One resonator section is drawn and signed off on its own in
-signoff/resonator.toml. On commit 6fbaf0f its drc, lvs and pex pass, its
+signoff/resonator.toml. In the clean-clone run of commit e806f0b its drc,
+lvs and pex pass, its
 area is 42159 um^2, and the own rules (latch-up reach and wide-metal
 spacing) read 0. The extracted section resonates about 15 % below its
 schematic, so the filter's rows in section 5.1 still run on the section's
 schematic. The table gives the section alone at code 8 from the resonance
-bench (`signoff sim signoff/resonator.toml resonance`), extracted (run
+bench (`signoff sim signoff/resonator.toml resonance`) on commit 6fbaf0f,
+whose section and extraction are unchanged since, extracted (run
 build/sim-res-final) and with `--schematic` (run build/sim-res-final-sch).
 
 | Corner | Centre, schematic (MHz) | Centre, extracted (MHz) | Q, schematic | Q, extracted |
@@ -206,6 +242,6 @@ schematic section alone exceeds the upper limit at typical.
 
 The picture of the drawn section is written by doc/plots.py from
 build/gds/resonator.gds, which `make layout` draws from the section's Magic
-script of commit 0fd7d5f.
+script of commit e806f0b.
 
 ![The drawn resonator section](resonator_layout.png)
