@@ -9,9 +9,7 @@ it was built is kept below as one numbered note with its symptom, its cause,
 its fix and the run that showed it. Figures come from the schematic unless
 a note says extracted layout or model. A scratch run is an ngspice deck on
 the kit corner libraries and header that ``signoff sim`` writes, changed as
-the note says, and no scratch deck is committed. build/fast.toml, named in
-a few earlier runs, was an uncommitted copy of the filter's configuration
-without the rows that carry crossings or samples. Results are given in
+the note says, and no scratch deck is committed. Results are given in
 Bolt-Pass, section 1, and every open row stands in the pending list that
 sign-off prints.
 
@@ -211,8 +209,9 @@ sign-off prints.
     1/f^2 = A + B L + C c holds within 0.4 %, but ladders solved from it
     came out 3 to 6 % and 1.5 to 2 % off. Each new ladder scales the last
     run's measured centres and is checked by a trim run. Shown by
-    ``signoff sim build/fast.toml trim --corner
-    typical,slow_cold,fast_hot,slow_fast_rc --samples 0 -j 2``.
+    ``signoff sim signoff/boltpass.toml trim --corner
+    typical,slow_cold,fast_hot,slow_fast_rc --samples 0 -j 2`` on each
+    ladder.
 
 30. **No spare code at slow_cold.** Steps of 2.2 to 3.1 % against an
     untrimmed spread of -19.4 to +19.4 % put slow_cold on code 15, 2.89 %
@@ -238,9 +237,9 @@ sign-off prints.
 33. **Gain at slow_cold follows the best code's centre.** A ladder put
     slow_cold on code 14, where its gain fell to 5.125 dB, because the gain
     there falls about 0.07 dB per MHz of centre. A short A13 lands it on
-    code 13 just below 403.5 MHz. Shown by ``signoff sim build/fast.toml
-    trim --corner typical,slow_cold,fast_hot,slow_fast_rc --samples 0 -j 2
-    --out build/sim-c0``.
+    code 13 just below 403.5 MHz. Shown by ``signoff sim
+    signoff/boltpass.toml trim --corner slow_cold --samples 0`` on that
+    ladder.
 
 34. **Steps open at slow_cold and 1.32 V.** centre_slow_high_supply read
     2.162 %, because the steps from code 8 to 13 open to 4.2 to 4.8 % as
@@ -364,15 +363,15 @@ sign-off prints.
     corners took fast_hot towards oscillation, with a Q of 774 at 5.7u,
     kicks of 0.589 at 4.56u and 0.5604 at 4.4u, and a Q of 1174 at 4.1u,
     because fast_hot's Q is three to four times the slow corners'. The pair
-    stays at 4.0u. Shown by ``signoff sim build/fast.toml kick --corner
-    fast_hot --samples 0`` (run sim-kickq1).
+    stays at 4.0u. Shown by ``signoff sim signoff/boltpass.toml kick
+    --corner fast_hot --samples 0`` with each pair width.
 
 52. **R_L's share against fast_hot.** Moving M1's current into R_L raised
     slow_cold's Q from 3.22 to 4.58 while fast_hot's rose from 77 to 1826,
     because G_Y and the tank loss fall at every corner. With a 4.0u pair
     the trade improved, and it was kept with a re-fitted ladder. Shown by
-    ``signoff sim build/fast-rl3.toml kick --corner fast_hot --samples 0
-    -j 1`` and the trim runs sim-rl1 to sim-rl4.
+    ``signoff sim signoff/boltpass.toml kick --corner fast_hot --samples 0``
+    and trim runs at four corners on each split of M1's current.
 
 53. **Floating wells of the Z switches.** With the hold amplifier the kick
     bench stopped with "timestep too small" at slow_cold and found X1 at
@@ -480,8 +479,10 @@ section unless it names the schematic.
     to r took slow_cold's Q from 9.3 to 6.3 to 7.5 on the schematic, more
     than 31 fF from Z to ground. Separating those pairs brought Z to Y to
     1.2 and 1.4 fF, and section_alone_q to 4.97 and 4.93 at the slow
-    corners. Shown by ``signoff sim build/scratch/sens/NAME.toml resonance
-    --schematic`` and the extracted section's run sim-res-final.
+    corners. Seen in resonance runs of the section's schematic with the
+    couplings added to scratch copies of its netlist, and confirmed by
+    ``signoff sim signoff/resonator.toml resonance`` on the redrawn
+    section.
 
 70. **Operating point lost at slow_cold.** With the extracted section in
     the filter the trim bench's operating point failed at slow_cold (every
@@ -494,8 +495,8 @@ section unless it names the schematic.
     section cost the filter about 4.5 dB of gain and of rejection at
     typical and 16 dB at fast_hot, and its widest step passed 4 %. The
     filter's rows therefore still simulate the section's schematic
-    (Bolt-Pass design review, CR-4). Shown by ``signoff sim
-    build/scratch/rc/f_NAME.toml trim --schematic --samples 0``.
+    (Bolt-Pass design review, CR-4). Seen in trim runs on scratch copies
+    of the extracted netlist; no committed configuration runs it yet.
 
 8. Logic and flow
 -----------------
