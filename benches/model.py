@@ -246,9 +246,7 @@ def simulate_noise(setup, code, centre_hz):
     outputs = [f"model_{kind}_{name}.dat" for kind in ("noise", "gain") for name in ("centre", "channel")]
     log = sim.run_deck(setup, "model_noise", text, outputs)
 
-    # KLU gives wrong .noise results, so a run that picked it is refused.
-    if "using klu" in log.lower():
-        raise sim.BenchError("the noise run used KLU")
+    sim.refuse_klu(log)
 
 
 # ------------------------------------------------------------------------------

@@ -155,6 +155,12 @@ def run_deck(setup, name, text, outputs):
     return log_text
 
 
+def refuse_klu(log_text):
+    """KLU gives wrong .noise results, so a noise run that picked it fails."""
+    if "using klu" in log_text.lower():
+        raise BenchError("the noise run used KLU")
+
+
 # ------------------------------------------------------------------------------
 # ngspice print files
 # ------------------------------------------------------------------------------

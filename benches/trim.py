@@ -128,9 +128,7 @@ def noise_and_bias(setup, code, freq):
     text = sim.deck_text(setup, f"Bolt-Pass noise at code {code}", params, control)
     log = sim.run_deck(setup, "noise", text, ["trim_op.txt", "trim_noise.txt", NOISE_SWEEP_FILE])
 
-    # KLU gives wrong .noise results, so a run that picked it is refused.
-    if "using klu" in log.lower():
-        raise sim.BenchError("the noise run used KLU")
+    sim.refuse_klu(log)
 
     bias = sim.load_prints(setup.path("trim_op.txt"))
     noise = sim.load_prints(setup.path("trim_noise.txt"))
