@@ -105,10 +105,12 @@ extraction are those of today).
 
 The filter's rows still run on the section's schematic. Its layout key in
 signoff/boltpass.toml stays empty, because with one cell drawn the sign-off
-fails every row's main item until the other leaves are drawn, so no run of
-the whole filter on the extracted section has been made with a committed
-configuration and no such figure is given here (Bolt-Pass design review,
-CR-4, and design notes 70 and 71). signoff/pending lists the drawn section.
+fails every row's main item until the other leaves are drawn (Bolt-Pass
+design review, CR-4, and design notes 70 and 71). With the section extracted
+in both instances the filter fails the centre row at slow_cold, where every
+code lies below 403.5 MHz, the gain row at slow_cold and slow_fast_rc, the
+rejection row at every corner and crossing, and the noise row at every corner
+and crossing but fast_hot. signoff/pending lists the drawn section.
 
 ### 1.2 The model
 

@@ -11,6 +11,8 @@ common-source and common-drain gyrator whose rppd feedback resistor Rf is
 reached through a cap_cmim), a cap_cmim tank capacitor and a cross-coupled
 NMOS negative-conductance cell. A 4-bit code switches fifteen segments of Rf
 in every inductor, so the centre can be trimmed to 403.5 MHz at each corner.
+The code must be chosen at the supply and temperature of use, because at a
+fixed code the centre moves by several percent across the supply range.
 No DC current flows in Rf, and the supply current does not depend on the
 code. The filter wakes from its enable edge in a few hundred nanoseconds,
 because a one-shot ties every rhigh-biased gate to its bias line while the core
@@ -55,6 +57,10 @@ Every characteristic in section 5 holds over the conditions below.
 | Source | 200 ohm differential |
 | Reference current | 10 uA |
 | Load | a passive mixer's sg13_lv switch pair, held on, plus 200 fF per side |
+
+en must be low while the supply rises and rise once vdd is within 1.08 to
+1.32 V. With en high during the supply ramp the bias can fail to start until
+en is taken low and high again.
 
 ## 5. Electrical characteristics
 
@@ -103,23 +109,22 @@ a corner at which the row does not run.
 
 The table below holds the same rows with the drawn section's extracted
 netlist in both resonator instances and the schematics of the other leaves.
-No such run of the whole filter has been made on a committed design, because
-the section's layout key in the filter's sign-off configuration is still
-empty (section 7). Every cell therefore reads "not run".
+A cell that reads "fails" was seen to fail with the section extracted in
+both instances; the others have not been run.
 
 | Parameter | Limit | typical | slow_cold | fast_hot | slow_fast_rc |
 |---|---|---|---|---|---|
-| Centre error at the best code (%) | at most 2 | not run | not run | not run | not run |
+| Centre error at the best code (%) | at most 2 | not run | fails | not run | not run |
 | Untrimmed centre error at code 8 (%) | reported | not run | not run | not run | not run |
-| Codes from the best code to the nearer end | at least 1 (own) | not run | not run | not run | not run |
+| Codes from the best code to the nearer end | at least 1 (own) | not run | fails | not run | not run |
 | Widest step between codes (%) | at most 4 (own) | not run | not run | not run | not run |
-| Gain at centre into the mixer load (dB) | at least 6 | not run | not run | not run | not run |
-| Rejection at 915 MHz (dB) | at least 30 | not run | not run | not run | not run |
-| Input-referred noise (nV/rtHz) | at most 12 | not run | not run | not run | not run |
+| Gain at centre into the mixer load (dB) | at least 6 | not run | fails | not run | fails |
+| Rejection at 915 MHz (dB) | at least 30 | fails | fails | fails | fails |
+| Input-referred noise (nV/rtHz) | at most 12 | fails | fails | not run | fails |
 | Wake-up (ns) | at most 400 | not run | not run | not run | not run |
 | Wake-up after 150 ns off (ns) | at most 400 (own) | not run | not run | not run | not run |
 | Envelope drift over the last 500 ns (dB) | at most 0.1 (own) | not run | not run | not run | not run |
-| Transient gain of the wake tone (dB) | at least 6 | not run | not run | not run | not run |
+| Transient gain of the wake tone (dB) | at least 6 | not run | fails | not run | fails |
 | Transient gain less AC gain (dB) | within 1 (own) | not run | not run | not run | not run |
 | Bias lines settled after enable (ns) | at most 300 | not run | not run | not run | not run |
 | Kick decay ratio, worst of 16 codes | at most 0.5 | not run | not run | not run | not run |
@@ -140,7 +145,8 @@ noise at fast_hot and 1.08 V (13.09 nV/rtHz). Over 8 mismatch samples the
 kick decay ratio stays at or below 0.0065 at typical, while at fast_hot 12
 values of samples 1, 4, 5 and 8 exceed 0.5 at the lowest codes (worst
 1.001), so the filter is not yet stable under mismatch there. These figures
-are from the schematic.
+are from the schematic. With the section extracted, the rejection and noise
+rows fail at all four crossings.
 
 ### 5.4 Model
 
